@@ -1,0 +1,187 @@
+Design review
+=============
+
+The plan in the architecture was reviewed by three reviewers who had no part
+in it. One took normal operation at the typical corner, one the limits, errors
+and mode changes, and one the budgets. Each worked concrete cases by hand and
+with short scripts, and overlapping findings were merged into the twelve below.
+The architecture carries every fix of that review. A second review read the
+plan and the specification and simulated nothing. It added two cases.
+
+Only the ``rarray`` cell is built so far, so most of the covering runs below
+do not exist yet and are marked "not run yet".
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - \#
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - fo had no budget. Lag in the beta1, alpha1 and beta2 path of
+       ``allpass`` moves the -90 degree crossing down. Three 40 MHz poles
+       with r_x1 of 1 MOhm, 15 Ohm in r_z1 + r_y2 and 0.3 pF at X1 put fo
+       5.4% below 1/(2 pi R1 C) at ss_cold, so fo_track fails.
+     - high
+     - An fo budget of 4.1% at the worst corner. The three poles are placed
+       at 100 MHz or more at typical, or a capacitor across R2 cancels the
+       typical lag.
+     - allpass bench, fo_track at all seven corners (not run yet). VCII
+       study, three pole frequencies per corner (not run yet).
+   * - 2
+     - A Y pole at 88 MHz against 2.2 pF of mirror gates needs about 120 uA
+       per branch in ``vcii``. The total then rises to about 780 uA
+       (1.40 mW on SKY130 and 0.94 mW on SG13G2) against the power limits
+       of 1.5 mW and 1.0 mW.
+     - high
+     - The VCII study shows bandwidth and power together at the worst
+       corners before layout. Class-AB output stages are the first
+       candidate.
+     - power at all corners (not run yet). VCII study report (not run yet).
+   * - 3
+     - A self-biased reference had no operating point. A VGS-over-R core
+       needs 2.0 to 2.1 V on SKY130 at ss_cold. A constant-gm core with
+       res_xhigh_po (TC1 -2.47e-3/K) draws 2.7 times its 27 C current at
+       125 C and 0.57 times at -40 C.
+     - high
+     - Every bias is mirrored from the IREF pin, which is fed by the chip's
+       reference.
+     - power and thd_20ua at all corners (not run yet).
+   * - 4
+     - With AGND at VDD/2 on SKY130, X1 swings from 0.80 to 1.00 V at
+       20 uA. An NMOS pair needs 0.90 V at ss_cold and a PMOS pair works
+       only below 0.37 V, so Z1 clips on the negative half-wave.
+     - high
+     - AGND is placed from the headroom table, at about 1.1 V on SKY130 and
+       0.65 V on SG13G2.
+     - thd_20ua at ss_cold (not run yet). Stretch row thd_40ua (not run
+       yet).
+   * - 5
+     - A 1.25 kOhm res_xhigh_po unit in ``rarray`` is shorter than one
+       square. One strip at W = 5.73 um gives 0.75%, and 0.65% on the
+       R1/R2 ratio. The gain sigma is then 2.2% (0.56 dB at 3 sigma) and
+       gain_lf_mismatch fails.
+     - high
+     - Each unit is drawn as parallel strips with at least 100 um2 of body.
+     - rarray bench, rows rarray_ratio_corners and rarray_ratio_3sigma in
+       the SKY130 signoff configuration. gain_lf_mismatch not run yet.
+   * - 6
+     - The plan's gain sigma of 1.9% is 0.494 dB at 3 sigma. A sigma taken
+       from 40 samples scatters by about 11%, so 43% of seed sets fail
+       gain_lf_mismatch. The gain formula also carried a spurious factor
+       of 2.
+     - medium
+     - A design sigma of 1.5%, split over the R1/R2 ratio, beta1, beta2,
+       eta1 and alpha1. The formula is corrected.
+     - gain_lf_mismatch (not run yet). A Monte Carlo run with a new seed at
+       each review, kept as a score (not run yet).
+   * - 7
+     - x2_short_z could not fail gain_min. With IOUT held at AGND, Z1
+       either drives +60 dB or clips to a flat 0 dB. In both cases the
+       -90 degree measurement fails and voids the run, and a crash does not
+       count as a catch.
+     - medium
+     - The allpass bench always prints fo_hz, which is 0 when the phase
+       does not cross in band. The fault aims at fo_typ and is planted once
+       by hand on each kit before its entry is committed.
+     - x2_short_z in the faults check on both kits (not run yet).
+   * - 8
+     - x_mirror could pass both gain rows. One device of the push-pull X1
+       copy scaled to 1.2 gives an X gain of 1.1, which is -0.91 dB and
+       +0.82 dB, both inside gain_min and gain_max.
+     - medium
+     - Every device of the X1 copy of VCII1 is scaled to 1.2 (6 fingers
+       against 5), which gives +2.9 dB at 10 kHz.
+     - x_mirror in the faults check on both kits (not run yet).
+   * - 9
+     - IOUT was a 1 kOhm output. With R3 tied to AGND inside ``allpass``, a
+       following section with 200 Ohm input takes 1k/1.2k of the current
+       (-1.58 dB), and VOUT falls below the comparator offset.
+     - medium
+     - The far end of R3 is brought out on pin R3N. It is left open for
+       current-mode use and strapped to AGND for the transimpedance output.
+     - allpass bench, case with 200 Ohm on IOUT (not run yet).
+   * - 10
+     - With constant alpha, beta and eta the sympy model misses the loop
+       lags. At 1 MHz with 40 MHz poles it is off by 0.38 dB and 3.1
+       degrees, against the 0.1 dB and 1 degree it must meet.
+     - medium
+     - Frequency-dependent parameters (single-pole fits, R + sL) in both the
+       sympy and the Verilog-A model.
+     - Comparison of the transfer model with ngspice, 10 kHz to 10 MHz
+       (not run yet).
+   * - 11
+     - A comparator offset of 10 mV, the comp_offset limit, moves each edge
+       by 30 degrees against 20 mV peak at VOUT. The offset of the Z2
+       buffer adds to it.
+     - medium
+     - Stretch row edge_error at 5 degrees, which needs about 1.7 mV at
+       3 sigma for the Z2 buffer and ``comparator`` together.
+     - shifter bench, edge_error (not run yet).
+   * - 12
+     - The CI time budget was not shown. Separate op, ac and transient
+       decks at seven corners, 80 Monte Carlo samples and about 21 fault
+       runs would each load the models again.
+     - medium
+     - One deck per block, the two kits run side by side, and the first
+       issue times a whole run.
+     - CI timing of the first issue, stated in its closing note.
+
+Second review
+-------------
+
+Both cases are conditions that no corner or bench of the plan exercises. S1
+revises the fo budget in the architecture, section Non-ideal model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - \#
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The fo budget was taken at 636.6 kHz. On SKY130 at 125 C the body
+       TC1 of res_xhigh_po (-2.47e-3/K) lowers R1 to about 3.78 kOhm, so fo
+       is about 843 kHz with nominal C and about 1.04 MHz with R and C each
+       10% low. Three 100 MHz poles cost about 2.5% at 843 kHz (3.2% with
+       gm 20% low) and more at 1.04 MHz. With 0.8% from 15 Ohm against R2
+       and 1% from stray capacitance, the total is 5.0 to 5.9% against the
+       5% of fo_track.
+
+       A one-strip run in ngspice 45 showed that the simulation cannot
+       show this case. The kit's model card gives the body tc1, but the
+       body resistor's value is an expression of its own voltage and
+       ngspice then applies no temperature coefficient. The strip falls by
+       0.15% from 25 C to 125 C, where the model card gives about 22%.
+     - high
+     - The fo budget is computed at 125 C with low R and C and slow
+       transistors. The VCII pole and lag-cancellation targets are set from
+       it, and that crossing is run in the VCII schematic step before
+       layout.
+     - Row allpass_fo_track_hot_low_rc at the corner ss_hot_lowrc of the
+       SKY130 configuration (pending, the all-pass is not built yet). The
+       missing body TC is the listed miss test_body_tc_in_ngspice, so the
+       hot budget must also be worked by hand from the model card.
+   * - S2
+     - No bench puts the source's 2 pF on IIN. Driven by a current source,
+       the Y loop has two integrations, and 2 pF lowers its natural
+       frequency by about 3.3 times against 0.2 pF of wiring. A loop
+       compensated without it can ring or oscillate while the AC and THD
+       rows pass.
+     - high
+     - The allpass AC and THD benches are run with 0 and 2 pF on IIN and
+       report the worse case. A current-step run at every corner fails on
+       sustained or slowly decaying ringing. The vcii bench measures the Y
+       loop phase margin with 2 pF on Y.
+     - Row allpass_iin_2pf_settle (pending, the all-pass is not built
+       yet). The Y loop phase margin with 2 pF belongs to the vcii bench,
+       which is not built yet.

@@ -1,0 +1,42 @@
+import argparse
+import sys
+from pathlib import Path
+
+from navap import kits
+from navap.errors import NavapError
+from navap.prims.resarray import ResArray
+
+# R1 = 4 units, R2 = 2 units of 1.25 kOhm in one interleaved array
+RARRAY = {"unit_ohm": 1250.0, "groups": "R1:4s,R2:2s", "centroid": True}
+
+
+def cells(kit):
+    """Every signed-off cell of a kit, by cell name."""
+    if kit.name != "sky130":
+        raise NavapError(f"no cells are drawn for kit {kit.name} yet")
+    return {"rarray": ResArray(kit, **RARRAY)}
+
+
+def build(kit_name, out):
+    kit = kits.load(kit_name)
+    out = Path(out)
+    for name, cell in cells(kit).items():
+        cell.write(spice=out / f"{name}.spice", gds=out / f"{name}.gds", lef=out / f"{name}.lef", top=name)
+        print(f"wrote {out / name}.{{spice,gds,lef}}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m navap.build", description="write every view of a kit")
+    parser.add_argument("--kit", default="sky130")
+    parser.add_argument("--out", help="default build/KIT")
+    args = parser.parse_args(argv)
+    try:
+        build(args.kit, args.out or f"build/{args.kit}")
+    except NavapError as err:
+        print(f"navap: {err}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

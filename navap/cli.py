@@ -1,0 +1,83 @@
+import argparse
+import re
+import sys
+from pathlib import Path
+
+from navap import kits
+from navap.errors import NavapError
+from navap.prims.guardring import KINDS, around
+from navap.prims.resarray import ResArray
+
+SI = {"": 1.0, "m": 1e-3, "k": 1e3, "meg": 1e6, "M": 1e6, "g": 1e9, "G": 1e9}
+VALUE = re.compile(r"^([0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)(meg|[mkMgG]?)(?:ohm|Ohm)?$")
+
+
+def si_value(text):
+    """'1.25k' -> 1250.0; 'meg' as in SPICE, and M also means mega here."""
+    match = VALUE.match(text.strip())
+    if not match:
+        raise NavapError(f"cannot read '{text}' as a value; write for example 1.25k or 1250")
+    return float(match.group(1)) * SI[match.group(2)]
+
+
+# COMMANDS
+
+def _resarray(args):
+    kit = kits.load(args.kit)
+    array = ResArray(kit, si_value(args.unit), args.groups, centroid=args.centroid,
+                     strips=args.strips, dummies=not args.no_dummies)
+    out = Path(args.out)
+    stem = out / array.name.lower()
+    array.write(spice=f"{stem}.spice", gds=f"{stem}.gds", lef=f"{stem}.lef")
+    return [f"{stem}.{ext}" for ext in ("spice", "gds", "lef")]
+
+
+def _guardring(args):
+    kit = kits.load(args.kit)
+    ring = around(kit, args.around, kind=args.kind, width_um=args.width, net=args.net)
+    out = Path(args.out)
+    stem = out / ring.name.lower()
+    ring.write(spice=f"{stem}.spice", gds=f"{stem}.gds", lef=f"{stem}.lef")
+    return [f"{stem}.{ext}" for ext in ("spice", "gds", "lef")]
+
+
+def parser():
+    top = argparse.ArgumentParser(prog="navap")
+    commands = top.add_subparsers(dest="command", required=True)
+    prim = commands.add_parser("prim", help="draw one primitive").add_subparsers(dest="prim", required=True)
+
+    resarray = prim.add_parser("resarray", help="unit-resistor array with interleaved groups")
+    resarray.add_argument("--kit", required=True)
+    resarray.add_argument("--unit", required=True, help="unit value in ohms, SI suffix allowed (1.25k)")
+    resarray.add_argument("--groups", required=True, help="NAME:COUNTs,... (R1:4s,R2:2s)")
+    resarray.add_argument("--centroid", action="store_true", help="interleave the groups in common centroid")
+    resarray.add_argument("--strips", type=int, default=5, help="parallel strips per unit")
+    resarray.add_argument("--no-dummies", action="store_true")
+    resarray.add_argument("--out", default=".")
+    resarray.set_defaults(run=_resarray)
+
+    guardring = prim.add_parser("guardring", help="tap ring around the top cell of a GDS file")
+    guardring.add_argument("--kit", required=True)
+    guardring.add_argument("--around", required=True, metavar="FILE.gds")
+    guardring.add_argument("--kind", choices=KINDS, default="ptap")
+    guardring.add_argument("--width", type=float, default=0.5, help="ring width in um")
+    guardring.add_argument("--net", default="SUB")
+    guardring.add_argument("--out", default=".")
+    guardring.set_defaults(run=_guardring)
+    return top
+
+
+def main(argv=None):
+    args = parser().parse_args(argv)
+    try:
+        written = args.run(args)
+    except NavapError as err:
+        print(f"navap: error: {err}", file=sys.stderr)
+        return 1
+    for path in written:
+        print(path)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

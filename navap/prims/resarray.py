@@ -1,0 +1,326 @@
+import math
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from navap.analysis.polyres import strip_length_um
+from navap.errors import NavapError
+from navap.layout import Drawing, shifted
+from navap.prims.guardring import GuardRing
+from navap.views import lef_text, write_gds, write_views
+
+GROUP = re.compile(r"^([A-Za-z][A-Za-z0-9_]*):([0-9]+)s$")
+DUMMY = "dummy"
+MIN_BODY_UM2 = 100.0        # body area of one unit, for the R1/R2 ratio budget
+MAX_STRIP_UM = 250.0
+
+# ROUTING CHANNEL
+TRACK_WIDTH = 0.8
+TRACK_SPACE = 0.4
+CHANNEL_MARGIN = 0.3
+PIN_LENGTH = 2.0
+
+
+def parse_groups(text):
+    """'R1:4s,R2:2s' -> [('R1', 4), ('R2', 2)]."""
+    if not isinstance(text, str) or not text.strip():
+        raise NavapError("groups must be given as NAME:COUNTs, for example R1:4s,R2:2s")
+    groups = []
+    for item in text.split(","):
+        match = GROUP.match(item.strip())
+        if not match:
+            raise NavapError(f"cannot read group '{item.strip()}': write NAME:COUNTs, for example R1:4s")
+        name, count = match.group(1), int(match.group(2))
+        if count < 1:
+            raise NavapError(f"group {name} has no units")
+        if name in (g for g, _ in groups):
+            raise NavapError(f"group {name} is listed twice")
+        if name.upper() in ("SUB", DUMMY.upper()):
+            raise NavapError(f"group name {name} is reserved")
+        groups.append((name, count))
+    return groups
+
+
+def centroid_pattern(groups):
+    """Unit order of one row, mirror-symmetric about its centre.
+
+    Groups are sorted first so the pattern does not depend on the order they were listed in.
+    """
+    ordered = sorted(groups, key=lambda g: (-g[1], g[0]))
+    odd = [name for name, count in ordered if count % 2]
+    if len(odd) > 1:
+        raise NavapError(f"a common centroid row holds at most one group with an odd count; "
+                         f"{', '.join(odd)} are odd")
+    halves = [(name, count // 2) for name, count in ordered if count // 2]
+    half = _interleave(halves)
+    middle = odd[:1]
+    return half + middle + half[::-1]
+
+
+def _interleave(groups):
+    """Spread each group evenly over the sequence (largest lag first)."""
+    total = sum(count for _, count in groups)
+    placed = {name: 0 for name, _ in groups}
+    order = []
+    for step in range(total):
+        lag = [((step + 1) * count / total - placed[name], count, name) for name, count in groups
+               if placed[name] < count]
+        _, _, name = max(lag, key=lambda item: (round(item[0], 9), item[1], [-ord(c) for c in item[2]]))
+        placed[name] += 1
+        order.append(name)
+    return order
+
+
+def plain_pattern(groups):
+    return [name for name, count in groups for _ in range(count)]
+
+
+@dataclass
+class ResArray:
+    kit: object
+    unit_ohm: float
+    groups: str
+    centroid: bool = True
+    strips: int = 5
+    strip_w_um: float = 5.73
+    dummies: bool = True
+    ring: bool = True
+    name: str = ""
+    group_list: list = field(init=False)
+    strip_l_um: float = field(init=False)
+
+    def __post_init__(self):
+        kit = self.kit
+        if kit.devices.get("resistor") != "sky130_fd_pr__res_xhigh_po":
+            raise NavapError(f"ResArray draws SKY130 res_xhigh_po units; kit {kit.name} is not drawn yet")
+        self.group_list = parse_groups(self.groups)
+        if not isinstance(self.strips, int) or self.strips < 1:
+            raise NavapError("strips must be a positive whole number")
+        try:
+            self.unit_ohm = float(self.unit_ohm)
+        except (TypeError, ValueError):
+            raise NavapError(f"unit value '{self.unit_ohm}' is not a number") from None
+        if not self.unit_ohm > 0:
+            raise NavapError("unit value must be positive")
+        self.strip_l_um = strip_length_um(kit, self.strip_w_um, self.unit_ohm * self.strips)
+        body = self.strips * self.strip_w_um * self.strip_l_um
+        if body < MIN_BODY_UM2:
+            raise NavapError(f"a {self.unit_ohm:g} Ohm unit of {self.strips} strips has {body:.1f} um2 of body, "
+                             f"below {MIN_BODY_UM2:g} um2; use more strips")
+        if self.strip_l_um > MAX_STRIP_UM:
+            raise NavapError(f"a {self.unit_ohm:g} Ohm unit needs strips {self.strip_l_um:.1f} um long, "
+                             f"above {MAX_STRIP_UM:g} um; use fewer strips")
+        if not self.name:
+            tag = "_".join(f"{name}x{count}" for name, count in self.group_list)
+            self.name = f"RESARRAY_{tag}_{round(self.unit_ohm)}{'_CC' if self.centroid else ''}"
+        elif not self.name.startswith("RESARRAY_"):
+            raise NavapError(f"a resistor array cell name must start with RESARRAY_, not '{self.name}'")
+
+    # PLAN
+
+    @property
+    def pattern(self):
+        row = centroid_pattern(self.group_list) if self.centroid else plain_pattern(self.group_list)
+        return ([DUMMY] + row + [DUMMY]) if self.dummies else row
+
+    @property
+    def device(self):
+        width = f"{self.strip_w_um:.2f}".replace(".", "p")
+        return self.kit.resistor["subckt"].format(w=width)
+
+    def connections(self):
+        """Series chains: per unit slot, the net at its bottom and top head."""
+        slots = {}
+        for name, count in self.group_list:
+            positions = [i for i, g in enumerate(self.pattern) if g == name]
+            nets = [f"{name}P"] + [f"{name}_{k}" for k in range(1, count)] + [f"{name}N"]
+            for k, position in enumerate(positions):
+                low, high = nets[k], nets[k + 1]
+                slots[position] = (low, high) if k % 2 == 0 else (high, low)
+        for position, group in enumerate(self.pattern):
+            if group == DUMMY:
+                slots[position] = ("SUB", "SUB")
+        return [slots[i] for i in range(len(self.pattern))]
+
+    def ports(self):
+        return [f"{name}{end}" for name, _ in self.group_list for end in ("P", "N")] + ["SUB"]
+
+    # SPICE
+
+    def spice(self):
+        lines = [f".subckt {self.name} {' '.join(self.ports())}"]
+        for position, (bottom, top) in enumerate(self.connections()):
+            group = self.pattern[position]
+            for strip in range(self.strips):
+                lines.append(f"xr{position}_{strip} {bottom} {top} SUB {self.device} l={self.strip_l_um:.3f}")
+        lines.append(f".ends {self.name}")
+        return "\n".join(lines) + "\n"
+
+    # LAYOUT
+
+    def _tracks(self, side, centres):
+        """Assign each span of one side to a routing track; returns (net, x1, x2, track)."""
+        spans = {}
+        for position, nets in enumerate(self.connections()):
+            net = nets[0] if side == "bottom" else nets[1]
+            if net == "SUB":
+                continue
+            spans.setdefault(net, []).append(centres[position])
+        placed = []
+        ends = []
+        for net, xs in sorted(spans.items(), key=lambda item: min(item[1])):
+            x1 = min(xs) - (PIN_LENGTH / 2 if len(xs) == 1 else TRACK_WIDTH / 2)
+            x2 = max(xs) + (PIN_LENGTH / 2 if len(xs) == 1 else TRACK_WIDTH / 2)
+            for track, end in enumerate(ends):
+                if end + 1.0 <= x1:
+                    ends[track] = x2
+                    break
+            else:
+                track = len(ends)
+                ends.append(x2)
+            placed.append((net, x1, x2, track, xs))
+        return placed, len(ends)
+
+    def draw(self, drawing, cell=None):
+        kit = self.kit
+        w = self.strip_w_um
+        length = self.strip_l_um
+        head = kit.resistor["head_length_um"]
+        gap = kit.rule("res_to_poly")
+        ring_width = 0.5
+        ring_gap = kit.rule("res_to_diff")
+
+        pitch = w + gap
+        unit_width = self.strips * w + (self.strips - 1) * gap
+        slots = len(self.pattern)
+        margin = max(kit.rule("implant_tap_enclosure"), kit.rule("res_implant_enclosure"))
+        base = margin + (ring_width if self.ring else 0.0)
+        x0 = base + (ring_gap if self.ring else 0.0)
+        lefts = [x0 + i * (unit_width + gap) for i in range(slots)]
+        centres = [kit.snap(left + unit_width / 2 - kit.grid_um / 2) for left in lefts]
+
+        bottom_spans, bottom_tracks = self._tracks("bottom", centres)
+        top_spans, top_tracks = self._tracks("top", centres)
+        channel = lambda tracks: 2 * CHANNEL_MARGIN + tracks * TRACK_WIDTH + max(tracks - 1, 0) * TRACK_SPACE
+        below = max(ring_gap, channel(bottom_tracks))
+        above = max(ring_gap, channel(top_tracks))
+        y_body = base + below + head
+        y_top = y_body + length
+        x_end = lefts[-1] + unit_width
+
+        # STRIPS
+        for left in lefts:
+            for strip in range(self.strips):
+                sx = left + strip * pitch
+                self._strip(drawing, sx, y_body, cell)
+            drawing.box("met1", left + 0.02, y_body - head + 0.06, left + unit_width - 0.02, y_body + 0.025, cell)
+            drawing.box("met1", left + 0.02, y_top - 0.025, left + unit_width - 0.02, y_top + head - 0.06, cell)
+
+        # IMPLANTS
+        grow = kit.rule("res_implant_enclosure")
+        drawing.box("urpm", x0 - grow, y_body - head - grow, x_end + grow, y_top + head + grow, cell)
+        grow = kit.rule("res_psd_enclosure")
+        drawing.box("psdm", x0 - grow, y_body - head - grow, x_end + grow, y_top + head + grow, cell)
+
+        # ROUTING
+        ring_inner = (x0 - ring_gap, y_body - head - below, x_end + ring_gap, y_top + head + above)
+        pins = {}
+        for side, spans in (("bottom", bottom_spans), ("top", top_spans)):
+            sense = -1 if side == "bottom" else 1
+            edge = (y_body - head) if side == "bottom" else (y_top + head)
+            bus = (y_body - head + 0.06) if side == "bottom" else (y_top + head - 0.06)
+            for net, x1, x2, track, xs in spans:
+                near = edge + sense * (CHANNEL_MARGIN + track * (TRACK_WIDTH + TRACK_SPACE))
+                far = near + sense * TRACK_WIDTH
+                drawing.box("met2", x1, near, x2, far, cell)
+                for x in xs:
+                    drawing.box("met1", x - TRACK_WIDTH / 2, bus - sense * 0.5, x + TRACK_WIDTH / 2, far, cell)
+                    self._vias(drawing, x - TRACK_WIDTH / 2, min(near, far), x + TRACK_WIDTH / 2, max(near, far), cell)
+                if len(xs) == 1:
+                    pins[net] = [("met2", (x1, min(near, far), x2, max(near, far)))]
+            if self.dummies and self.ring:
+                ring_edge = ring_inner[1] - ring_width / 2 if side == "bottom" else ring_inner[3] + ring_width / 2
+                for position, group in enumerate(self.pattern):
+                    if group == DUMMY:
+                        x = centres[position]
+                        drawing.box("met1", x - TRACK_WIDTH / 2, bus - sense * 0.5, x + TRACK_WIDTH / 2, ring_edge, cell)
+
+        if self.ring:
+            ring = GuardRing(kit, ring_inner, kind="ptap", width_um=ring_width, net="SUB")
+            pins["SUB"] = ring.draw(drawing, cell)
+
+            # one p+ implant over ring and strips, since the gap between the two would be below psdm.1
+            grow = kit.rule("implant_tap_enclosure")
+            ox1, oy1, ox2, oy2 = ring.outer
+            drawing.box("psdm", ox1 - grow, oy1 - grow, ox2 + grow, oy2 + grow, cell)
+        return pins
+
+    def _strip(self, drawing, x, y_body, cell):
+        kit = self.kit
+        w = self.strip_w_um
+        length = self.strip_l_um
+        head = kit.resistor["head_length_um"]
+        y_top = y_body + length
+        drawing.box("poly", x, y_body - head, x + w, y_top + head, cell)
+        drawing.box("polyres", x, y_body, x + w, y_top, cell)
+        grow = kit.rule("res_npc_enclosure")
+        drawing.box("npc", x - grow, y_body - head - grow, x + w + grow, y_top + head + grow, cell)
+
+        # HEAD CONTACTS
+        width = kit.rule("res_cont_width")
+        contact = kit.rule("res_cont_length")
+        pitch = kit.resistor["contact_pitch_um"]
+        count = int(math.floor((w - 0.16 + pitch - width) / pitch + 1e-9))
+        span = (count - 1) * pitch + width
+        start = kit.snap(x + (w - span) / 2 - kit.grid_um / 2)
+        for k in range(count):
+            cx = start + k * pitch
+            drawing.box("licon", cx, y_top, cx + width, y_top + contact, cell)
+            drawing.box("licon", cx, y_body - contact, cx + width, y_body, cell)
+        enclosure = kit.rule("local_cont_enclosure")
+        drawing.box("li", x, y_top - enclosure, x + w, y_top + head, cell)
+        drawing.box("li", x, y_body - head, x + w, y_body + enclosure, cell)
+        for y1, y2 in ((y_top, y_top + contact), (y_body - contact, y_body)):
+            drawing.cuts("mcon", x + 0.1, y1, x + w - 0.1, y2, kit.rule("mcon_size"), kit.rule("mcon_space"), cell)
+
+    def _vias(self, drawing, x1, y1, x2, y2, cell):
+        margin = self.kit.rule("met1_via1_enclosure")
+        drawing.cuts("via1", x1 + margin, y1 + margin, x2 - margin, y2 - margin,
+                     self.kit.rule("via1_size"), self.kit.rule("via1_space"), cell)
+
+    # VIEWS
+
+    def build(self, top=None):
+        """Drawing with the array at the origin; `top` wraps it in a cell of that name."""
+        drawing = Drawing(self.kit, top or self.name)
+        if top:
+            inner = drawing.layout.create_cell(self.name)
+            pins = self.draw(drawing, inner)
+            drawing.top.insert(_instance(inner))
+        else:
+            pins = self.draw(drawing)
+        pins = shifted(pins, *drawing.to_origin())
+        for net, shapes in pins.items():
+            metal, box = shapes[0] if net != "SUB" else shapes[2]
+            drawing.box(f"{metal}_pin", *box)
+            drawing.label(f"{metal}_label", net, (box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
+        return drawing, pins
+
+    def write(self, spice=None, gds=None, lef=None, top=None):
+        drawing, pins = self.build(top)
+        text = self.spice()
+        if top:
+            text += f".subckt {top} {' '.join(self.ports())}\nx1 {' '.join(self.ports())} {self.name}\n.ends {top}\n"
+        views = {}
+        if spice:
+            views[spice] = lambda path: Path(path).write_text(text)
+        if gds:
+            views[gds] = lambda path: write_gds(drawing, path)
+        if lef:
+            views[lef] = lambda path: Path(path).write_text(lef_text(drawing, pins))
+        write_views(views)
+
+
+def _instance(cell):
+    import klayout.db as db
+    return db.CellInstArray(cell.cell_index(), db.Trans())

@@ -1,0 +1,58 @@
+import klayout.db as db
+import pytest
+
+from navap.errors import NavapError
+from navap.kits import load
+from navap.prims.guardring import GuardRing, around
+from navap.prims.resarray import ResArray
+
+
+@pytest.fixture(scope="module")
+def kit():
+    return load("sky130")
+
+
+def read(path, kit, name):
+    layout = db.Layout()
+    layout.read(str(path))
+    return db.Region(layout.top_cell().begin_shapes_rec(layout.layer(*kit.layer(name)))).merged(), layout
+
+
+@pytest.mark.parametrize("kind", ["ptap", "ntap"])
+def test_ring_closed(kit, tmp_path, kind):
+    ring = GuardRing(kit, (0, 0, 20, 10), kind=kind)
+    ring.write(gds=tmp_path / "r.gds", spice=tmp_path / "r.spice", lef=tmp_path / "r.lef")
+    tap, layout = read(tmp_path / "r.gds", kit, "tap")
+    assert tap.count() == 1
+    polygon = next(tap.each())
+    assert polygon.holes() == 1
+    assert polygon.bbox().width() * layout.dbu == pytest.approx(21.0)
+    well, _ = read(tmp_path / "r.gds", kit, "nwell")
+    assert (well.count() == 1) == (kind == "ntap")
+    assert ".subckt GUARDRING" in (tmp_path / "r.spice").read_text()
+
+
+def test_ring_input(kit):
+    with pytest.raises(NavapError, match="kind"):
+        GuardRing(kit, (0, 0, 10, 10), kind="dnw")
+    with pytest.raises(NavapError, match="inner box"):
+        GuardRing(kit, (0, 0, 0, 10))
+    # a licon with its tap enclosure needs 0.17 + 2 x 0.12 = 0.41 um
+    with pytest.raises(NavapError, match="holds a contact"):
+        GuardRing(kit, (0, 0, 10, 10), width_um=0.40)
+    GuardRing(kit, (0, 0, 10, 10), width_um=0.41)
+
+
+def test_around_clears_resistor(kit, tmp_path):
+    array = ResArray(kit, 1250, "R1:4s,R2:2s", ring=False)
+    array.write(gds=tmp_path / "a.gds")
+    ring = around(kit, tmp_path / "a.gds")
+    poly, layout = read(tmp_path / "a.gds", kit, "poly")
+    box = poly.bbox()
+    x1, y1, x2, y2 = ring.inner
+    dbu = layout.dbu
+    gaps = [box.left * dbu - x1, box.bottom * dbu - y1, x2 - box.right * dbu, y2 - box.top * dbu]
+    assert min(gaps) >= kit.rule("res_to_diff") - 1e-9
+    # the sides have only poly to clear; above and below lie the routing channels
+    assert gaps[0] == pytest.approx(kit.rule("res_to_diff"), abs=kit.grid_um)
+    assert gaps[2] == pytest.approx(kit.rule("res_to_diff"), abs=kit.grid_um)

@@ -1,0 +1,150 @@
+import dataclasses
+import os
+from pathlib import Path
+from types import SimpleNamespace
+
+import pytest
+
+import navap.kits as kits
+from navap.errors import KitError
+
+KIT_NAMES = ["sky130", "ihp-sg13g2"]
+KIT_DIR = Path(kits.__file__).parent
+
+
+@pytest.fixture(params=KIT_NAMES)
+def kit(request):
+    return kits.load(request.param)
+
+
+def load_text(monkeypatch, tmp_path, text):
+    """Load `text` as the data of a kit called nokit."""
+    (tmp_path / "nokit.toml").write_text(text)
+    monkeypatch.setitem(kits.KNOWN, "nokit", "nokit.toml")
+    monkeypatch.setattr(kits, "resources", SimpleNamespace(files=lambda package: tmp_path))
+    return kits.load("nokit")
+
+
+# LOADING
+
+def test_names_lists_both_kits():
+    assert kits.names() == sorted(KIT_NAMES)
+
+
+def test_kit_loads(kit):
+    assert kit.name in KIT_NAMES
+    assert kit.supply_v > 0
+    assert kit.dbu_um == 0.001
+    assert kit.grid_um == 0.005
+
+
+def test_process_folder_exists(kit):
+    root = os.environ.get("PDK_ROOT")
+    assert root, "PDK_ROOT is not set"
+    assert (Path(root) / kit.process).is_dir()
+
+
+def test_sg13g2_values():
+    kit = kits.load("ihp-sg13g2")
+    assert kit.process == "ihp-sg13g2"
+    assert kit.supply_v == 1.2
+    assert kit.rule("cont_size") == 0.16
+    assert kit.rule_name("ptap_reach") == "LU.b"
+    assert kit.layer("licon") == kit.layer("cont") == (6, 0)
+    assert kit.devices["capacitor"] == "cap_cmim"
+
+
+# FROZEN DATA
+
+def test_kit_fields_are_frozen(kit):
+    with pytest.raises(dataclasses.FrozenInstanceError):
+        kit.grid_um = 0.001
+
+
+def test_kit_tables_are_frozen(kit):
+    with pytest.raises(TypeError):
+        kit.rules[next(iter(kit.rules))] = 1.0
+    with pytest.raises(TypeError):
+        kit.layers["met1"] = (0, 0)
+    with pytest.raises(TypeError):
+        kit.roles["met1_width"] = "nokit"
+    with pytest.raises(TypeError):
+        kit.corners["tt"]["process"] = "nokit"
+
+
+# CONTENTS
+
+def test_every_role_resolves_to_a_float(kit):
+    for role in kit.roles:
+        assert isinstance(kit.rule(role), float), role
+
+
+def test_layers_are_integer_pairs(kit):
+    for name, layer in kit.layers.items():
+        assert isinstance(layer, tuple) and len(layer) == 2, name
+        assert all(type(number) is int for number in layer), name
+
+
+def test_devices_and_corners(kit):
+    assert set(kit.devices) >= {"nmos", "pmos", "resistor", "capacitor"}
+    assert set(kit.corners) >= {"tt", "ss", "ff"}
+
+
+def test_missing_layer_and_role(kit):
+    with pytest.raises(KitError, match="no layer"):
+        kit.layer("nokit")
+    with pytest.raises(KitError, match="no rule"):
+        kit.rule("nokit")
+
+
+# GRID
+
+@pytest.mark.parametrize("value, snapped", [
+    (0.0, 0.0),
+    (0.15, 0.15),
+    (0.151, 0.155),
+    (0.154, 0.155),
+    (1.2349, 1.235),
+    (2.0, 2.0),
+])
+def test_snap_rounds_up(kit, value, snapped):
+    assert kit.snap(value) == pytest.approx(snapped, abs=1e-9)
+    assert kit.snap(value) >= value - 1e-9
+
+
+# BAD INPUT
+
+def test_unknown_kit_names_the_known_ones():
+    with pytest.raises(KitError) as caught:
+        kits.load("nokit")
+    for name in KIT_NAMES:
+        assert name in str(caught.value)
+
+
+def test_garbled_toml_fails(monkeypatch, tmp_path):
+    text = (KIT_DIR / "ihp-sg13g2.toml").read_text()
+    garbled = text.replace('"Cnt.a" = 0.16', '"Cnt.a" = = 0.16', 1)
+    assert garbled != text
+    with pytest.raises(KitError, match="cannot read"):
+        load_text(monkeypatch, tmp_path, garbled)
+
+
+def test_truncated_toml_fails(monkeypatch, tmp_path):
+    text = (KIT_DIR / "sky130.toml").read_text()
+    with pytest.raises(KitError, match="cannot read"):
+        load_text(monkeypatch, tmp_path, text[: text.index("[rules]")])
+
+
+def test_role_without_rule_fails(monkeypatch, tmp_path):
+    text = (KIT_DIR / "ihp-sg13g2.toml").read_text()
+    broken = text.replace('cont_size = "Cnt.a"', 'cont_size = "Cnt.z"', 1)
+    assert broken != text
+    with pytest.raises(KitError, match="undefined rules"):
+        load_text(monkeypatch, tmp_path, broken)
+
+
+def test_copy_loads_unchanged(monkeypatch, tmp_path):
+    original = kits.load("ihp-sg13g2")
+    copy = load_text(monkeypatch, tmp_path, (KIT_DIR / "ihp-sg13g2.toml").read_text())
+    assert copy.rules == original.rules
+    assert copy.roles == original.roles

@@ -1,0 +1,129 @@
+import re
+
+import klayout.db as db
+import pytest
+
+from navap.errors import NavapError
+from navap.kits import load
+from navap.prims.resarray import MIN_BODY_UM2, ResArray, centroid_pattern, parse_groups
+
+
+@pytest.fixture(scope="module")
+def kit():
+    return load("sky130")
+
+
+# GROUP PARSER
+
+def test_groups_read():
+    assert parse_groups("R1:4s,R2:2s") == [("R1", 4), ("R2", 2)]
+    assert parse_groups(" R1:4s , R2:2s ") == [("R1", 4), ("R2", 2)]
+
+
+@pytest.mark.parametrize("text", ["", "R1", "R1:4", "R1:4x", "R1:s", "1R:4s", "R1:4s,", "R1:4s;R2:2s",
+                                  "R1:-2s", "R1:2.5s", "R1:4s,R1:2s", "R1:0s", "SUB:2s", None])
+def test_groups_garbled(text):
+    with pytest.raises(NavapError):
+        parse_groups(text)
+
+
+# CENTROID PATTERN
+
+@pytest.mark.parametrize("groups", [[("R1", 4), ("R2", 2)], [("A", 2), ("B", 2)], [("A", 3), ("B", 2)],
+                                    [("A", 6), ("B", 4), ("C", 2)], [("A", 1)]])
+def test_centroid_symmetric(groups):
+    row = centroid_pattern(groups)
+    assert row == row[::-1]
+    for name, count in groups:
+        places = [i for i, g in enumerate(row) if g == name]
+        assert len(places) == count
+        assert sum(places) / count == pytest.approx((len(row) - 1) / 2)
+
+
+def test_centroid_order_free():
+    assert centroid_pattern([("R1", 4), ("R2", 2)]) == centroid_pattern([("R2", 2), ("R1", 4)])
+    assert centroid_pattern([("A", 2), ("B", 4), ("C", 2)]) == centroid_pattern([("C", 2), ("A", 2), ("B", 4)])
+
+
+def test_centroid_r1r2():
+    assert centroid_pattern([("R1", 4), ("R2", 2)]) == ["R1", "R2", "R1", "R1", "R2", "R1"]
+
+
+def test_centroid_two_odd_groups():
+    with pytest.raises(NavapError, match="odd"):
+        centroid_pattern([("A", 3), ("B", 1)])
+
+
+# UNIT SIZING
+
+def test_unit_body_area(kit):
+    array = ResArray(kit, 1250, "R1:4s,R2:2s")
+    assert array.strips * array.strip_w_um * array.strip_l_um >= MIN_BODY_UM2
+
+
+def test_body_area_limit(kit):
+    # single strips of 6.1 and 6.25 kOhm have 99.1 and 101.6 um2 of body
+    with pytest.raises(NavapError, match="um2 of body"):
+        ResArray(kit, 6100, "R1:1s", strips=1)
+    ResArray(kit, 6250, "R1:1s", strips=1)
+
+
+@pytest.mark.parametrize("unit, strips", [(0, 5), (-1250, 5), ("abc", 5), (50, 5), (1250, 0), (400e3, 5)])
+def test_unit_cannot_be_drawn(kit, unit, strips):
+    with pytest.raises(NavapError):
+        ResArray(kit, unit, "R1:4s", strips=strips)
+
+
+def test_dummies_at_row_ends(kit):
+    array = ResArray(kit, 1250, "R1:4s,R2:2s")
+    assert array.pattern[0] == array.pattern[-1] == "dummy"
+    assert array.connections()[0] == array.connections()[-1] == ("SUB", "SUB")
+
+
+def test_series_chains(kit):
+    array = ResArray(kit, 1250, "R1:4s,R2:2s")
+    for name, count in array.group_list:
+        nets = [pair for pair, group in zip(array.connections(), array.pattern) if group == name]
+        ends = [net for pair in nets for net in pair]
+        assert ends.count(f"{name}P") == 1 and ends.count(f"{name}N") == 1
+        inner = [net for net in ends if net not in (f"{name}P", f"{name}N")]
+        assert sorted(set(inner)) == [f"{name}_{k}" for k in range(1, count)]
+        assert all(inner.count(net) == 2 for net in set(inner))
+
+
+# SPICE AGAINST GDS
+
+def test_spice_and_gds_agree(kit, tmp_path):
+    array = ResArray(kit, 1250, "R1:4s,R2:2s")
+    spice, gds = tmp_path / "a.spice", tmp_path / "a.gds"
+    array.write(spice=spice, gds=gds)
+
+    lines = [line for line in spice.read_text().splitlines() if line.startswith("xr")]
+    lengths = {float(re.search(r"l=([0-9.]+)", line).group(1)) for line in lines}
+    widths = {re.search(r"res_xhigh_po_(\w+)", line).group(1) for line in lines}
+
+    layout = db.Layout()
+    layout.read(str(gds))
+    bodies = list(db.Region(layout.top_cell().begin_shapes_rec(layout.layer(*kit.layer("polyres")))).each())
+    sizes = {(round(p.bbox().width() * layout.dbu, 3), round(p.bbox().height() * layout.dbu, 3)) for p in bodies}
+
+    assert len(bodies) == len(lines) == len(array.pattern) * array.strips
+    assert sizes == {(5.73, lengths.pop())}
+    assert widths == {"5p73"}
+
+
+def test_gds_at_origin(kit, tmp_path):
+    array = ResArray(kit, 1250, "R1:4s,R2:2s")
+    array.write(gds=tmp_path / "a.gds", lef=tmp_path / "a.lef", top="rarray")
+    layout = db.Layout()
+    layout.read(str(tmp_path / "a.gds"))
+    box = layout.top_cell().dbbox()
+    assert (box.left, box.bottom) == (0, 0)
+    assert f"SIZE {box.right:.3f} BY {box.top:.3f}" in (tmp_path / "a.lef").read_text()
+
+
+def test_strip_length_limit(kit):
+    # five strips of 17.5 and 17.6 kOhm units are 249.4 and 250.8 um long
+    ResArray(kit, 17500, "R1:1s")
+    with pytest.raises(NavapError, match="strips .* long"):
+        ResArray(kit, 17600, "R1:1s")

@@ -1,0 +1,55 @@
+# navap
+
+navap draws matched analog layout primitives (common-centroid pairs, interdigitated mirrors, unit-resistor and MiM arrays, guard rings) with klayout.db from kit rules, and assembles analog blocks from them on SKY130 and IHP SG13G2. Each primitive is a dataclass that writes its SPICE subcircuit, GDS and LEF from one description. The first block is a quadrature phase shifter: a VCII+ first-order all-pass filter and a continuous-time comparator.
+
+So far the R1/R2 resistor array (`rarray`) is drawn on SKY130 and signed off. Everything still open is listed in `signoff/pending`.
+
+## Set-up
+
+Python 3.11 or newer, with the kits under `$PDK_ROOT` and ngspice, Magic and Netgen on `PATH`.
+
+```sh
+python3 -m venv .venv && .venv/bin/pip install -e '.[test]'
+make build PYTHON=.venv/bin/python     # every SKY130 view into build/sky130/
+make check PYTHON=.venv/bin/python     # the tests, as .ci/run calls them
+```
+
+`make signoff KIT=sky130` builds and then runs `signoff run signoff/sky130.toml`. `.ci/run` installs what it needs, runs the tests, builds, runs signoff on every kit's configuration and prints `signoff/pending`.
+
+## Sign-off
+
+The project needs the `signoff` command, which is installed on the design machines and in CI. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list.
+
+## Command line
+
+```sh
+navap prim resarray --kit sky130 --unit 1.25k --groups R1:4s,R2:2s --centroid --out build/prims
+navap prim guardring --kit sky130 --around build/prims/resarray_r1x4_r2x2_1250_cc.gds --out build/prims
+```
+
+A group is `NAME:COUNTs`, a series chain of COUNT units. Values take SI suffixes (`1.25k`, `2meg`). Bad input is reported on stderr with exit status 1, and no file is written.
+
+## Python
+
+```python
+import navap
+kit = navap.kits.load("sky130")
+array = navap.prims.ResArray(kit, unit_ohm=1250, groups="R1:4s,R2:2s", centroid=True)
+array.write(spice="a.spice", gds="a.gds", lef="a.lef")
+```
+
+## Packages
+
+klayout (klayout.db), numpy and sympy come from PyPI at the versions pinned in `pyproject.toml`, and pytest for the tests. ngspice, Magic, Netgen and OpenVAF are used as installed. Every package that the statement of work names is served, so none is replaced.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| `navap/kits` | kit data, one TOML file per kit |
+| `navap/prims` | primitives |
+| `navap/analysis` | own calculations (poly resistor model) |
+| `benches` | ngspice decks that signoff runs |
+| `signoff` | configuration, locked limits and the pending list |
+| `tests` | pytest, with own inputs in `tests/cases`, planted faults in `tests/faults` |
+| `doc` | design notes and the design-review table |
