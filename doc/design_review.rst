@@ -170,7 +170,7 @@ revises the fo budget in the architecture, section Non-ideal model.
      - Row allpass_fo_track_hot_low_rc at the corner ss_hot_lowrc of the
        SKY130 configuration (pending, the all-pass is not built yet). The
        missing body TC is the listed miss test_body_tc_in_ngspice, so the
-       hot budget must also be worked by hand from the model card.
+       hot fo budget must also be computed from the model card.
    * - S2
      - No bench puts the source's 2 pF on IIN. Driven by a current source,
        the Y loop has two integrations, and 2 pF lowers its natural
