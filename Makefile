@@ -6,7 +6,7 @@ CONFIG_ihp-sg13g2 = signoff/sg13g2.toml
 # sources of this tree win over an installed copy, so a planted fault takes effect
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: build signoff test check clean
+.PHONY: build signoff test check clean check-rings
 
 build:
 	$(PYTHON) -m navap.build --kit $(KIT) --out build/$(KIT)
@@ -22,3 +22,6 @@ check: test
 
 clean:
 	rm -rf build
+
+check-rings:
+	$(PYTHON) -m navap.checks.rings --kit $(KIT) build/$(KIT)/*.gds

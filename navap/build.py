@@ -4,6 +4,8 @@ from pathlib import Path
 
 from navap import kits
 from navap.errors import NavapError
+from navap.prims.guardring import Ringed
+from navap.prims.matched import DiffPair, Mirror
 from navap.prims.resarray import ResArray
 
 # R1 = 4 units, R2 = 2 units of 1.25 kOhm in one interleaved array
@@ -14,7 +16,13 @@ def cells(kit):
     """Every signed-off cell of a kit, by cell name."""
     if kit.name != "sky130":
         raise NavapError(f"no cells are drawn for kit {kit.name} yet")
-    return {"rarray": ResArray(kit, **RARRAY)}
+    return {
+        "rarray": ResArray(kit, **RARRAY),
+        "diffpair_abba": DiffPair(kit, w_um=4.0, l_um=1.0, fingers=4, pattern="ABBA", dummies=2),
+        "diffpair_abba_p": DiffPair(kit, w_um=4.0, l_um=1.0, fingers=4, pattern="ABBA", dummies=2, polarity="pmos"),
+        "mirror_1to2": Mirror(kit, ratio="1:2", w_um=12.0, l_um=6.0, interdigitate=True),
+        "guardring_pair": Ringed(DiffPair(kit, w_um=4.0, l_um=1.0, fingers=4, pattern="ABBA", dummies=2), dnw=True),
+    }
 
 
 def build(kit_name, out):

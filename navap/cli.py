@@ -6,6 +6,7 @@ from pathlib import Path
 from navap import kits
 from navap.errors import NavapError
 from navap.prims.guardring import KINDS, around
+from navap.prims.matched import DiffPair, Mirror
 from navap.prims.resarray import ResArray
 
 SI = {"": 1.0, "m": 1e-3, "k": 1e3, "meg": 1e6, "M": 1e6, "g": 1e9, "G": 1e9}
@@ -32,9 +33,30 @@ def _resarray(args):
     return [f"{stem}.{ext}" for ext in ("spice", "gds", "lef")]
 
 
+def _written(primitive, out):
+    stem = Path(out) / primitive.name.lower()
+    primitive.write(spice=f"{stem}.spice", gds=f"{stem}.gds", lef=f"{stem}.lef")
+    return [f"{stem}.{ext}" for ext in ("spice", "gds", "lef")]
+
+
+def _diffpair(args):
+    kit = kits.load(args.kit)
+    pair = DiffPair(kit, w_um=args.w, l_um=args.l, fingers=args.fingers, pattern=args.pattern,
+                    dummies=args.dummies, rows=args.rows, polarity=args.polarity)
+    return _written(pair, args.out)
+
+
+def _mirror(args):
+    kit = kits.load(args.kit)
+    mirror = Mirror(kit, ratio=args.ratio, l_um=args.l, w_um=args.w, interdigitate=args.interdigitate,
+                    dummies=args.dummies, polarity=args.polarity)
+    return _written(mirror, args.out)
+
+
 def _guardring(args):
     kit = kits.load(args.kit)
-    ring = around(kit, args.around, kind=args.kind, width_um=args.width, net=args.net)
+    ring = around(kit, args.around, kind=args.kind, width_um=args.width, net=args.net, dnw=args.dnw,
+                  well_net=args.well_net)
     out = Path(args.out)
     stem = out / ring.name.lower()
     ring.write(spice=f"{stem}.spice", gds=f"{stem}.gds", lef=f"{stem}.lef")
@@ -56,12 +78,37 @@ def parser():
     resarray.add_argument("--out", default=".")
     resarray.set_defaults(run=_resarray)
 
+    diffpair = prim.add_parser("diffpair", help="matched pair in one row with dummies and ring")
+    diffpair.add_argument("--kit", required=True)
+    diffpair.add_argument("--w", type=float, default=4.0, help="finger width in um")
+    diffpair.add_argument("--l", type=float, default=1.0, help="gate length in um")
+    diffpair.add_argument("--fingers", type=int, default=4)
+    diffpair.add_argument("--pattern", default="ABBA")
+    diffpair.add_argument("--dummies", type=int, default=2, help="dummy fingers in the row, half at each end")
+    diffpair.add_argument("--rows", type=int, default=1)
+    diffpair.add_argument("--polarity", choices=("nmos", "pmos"), default="nmos")
+    diffpair.add_argument("--out", default=".")
+    diffpair.set_defaults(run=_diffpair)
+
+    mirror = prim.add_parser("mirror", help="current mirror with integer ratio")
+    mirror.add_argument("--kit", required=True)
+    mirror.add_argument("--ratio", required=True, help="reference to outputs, such as 1:2")
+    mirror.add_argument("--w", type=float, default=4.0, help="finger width in um")
+    mirror.add_argument("--l", type=float, default=2.0, help="gate length in um")
+    mirror.add_argument("--interdigitate", action="store_true")
+    mirror.add_argument("--dummies", type=int, default=2, help="dummy fingers in the row, half at each end")
+    mirror.add_argument("--polarity", choices=("nmos", "pmos"), default="nmos")
+    mirror.add_argument("--out", default=".")
+    mirror.set_defaults(run=_mirror)
+
     guardring = prim.add_parser("guardring", help="tap ring around the top cell of a GDS file")
     guardring.add_argument("--kit", required=True)
     guardring.add_argument("--around", required=True, metavar="FILE.gds")
     guardring.add_argument("--kind", choices=KINDS, default="ptap")
     guardring.add_argument("--width", type=float, default=0.5, help="ring width in um")
     guardring.add_argument("--net", default="SUB")
+    guardring.add_argument("--dnw", action="store_true", help="deep n-well under the ring, with its n-well ring")
+    guardring.add_argument("--well-net", default="VDD", help="net of the n-well ring with --dnw")
     guardring.add_argument("--out", default=".")
     guardring.set_defaults(run=_guardring)
     return top

@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 
 import klayout.db as db
 
@@ -88,3 +89,43 @@ def shifted(pins, dx, dy):
     """Port boxes (net -> [(metal, box)]) moved by dx, dy."""
     return {net: [(metal, (x1 + dx, y1 + dy, x2 + dx, y2 + dy)) for metal, (x1, y1, x2, y2) in shapes]
             for net, shapes in pins.items()}
+
+
+GDS_HEADER = b"\x00\x06\x00\x02"
+
+
+def read_gds(path):
+    """Layout of a GDS file; a missing, garbled or non-GDS file is an error."""
+    path = Path(path)
+    if not path.is_file():
+        raise NavapError(f"no such GDS file: {path}")
+
+    # KLayout guesses the format from the content, so the GDS header record is checked first
+    with path.open("rb") as handle:
+        if handle.read(4) != GDS_HEADER:
+            raise NavapError(f"cannot read {path} as GDS: no GDS header record")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as err:
+        raise NavapError(f"cannot read {path} as GDS: {err}") from None
+    return layout
+
+
+def build_cell(kit, name, draw, body, top=None):
+    """Draw a primitive at the origin, with a pin and label per port; `top` wraps it in a cell of that name."""
+    drawing = Drawing(kit, top or name)
+    if top:
+        inner = drawing.layout.create_cell(name)
+        pins = draw(drawing, inner)
+        drawing.top.insert(db.CellInstArray(inner.cell_index(), db.Trans()))
+    else:
+        pins = draw(drawing)
+    pins = shifted(pins, *drawing.to_origin())
+
+    # the ring net takes its pin on the left side of the ring
+    for net, shapes in pins.items():
+        metal, box = shapes[2] if net == body else shapes[0]
+        drawing.box(f"{metal}_pin", *box)
+        drawing.label(f"{metal}_label", net, (box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
+    return drawing, pins

@@ -124,3 +124,17 @@ def lef_text(drawing, ports, obstruct=("li", "met1", "met2")):
                          f"{box.right * dbu:.3f} {box.top * dbu:.3f} ;")
     lines += ["  END", f"END {top.name}", "", "END LIBRARY", ""]
     return "\n".join(lines)
+
+
+def write_cell(drawing, pins, spice_text, name, ports, spice=None, gds=None, lef=None, top=None):
+    """Write the views of one primitive; `top` wraps the subcircuit in one of that name."""
+    if top:
+        spice_text += f".subckt {top} {' '.join(ports)}\nx1 {' '.join(ports)} {name}\n.ends {top}\n"
+    views = {}
+    if spice:
+        views[spice] = lambda path: Path(path).write_text(spice_text)
+    if gds:
+        views[gds] = lambda path: write_gds(drawing, path)
+    if lef:
+        views[lef] = lambda path: Path(path).write_text(lef_text(drawing, pins))
+    write_views(views)

@@ -4,8 +4,8 @@ from pathlib import Path
 import klayout.db as db
 
 from navap.errors import NavapError
-from navap.layout import Drawing, shifted
-from navap.views import lef_text, write_gds, write_views
+from navap.layout import Drawing, merged_rectangles, read_gds, shifted
+from navap.views import lef_text, write_cell, write_gds, write_views
 
 KINDS = ("ptap", "ntap")
 
@@ -18,6 +18,9 @@ class GuardRing:
     width_um: float = 0.5
     net: str = "SUB"
     name: str = "GUARDRING"
+    dnw: bool = False                            # isolate the inner p-well in deep n-well
+    well_net: str = "VDD"                        # n-tap ring around the deep n-well
+    fill: tuple = ()                             # ring implant bridged to the contents, um
 
     def __post_init__(self):
         if self.kind not in KINDS:
@@ -32,67 +35,147 @@ class GuardRing:
         if self.width_um < need - 1e-9:
             raise NavapError(f"guard ring width {self.width_um} um is below {need:.3f} um, "
                              "the least that holds a contact")
+        if self.dnw:
+            self._check_dnw()
         if not self.name.upper().startswith("GUARDRING"):
             self.name = f"GUARDRING_{self.name}"
 
+    def _check_dnw(self):
+        kit = self.kit
+        if self.kind != "ptap":
+            raise NavapError(f"a deep n-well ring isolates a p-tap ring; kind '{self.kind}' cannot take dnw")
+        if "dnwell" not in kit.layers:
+            raise NavapError(f"kit {kit.name} has no dnwell layer, so a ring cannot have a deep n-well")
+        if self.well_net == self.net:
+            raise NavapError(f"the n-well ring needs a net of its own, not '{self.net}' of the p-tap ring")
+        x1, y1, x2, y2 = self.dnwell_box
+        if min(x2 - x1, y2 - y1) < kit.rule("dnwell_width") - 1e-9:
+            raise NavapError(f"deep n-well of {x2 - x1:.3f} x {y2 - y1:.3f} um is below "
+                             f"{kit.rule_name('dnwell_width')} ({kit.rule('dnwell_width')} um)")
+
+    # GEOMETRY
+
     @property
-    def outer(self):
+    def tap_outer(self):
+        """Outer edge of the ring around `inner`, the p-tap ring when there is a deep n-well."""
         x1, y1, x2, y2 = self.inner
         w = self.width_um
         return (x1 - w, y1 - w, x2 + w, y2 + w)
 
+    @property
+    def well_box(self):
+        """Inner and outer edge of the n-well ring over the deep n-well edge."""
+        kit = self.kit
+        inside = _grow(self.tap_outer, kit.snap(kit.rule("ptap_to_nwell")))
+        width = max(kit.snap(kit.rule("nwell_dnwell_inside") + kit.rule("nwell_dnwell_outside")),
+                    kit.snap(self.width_um + 2 * kit.rule("nwell_tap_enclosure")),
+                    kit.snap(kit.rule("nwell_width")))
+        return inside, _grow(inside, width)
+
+    @property
+    def dnwell_box(self):
+        kit = self.kit
+        return _grow(self.tap_outer, kit.snap(kit.rule("ptap_to_nwell")) + kit.snap(kit.rule("nwell_dnwell_inside")))
+
+    @property
+    def well_tap(self):
+        """Inner and outer edge of the n-tap ring, placed at the outer side of its n-well."""
+        _, outside = self.well_box
+        outer = _grow(outside, -self.kit.snap(self.kit.rule("nwell_tap_enclosure")))
+        return _grow(outer, -self.width_um), outer
+
+    @property
+    def outer(self):
+        return self.well_tap[1] if self.dnw else self.tap_outer
+
     def sides(self):
         """Bottom, top, left and right pieces of the ring, corners in the first two."""
-        x1, y1, x2, y2 = self.inner
-        ox1, oy1, ox2, oy2 = self.outer
-        return [(ox1, oy1, ox2, y1), (ox1, y2, ox2, oy2), (ox1, y1, x1, y2), (x2, y1, ox2, y2)]
+        return _sides(self.inner, self.tap_outer)
+
+    # DRAWING
 
     def draw(self, drawing, cell=None):
-        """Draw the ring into `drawing`; returns its met1 pieces as port boxes."""
+        """Draw the ring into `drawing`; returns the met1 pieces of `net` as port boxes."""
+        return self.draw_nets(drawing, cell)[self.net]
+
+    def draw_nets(self, drawing, cell=None):
+        """Draw the ring into `drawing`; returns net -> met1 pieces as port boxes."""
+        pins = {self.net: self._tap_ring(drawing, cell, self.inner, self.tap_outer, self.kind, fill=self.fill)}
+        if not self.dnw:
+            return pins
+
+        drawing.box("dnwell", *self.dnwell_box, cell)
+        inside, outside = self.well_box
+        drawing.region("nwell", db.Region(drawing.dbox(*outside)) - db.Region(drawing.dbox(*inside)), cell)
+        inner, outer = self.well_tap
+        pins[self.well_net] = self._tap_ring(drawing, cell, inner, outer, "ntap", well=False)
+        return pins
+
+    def _tap_ring(self, drawing, cell, inner, outer, kind, well=True, fill=()):
         kit = self.kit
-        outer = drawing.dbox(*self.outer)
-        hole = drawing.dbox(*self.inner)
-        ring = db.Region(outer) - db.Region(hole)
+        width = outer[2] - inner[2]
+        outside = drawing.dbox(*outer)
+        hole = drawing.dbox(*inner)
+        ring = db.Region(outside) - db.Region(hole)
         drawing.region("tap", ring, cell)
 
-        implant = "psdm" if self.kind == "ptap" else "nsdm"
+        implant = "psdm" if kind == "ptap" else "nsdm"
         grow = drawing.dbu(kit.rule("implant_tap_enclosure"))
-        drawing.region(implant, db.Region(outer.enlarged(grow, grow)) - db.Region(hole.enlarged(-grow, -grow)), cell)
-        if self.kind == "ntap":
+        drawing.region(implant, db.Region(outside.enlarged(grow, grow)) - db.Region(hole.enlarged(-grow, -grow)), cell)
+        for box in fill:
+            drawing.box(implant, *box, cell)
+        if kind == "ntap" and well:
             grow = drawing.dbu(kit.rule("nwell_tap_enclosure"))
-            drawing.region("nwell", db.Region(outer.enlarged(grow, grow)) - db.Region(hole.enlarged(-grow, -grow)), cell)
+            drawing.region("nwell", db.Region(outside.enlarged(grow, grow)) - db.Region(hole.enlarged(-grow, -grow)), cell)
 
+        # CONTACTS
         drawing.region("li", ring, cell)
         drawing.region("met1", ring, cell)
-        inset = (self.width_um - kit.rule("cont_size")) / 2
-        for x1, y1, x2, y2 in self.sides():
+        inset = (width - kit.rule("cont_size")) / 2
+        margin = (width - kit.rule("mcon_size")) / 2
+        pieces = _sides(inner, outer)
+        for x1, y1, x2, y2 in pieces:
             along_x = (x2 - x1) >= (y2 - y1)
             cx1, cy1, cx2, cy2 = (x1 + inset, y1 + inset, x2 - inset, y2 - inset) if along_x else (x1 + inset, y1, x2 - inset, y2)
             drawing.cuts("licon", cx1, cy1, cx2, cy2, kit.rule("cont_size"), kit.rule("cont_space"), cell)
-            margin = (self.width_um - kit.rule("mcon_size")) / 2
             mx1, my1, mx2, my2 = (x1 + margin, y1 + margin, x2 - margin, y2 - margin) if along_x else (x1 + margin, y1 + 0.1, x2 - margin, y2 - 0.1)
             drawing.cuts("mcon", mx1, my1, mx2, my2, kit.rule("mcon_size"), kit.rule("mcon_space"), cell)
-        return [("met1", side) for side in self.sides()]
+        return [("met1", side) for side in pieces]
 
     # STANDALONE VIEWS
 
+    def ports(self):
+        return [self.net, self.well_net] if self.dnw else [self.net]
+
     def spice(self):
-        return f"* guard ring, no devices\n.subckt {self.name} {self.net}\n.ends {self.name}\n"
+        return f"* guard ring, no devices\n.subckt {self.name} {' '.join(self.ports())}\n.ends {self.name}\n"
 
     def write(self, spice=None, gds=None, lef=None):
         drawing = Drawing(self.kit, self.name)
-        pieces = shifted({self.net: self.draw(drawing)}, *drawing.to_origin())[self.net]
-        x1, y1, x2, y2 = pieces[2][1]
-        drawing.box("met1_pin", x1, y1, x2, y2)
-        drawing.label("met1_label", self.net, (x1 + x2) / 2, (y1 + y2) / 2)
+        pins = shifted(self.draw_nets(drawing), *drawing.to_origin())
+        for net, pieces in pins.items():
+            x1, y1, x2, y2 = pieces[2][1]
+            drawing.box("met1_pin", x1, y1, x2, y2)
+            drawing.label("met1_label", net, (x1 + x2) / 2, (y1 + y2) / 2)
         views = {}
         if spice:
             views[spice] = lambda path: Path(path).write_text(self.spice())
         if gds:
             views[gds] = lambda path: write_gds(drawing, path)
         if lef:
-            views[lef] = lambda path: Path(path).write_text(lef_text(drawing, {self.net: pieces}, obstruct=("li", "met1")))
+            views[lef] = lambda path: Path(path).write_text(lef_text(drawing, pins, obstruct=("li", "met1")))
         write_views(views)
+
+
+def _grow(box, by):
+    x1, y1, x2, y2 = box
+    return (round(x1 - by, 6), round(y1 - by, 6), round(x2 + by, 6), round(y2 + by, 6))
+
+
+def _sides(inner, outer):
+    x1, y1, x2, y2 = inner
+    ox1, oy1, ox2, oy2 = outer
+    return [(ox1, oy1, ox2, y1), (ox1, y2, ox2, oy2), (ox1, y1, x1, y2), (x2, y1, ox2, y2)]
 
 
 # CLEARANCES TO THE TAP INNER EDGE
@@ -121,22 +204,20 @@ def _clearances(kit, kind):
     }
 
 
-def around(kit, gds_path, kind="ptap", width_um=0.5, net="SUB"):
+def around(kit, gds_path, kind="ptap", width_um=0.5, net="SUB", dnw=False, well_net="VDD"):
     """Ring that clears every drawn layer of the top cell of a GDS file."""
     path = Path(gds_path)
-    if not path.is_file():
-        raise NavapError(f"no such GDS file: {path}")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as err:
-        raise NavapError(f"cannot read {path} as GDS: {err}") from None
+    layout = read_gds(path)
     tops = layout.top_cells()
     if len(tops) != 1:
         raise NavapError(f"{path} must hold exactly one top cell, not {len(tops)}")
-    top = tops[0]
+    return around_cell(kit, layout, tops[0], kind, width_um, net, dnw, well_net)
+
+
+def around_cell(kit, layout, top, kind="ptap", width_um=0.5, net="SUB", dnw=False, well_net="VDD"):
+    """Ring that clears every drawn layer of one cell of a layout."""
     if top.bbox().empty():
-        raise NavapError(f"top cell {top.name} of {path} is empty")
+        raise NavapError(f"cell {top.name} is empty")
 
     box = None
     for name, clearance in _clearances(kit, kind).items():
@@ -150,9 +231,64 @@ def around(kit, gds_path, kind="ptap", width_um=0.5, net="SUB"):
         grown = shapes.enlarged(clearance, clearance)
         box = grown if box is None else box + grown
     if box is None:
-        raise NavapError(f"top cell {top.name} of {path} has no layer that a ring must clear")
+        raise NavapError(f"cell {top.name} has no layer that a ring must clear")
     inner = tuple(_outward(kit, v, s) for v, s in ((box.left, -1), (box.bottom, -1), (box.right, 1), (box.top, 1)))
-    return GuardRing(kit, inner, kind=kind, width_um=width_um, net=net, name=f"GUARDRING_{top.name}")
+    ring = GuardRing(kit, inner, kind=kind, width_um=width_um, net=net, name=f"GUARDRING_{top.name}",
+                     dnw=dnw, well_net=well_net)
+    ring.fill = _implant_fill(kit, layout, top, ring)
+    return ring
+
+
+class Ringed:
+    """A primitive with a further ring drawn around it, as one cell."""
+
+    def __init__(self, primitive, top="", dnw=False, well_net="VDD"):
+        self.primitive = primitive
+        self.top = top or f"GUARDRING_{primitive.name}"
+        self.dnw = dnw
+        self.well_net = well_net
+
+    def ports(self):
+        return self.primitive.ports() + ([self.well_net] if self.dnw else [])
+
+    def write(self, spice=None, gds=None, lef=None, top=None):
+        self.top = top or self.top
+        primitive = self.primitive
+        drawing, pins = primitive.build(top=self.top)
+        ring = around_cell(primitive.kit, drawing.layout, drawing.top, net=primitive.body, dnw=self.dnw,
+                           well_net=self.well_net)
+        ring_pins = ring.draw_nets(drawing)
+        pins = shifted({**ring_pins, **pins}, *drawing.to_origin())
+        if self.dnw:
+            x1, y1, x2, y2 = pins[self.well_net][2][1]
+            drawing.box("met1_pin", x1, y1, x2, y2)
+            drawing.label("met1_label", self.well_net, (x1 + x2) / 2, (y1 + y2) / 2)
+        text = primitive.spice()
+        text += (f".subckt {self.top} {' '.join(self.ports())}\n"
+                 f"x1 {' '.join(primitive.ports())} {primitive.name}\n.ends {self.top}\n")
+        write_cell(drawing, pins, text, primitive.name, [], spice, gds, lef)
+
+
+def _implant_fill(kit, layout, top, ring):
+    """Implant that joins the ring's own to the same implant of the contents across a gap below the spacing."""
+    same, other = ("psdm", "nsdm") if ring.kind == "ptap" else ("nsdm", "psdm")
+    shapes = {}
+    for name in (same, other):
+        index = layout.find_layer(*kit.layer(name))
+        shapes[name] = db.Region() if index is None else db.Region(top.begin_shapes_rec(index))
+    if shapes[same].is_empty():
+        return ()
+
+    dbu = layout.dbu
+    grow = kit.rule("implant_tap_enclosure")
+    hole = db.DBox(*ring.inner).enlarged(-grow, -grow).to_itype(dbu)
+    implant = db.Region(db.DBox(*ring.tap_outer).enlarged(grow, grow).to_itype(dbu)) - db.Region(hole)
+    half = int(round(kit.snap(kit.rule("implant_space") / 2) / dbu))
+
+    # close gaps below twice `half`, then keep only what lies in the hole and off the other implant
+    joined = (implant + shapes[same]).merged().sized(half).sized(-half)
+    fill = (joined & db.Region(hole)) - shapes[same] - shapes[other]
+    return tuple(tuple(round(v * dbu, 6) for v in (b.left, b.bottom, b.right, b.top)) for b in merged_rectangles(fill))
 
 
 def _outward(kit, value, sense):

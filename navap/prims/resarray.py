@@ -1,13 +1,12 @@
 import math
 import re
 from dataclasses import dataclass, field
-from pathlib import Path
 
 from navap.analysis.polyres import strip_length_um
 from navap.errors import NavapError
-from navap.layout import Drawing, shifted
+from navap.layout import build_cell
 from navap.prims.guardring import GuardRing
-from navap.views import lef_text, write_gds, write_views
+from navap.views import write_cell
 
 GROUP = re.compile(r"^([A-Za-z][A-Za-z0-9_]*):([0-9]+)s$")
 DUMMY = "dummy"
@@ -291,36 +290,8 @@ class ResArray:
     # VIEWS
 
     def build(self, top=None):
-        """Drawing with the array at the origin; `top` wraps it in a cell of that name."""
-        drawing = Drawing(self.kit, top or self.name)
-        if top:
-            inner = drawing.layout.create_cell(self.name)
-            pins = self.draw(drawing, inner)
-            drawing.top.insert(_instance(inner))
-        else:
-            pins = self.draw(drawing)
-        pins = shifted(pins, *drawing.to_origin())
-        for net, shapes in pins.items():
-            metal, box = shapes[0] if net != "SUB" else shapes[2]
-            drawing.box(f"{metal}_pin", *box)
-            drawing.label(f"{metal}_label", net, (box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
-        return drawing, pins
+        return build_cell(self.kit, self.name, self.draw, "SUB", top)
 
     def write(self, spice=None, gds=None, lef=None, top=None):
         drawing, pins = self.build(top)
-        text = self.spice()
-        if top:
-            text += f".subckt {top} {' '.join(self.ports())}\nx1 {' '.join(self.ports())} {self.name}\n.ends {top}\n"
-        views = {}
-        if spice:
-            views[spice] = lambda path: Path(path).write_text(text)
-        if gds:
-            views[gds] = lambda path: write_gds(drawing, path)
-        if lef:
-            views[lef] = lambda path: Path(path).write_text(lef_text(drawing, pins))
-        write_views(views)
-
-
-def _instance(cell):
-    import klayout.db as db
-    return db.CellInstArray(cell.cell_index(), db.Trans())
+        write_cell(drawing, pins, self.spice(), self.name, self.ports(), spice, gds, lef, top)

@@ -1,0 +1,256 @@
+from dataclasses import dataclass
+
+from navap.errors import NavapError
+from navap.prims.guardring import GuardRing
+
+DUMMY = "dummy"
+TRACK_HEIGHT = 0.32        # met2 over the diffusion, one via1 high
+TRACK_GAP = 0.3
+HEAD_GAP = 0.3             # diff edge to gate contact
+RING_CLEARANCE = 0.4
+RING_WIDTH = 0.5
+
+
+@dataclass(frozen=True)
+class Finger:
+    device: str            # group letter, or DUMMY
+    gate: str
+    left: str              # net of the diffusion left of the gate
+    right: str
+
+
+def _grid(kit, value):
+    return round(round(value / kit.grid_um) * kit.grid_um, 6)
+
+
+class MosRow:
+    """One row of gate fingers over a shared diffusion, with dummies in their own diffusion and a ring.
+
+    Gate nets run on met1 above (first gate net) and below (second) the row. Every source and drain
+    net has a met2 track over the diffusion, reached from each contact column through met1 and via1.
+    """
+
+    def __init__(self, kit, polarity, w_um, l_um, fingers, body, dummies=1, ring=True):
+        if polarity not in ("nmos", "pmos"):
+            raise NavapError(f"polarity must be nmos or pmos, not '{polarity}'")
+        self.kit = kit
+        self.polarity = polarity
+        self.device = kit.devices[polarity]
+        self.w = float(w_um)
+        self.l = float(l_um)
+        self.fingers = list(fingers)
+        self.body = body
+        self.dummies = dummies
+        self.ring = ring
+        self._check()
+
+    # RULES
+
+    def _check(self):
+        kit = self.kit
+        if self.w < 0.42 or self.l < kit.rule("poly_width"):
+            raise NavapError(f"{self.device} needs w of at least 0.42 um and l of at least "
+                             f"{kit.rule('poly_width')} um, not w={self.w} l={self.l}")
+        if abs(_grid(kit, self.w) - self.w) > 1e-9 or abs(_grid(kit, self.l) - self.l) > 1e-9:
+            raise NavapError(f"w and l must lie on the {kit.grid_um} um grid")
+        if not self.fingers:
+            raise NavapError("a row needs at least one finger")
+        gates = self.gate_nets()
+        if len(gates) > 2:
+            raise NavapError(f"a row carries at most two gate nets, not {', '.join(gates)}")
+        head = max(self.l, kit.rule("cont_size") + 2 * kit.rule("poly_cont_enclosure"))
+        if self.pitch - head < kit.rule("poly_space") - 1e-9:
+            raise NavapError(f"gate contacts at l={self.l} um are closer than poly.2")
+        strap = kit.rule("cont_size") + 2 * kit.rule("local_cont_enclosure")
+        if self.pitch - strap < kit.rule("local_space") - 1e-9:
+            raise NavapError(f"l={self.l} um leaves no li spacing between contact columns")
+        tracks = len(self.track_nets())
+        if tracks * TRACK_HEIGHT + (tracks - 1) * kit.rule("met2_space") > self.w - 0.1:
+            raise NavapError(f"w={self.w} um holds no {tracks} met2 tracks; draw wider fingers")
+
+    @property
+    def contact_region(self):
+        kit = self.kit
+        return _grid(kit, kit.rule("cont_size") + 2 * kit.rule("cont_to_gate"))
+
+    @property
+    def end_region(self):
+        kit = self.kit
+        need = kit.rule("diff_cont_enclosure") + kit.rule("cont_size") + kit.rule("cont_to_gate")
+        return _grid(kit, max(need, kit.rule("gate_extension")))
+
+    @property
+    def pitch(self):
+        return _grid(self.kit, self.l + self.contact_region)
+
+    def gate_nets(self):
+        nets = []
+        for finger in self.fingers:
+            if finger.device != DUMMY and finger.gate not in nets:
+                nets.append(finger.gate)
+        return nets
+
+    def track_nets(self):
+        nets = []
+        for finger in self.fingers:
+            for net in (finger.left, finger.right):
+                if finger.device != DUMMY and net not in nets:
+                    nets.append(net)
+        return nets
+
+    # SPICE
+
+    def spice_lines(self, prefix="m"):
+        lines = []
+        for index, finger in enumerate(self.fingers):
+            drain, source = finger.left, finger.right
+            lines.append(f"x{prefix}{index} {drain} {finger.gate} {source} {self.body} {self.device} "
+                         f"w={self.w:g} l={self.l:g}")
+        return lines
+
+    # LAYOUT
+
+    def _segments(self):
+        """Split the fingers into diffusion islands where neighbours do not share a net."""
+        islands = [[self.fingers[0]]]
+        for finger in self.fingers[1:]:
+            previous = islands[-1][-1]
+            shared = previous.right == finger.left and (previous.device == DUMMY) == (finger.device == DUMMY)
+            if shared:
+                islands[-1].append(finger)
+            else:
+                islands.append([finger])
+        return islands
+
+    def draw(self, drawing, cell=None, x0=0.0, y0=0.0):
+        """Draw the row with its ring; returns pins (net -> [(metal, box)])."""
+        kit = self.kit
+        w, l = self.w, self.l
+        cont = kit.rule("cont_size")
+        margin = RING_WIDTH + RING_CLEARANCE + 1.2 if self.ring else 0.0
+        gate_nets = self.gate_nets()
+
+        # ISLANDS AND GATES
+        x = x0 + margin
+        y = y0 + margin
+        to_gate = kit.rule("cont_to_gate")
+        columns = []                 # (x centre, net, dummy)
+        gates = []                   # (x left, finger)
+        diffs = []
+        for island in self._segments():
+            start = _grid(kit, x)
+            first = island[0]
+            columns.append((start + self.end_region - to_gate - cont / 2, first.left, first.device == DUMMY))
+            for position, finger in enumerate(island):
+                gate_x = start + self.end_region + position * self.pitch
+                gates.append((gate_x, finger))
+                columns.append((gate_x + l + to_gate + cont / 2, finger.right, finger.device == DUMMY))
+            end = start + 2 * self.end_region + (len(island) - 1) * self.pitch + l
+            diffs.append((start, end))
+            x = end + kit.rule("tap_space")
+
+        for x1, x2 in diffs:
+            drawing.box("diff", x1, y, x2, y + w, cell)
+
+        # IMPLANT AND WELL
+        grow = kit.rule("implant_diff_enclosure")
+        implant = "nsdm" if self.polarity == "nmos" else "psdm"
+        drawing.box(implant, diffs[0][0] - grow, y - grow, diffs[-1][1] + grow, y + w + grow, cell)
+
+        # GATES
+        head_y_top = y + w + HEAD_GAP
+        head_y_bottom = y - HEAD_GAP - cont
+        enclosure = kit.rule("poly_cont_enclosure")
+        head_width = max(l, cont + 2 * kit.rule("poly_cont_side"))
+        tied = {}
+        for gate_x, finger in gates:
+            top = finger.device == DUMMY or gate_nets.index(finger.gate) == 0
+            if top:
+                cy = head_y_top
+                drawing.box("poly", gate_x, y - kit.rule("gate_endcap"), gate_x + l, cy + cont + enclosure, cell)
+            else:
+                cy = head_y_bottom
+                drawing.box("poly", gate_x, cy - enclosure, gate_x + l, y + w + kit.rule("gate_endcap"), cell)
+            centre = gate_x + l / 2
+            hx1, hx2 = centre - head_width / 2, centre + head_width / 2
+            if head_width > l:
+                drawing.box("poly", hx1, cy - enclosure, hx2, cy + cont + enclosure, cell)
+            drawing.box("licon", centre - cont / 2, cy, centre + cont / 2, cy + cont, cell)
+            li = kit.rule("local_cont_enclosure")
+            drawing.box("li", centre - cont / 2 - li, cy - li, centre + cont / 2 + li, cy + cont + li, cell)
+            if finger.device != DUMMY:
+                drawing.box("mcon", centre - cont / 2, cy, centre + cont / 2, cy + cont, cell)
+            tied.setdefault((finger.gate if finger.device != DUMMY else DUMMY, top), []).append(centre)
+
+        # NPC BANDS OVER GATE CONTACTS
+        npc = kit.rule("npc_cont_enclosure")
+        for (net, top), centres in tied.items():
+            cy = head_y_top if top else head_y_bottom
+            drawing.box("npc", min(centres) - cont / 2 - npc, cy - npc, max(centres) + cont / 2 + npc, cy + cont + npc, cell)
+
+        # GATE TRACKS
+        pins = {}
+        m1 = kit.rule("met1_mcon_enclosure")
+        for (net, top), centres in tied.items():
+            if net == DUMMY:
+                continue
+            cy = head_y_top if top else head_y_bottom
+            box = (min(centres) - cont / 2 - m1, cy - m1, max(centres) + cont / 2 + m1, cy + cont + m1)
+            drawing.box("met1", *box, cell)
+            pins.setdefault(net, []).append(("met1", box))
+
+        # CONTACT COLUMNS
+        tracks = self.track_nets()
+        space = kit.rule("met2_space")
+        span = len(tracks) * TRACK_HEIGHT + (len(tracks) - 1) * space
+        track_y = {net: _grid(kit, y + (w - span) / 2 + k * (TRACK_HEIGHT + space)) for k, net in enumerate(tracks)}
+        track_x = {}
+        cy1 = y + kit.rule("diff_cont_enclosure")
+        cy2 = y + w - kit.rule("diff_cont_enclosure")
+        li = kit.rule("local_cont_enclosure")
+        strap = cont / 2 + m1
+        for centre, net, dummy in columns:
+            cx1, cx2 = centre - cont / 2, centre + cont / 2
+            drawing.cuts("licon", cx1, cy1, cx2, cy2, cont, kit.rule("cont_space"), cell)
+            drawing.box("li", cx1 - li, cy1 - 0.02, cx2 + li, cy2 + 0.02, cell)
+            drawing.cuts("mcon", cx1, cy1, cx2, cy2, kit.rule("mcon_size"), kit.rule("mcon_space"), cell)
+            if dummy:
+                continue
+            drawing.box("met1", centre - strap, cy1 - m1, centre + strap, cy2 + m1, cell)
+            ty = track_y[net]
+            margin_via = (TRACK_HEIGHT - kit.rule("via1_size")) / 2
+            drawing.box("via1", centre - kit.rule("via1_size") / 2, ty + margin_via,
+                        centre + kit.rule("via1_size") / 2, ty + margin_via + kit.rule("via1_size"), cell)
+            track_x.setdefault(net, []).append(centre)
+            # a drain tied to a gate net meets that gate's met1 track
+            if net in gate_nets:
+                top = gate_nets.index(net) == 0
+                reach = head_y_top + cont + m1 if top else head_y_bottom - m1
+                drawing.box("met1", centre - strap, min(cy1 - m1, reach), centre + strap, max(cy2 + m1, reach), cell)
+
+        for net, xs in track_x.items():
+            box = (min(xs) - 0.3, track_y[net], max(xs) + 0.3, track_y[net] + TRACK_HEIGHT)
+            drawing.box("met2", *box, cell)
+            pins.setdefault(net, []).append(("met2", box))
+
+        # DUMMY TIES
+        dummy_columns = [c for c, net, d in columns if d]
+        dummy_gates = [g + l / 2 for g, f in gates if f.device == DUMMY]
+        extent = (diffs[0][0], y - kit.rule("gate_endcap"), diffs[-1][1], head_y_top + cont + enclosure)
+        if self.ring:
+            inner = (extent[0] - RING_CLEARANCE - 0.6, head_y_bottom - enclosure - RING_CLEARANCE - 0.4,
+                     extent[2] + RING_CLEARANCE + 0.6, extent[3] + RING_CLEARANCE + 0.4)
+            inner = tuple(_grid(kit, v) for v in inner)
+            kind = "ptap" if self.polarity == "nmos" else "ntap"
+            ring = GuardRing(kit, inner, kind=kind, width_um=RING_WIDTH, net=self.body)
+            pins[self.body] = ring.draw(drawing, cell)
+            if self.polarity == "pmos":
+                grow = kit.rule("nwell_tap_enclosure")
+                ox1, oy1, ox2, oy2 = ring.outer
+                drawing.box("nwell", ox1 - grow, oy1 - grow, ox2 + grow, oy2 + grow, cell)
+            for centre in dummy_columns:
+                drawing.box("met1", centre - strap, inner[1] - RING_WIDTH / 2, centre + strap, inner[3] + RING_WIDTH / 2, cell)
+            for centre in dummy_gates:
+                drawing.box("li", centre - cont / 2 - li, head_y_top - li, centre + cont / 2 + li, inner[3] + RING_WIDTH / 2, cell)
+            self.inner = inner
+        return pins

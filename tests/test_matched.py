@@ -1,0 +1,126 @@
+import re
+
+import klayout.db as db
+import pytest
+
+from navap.errors import NavapError
+from navap.kits import load
+from navap.prims.matched import DiffPair, Mirror
+from navap.prims.mos import DUMMY
+
+
+@pytest.fixture(scope="module")
+def kit():
+    return load("sky130")
+
+
+def nets(row):
+    return [(f.device, f.left, f.right) for f in row.fingers if f.device != DUMMY]
+
+
+# DIFFPAIR
+
+def test_abba_shares_every_region(kit):
+    pair = DiffPair(kit)
+    assert nets(pair.row) == [("A", "DA", "S"), ("B", "S", "DB"), ("B", "DB", "S"), ("A", "S", "DA")]
+    assert len(pair.row._segments()) == 3         # dummy, pair, dummy
+
+
+def test_abab_breaks_where_it_must(kit):
+    pair = DiffPair(kit, pattern="ABAB")
+    sequence = nets(pair.row)
+    assert all("S" in (left, right) for _, left, right in sequence)
+    assert all({left, right} - {"S"} == {f"D{device}"} for device, left, right in sequence)
+    # A after B meets DB with no S to share, so the diffusion is cut twice
+    assert len(pair.row._segments()) == 2 + 3
+
+
+@pytest.mark.parametrize("pattern, fingers", [("ABB", 4), ("ABBA", 3), ("ABCA", 4), ("AABA", 4), ("", 0), ("abba", 4)])
+def test_pattern_must_match(kit, pattern, fingers):
+    with pytest.raises(NavapError):
+        DiffPair(kit, pattern=pattern, fingers=fingers)
+
+
+def test_two_rows_refused(kit):
+    with pytest.raises(NavapError, match="two-row"):
+        DiffPair(kit, rows=2)
+
+
+@pytest.mark.parametrize("dummies", [1, 3, -2])
+def test_dummies_even(kit, dummies):
+    with pytest.raises(NavapError, match="even"):
+        DiffPair(kit, dummies=dummies)
+
+
+def test_dummies_at_both_ends(kit):
+    row = DiffPair(kit, dummies=4).row
+    assert [f.device for f in row.fingers[:2]] == [DUMMY, DUMMY]
+    assert [f.device for f in row.fingers[-2:]] == [DUMMY, DUMMY]
+    assert all((f.gate, f.left, f.right) == ("SUB", "SUB", "SUB") for f in row.fingers if f.device == DUMMY)
+
+
+def test_device_limits(kit):
+    with pytest.raises(NavapError, match="w of at least"):
+        DiffPair(kit, w_um=0.3)
+    with pytest.raises(NavapError, match="w of at least"):
+        DiffPair(kit, l_um=0.1)
+    with pytest.raises(NavapError, match="met2 tracks"):
+        DiffPair(kit, w_um=0.9)
+    DiffPair(kit, w_um=1.4)
+
+
+# MIRROR
+
+def test_mirror_interdigitated(kit):
+    mirror = Mirror(kit, ratio="1:2")
+    assert mirror.order == ["O1", "R", "O1"]
+    assert mirror.ports() == ["G", "D1", "S", "SUB"]
+    devices = [f.device for f in mirror.row.fingers if f.device != DUMMY]
+    assert devices.count("R") == 2 and devices.count("O1") == 4
+
+
+def test_mirror_reference_is_diode(kit):
+    mirror = Mirror(kit, ratio="1:2")
+    assert {net for f in mirror.row.fingers if f.device == "R" for net in (f.left, f.right)} == {"G", "S"}
+
+
+@pytest.mark.parametrize("ratio", ["1", "1:0", "0:2", "1:2.5", "a:b", "1::2", "-1:2", ""])
+def test_ratio_garbled(kit, ratio):
+    with pytest.raises(NavapError, match="ratio"):
+        Mirror(kit, ratio=ratio)
+
+
+# SPICE AGAINST GDS
+
+@pytest.mark.parametrize("make", [lambda kit: DiffPair(kit), lambda kit: Mirror(kit, ratio="1:2")])
+def test_gates_agree(kit, tmp_path, make):
+    primitive = make(kit)
+    primitive.write(spice=tmp_path / "p.spice", gds=tmp_path / "p.gds", lef=tmp_path / "p.lef")
+    lines = [line for line in (tmp_path / "p.spice").read_text().splitlines() if line.startswith("xm")]
+    layout = db.Layout()
+    layout.read(str(tmp_path / "p.gds"))
+    top = layout.top_cell()
+    poly = db.Region(top.begin_shapes_rec(layout.layer(*kit.layer("poly"))))
+    diff = db.Region(top.begin_shapes_rec(layout.layer(*kit.layer("diff"))))
+    gates = (poly & diff).merged()
+    widths = {float(re.search(r" w=([0-9.]+)", line).group(1)) for line in lines}
+    lengths = {float(re.search(r" l=([0-9.]+)", line).group(1)) for line in lines}
+    sizes = {(round(g.bbox().width() * layout.dbu, 3), round(g.bbox().height() * layout.dbu, 3)) for g in gates.each()}
+    assert gates.count() == len(lines)
+    assert sizes == {(lengths.pop(), widths.pop())}
+
+
+# RING AROUND A PAIR
+
+def test_pair_in_deep_nwell(kit, tmp_path):
+    from navap.prims.guardring import Ringed
+    ringed = Ringed(DiffPair(kit), "guardring_pair", dnw=True)
+    ringed.write(spice=tmp_path / "r.spice", gds=tmp_path / "r.gds", lef=tmp_path / "r.lef")
+    assert ".subckt guardring_pair DA DB GA GB S SUB VDD" in (tmp_path / "r.spice").read_text()
+    layout = db.Layout()
+    layout.read(str(tmp_path / "r.gds"))
+    top = layout.top_cell()
+    dnw = db.Region(top.begin_shapes_rec(layout.layer(*kit.layer("dnwell"))))
+    diff = db.Region(top.begin_shapes_rec(layout.layer(*kit.layer("diff"))))
+    assert dnw.count() == 1 and (diff - dnw).is_empty()
+    assert (top.dbbox().left, top.dbbox().bottom) == (0, 0)

@@ -2,7 +2,7 @@
 
 navap draws matched analog layout primitives (common-centroid pairs, interdigitated mirrors, unit-resistor and MiM arrays, guard rings) with klayout.db from kit rules, and assembles analog blocks from them on SKY130 and IHP SG13G2. Each primitive is a dataclass that writes its SPICE subcircuit, GDS and LEF from one description. The first block is a quadrature phase shifter: a VCII+ first-order all-pass filter and a continuous-time comparator.
 
-So far the R1/R2 resistor array (`rarray`) is drawn on SKY130 and signed off. Everything still open is listed in `signoff/pending`.
+So far the SKY130 cells `rarray` (the R1/R2 resistor array), `diffpair_abba`, `diffpair_abba_p`, `mirror_1to2` and `guardring_pair` (the pair inside a deep n-well ring) are drawn and pass drc, lvs, pex and lef. Everything still open is listed in `signoff/pending`.
 
 ## Set-up
 
@@ -14,7 +14,7 @@ make build PYTHON=.venv/bin/python     # every SKY130 view into build/sky130/
 make check PYTHON=.venv/bin/python     # the tests, as .ci/run calls them
 ```
 
-`make signoff KIT=sky130` builds and then runs `signoff run signoff/sky130.toml`. `.ci/run` installs what it needs, runs the tests, builds, runs signoff on every kit's configuration and prints `signoff/pending`.
+`make signoff KIT=sky130` builds and then runs `signoff run signoff/sky130.toml`. `make check-rings KIT=sky130` runs the ring and dummy check (`navap.checks.rings`) on every built GDS. `.ci/run` installs what it needs, runs the tests, builds, runs signoff on every kit's configuration and prints `signoff/pending`.
 
 ## Sign-off
 
@@ -25,6 +25,9 @@ The project needs the `signoff` command, which is installed on the design machin
 ```sh
 navap prim resarray --kit sky130 --unit 1.25k --groups R1:4s,R2:2s --centroid --out build/prims
 navap prim guardring --kit sky130 --around build/prims/resarray_r1x4_r2x2_1250_cc.gds --out build/prims
+navap prim diffpair --kit sky130 --w 4 --l 1 --fingers 4 --pattern ABBA --dummies 2 --out build/prims
+navap prim mirror --kit sky130 --ratio 1:2 --l 2 --interdigitate --out build/prims
+navap prim guardring --kit sky130 --around build/prims/diffpair_n_w4_l1_abba.gds --dnw --out build/prims
 ```
 
 A group is `NAME:COUNTs`, a series chain of COUNT units. Values take SI suffixes (`1.25k`, `2meg`). Bad input is reported on stderr with exit status 1, and no file is written.
@@ -49,6 +52,7 @@ klayout (klayout.db), numpy and sympy come from PyPI at the versions pinned in `
 | `navap/kits` | kit data, one TOML file per kit |
 | `navap/prims` | primitives |
 | `navap/analysis` | own calculations (poly resistor model) |
+| `navap/checks` | own layout checks (ring and dummy check) |
 | `benches` | ngspice decks that signoff runs |
 | `signoff` | configuration, locked limits and the pending list |
 | `tests` | pytest, with own inputs in `tests/cases`, planted faults in `tests/faults` |
