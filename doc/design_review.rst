@@ -1,12 +1,13 @@
 Design review
 =============
 
-The plan in the architecture was reviewed by three reviewers who had no part
-in it. One took normal operation at the typical corner, one the limits, errors
-and mode changes, and one the budgets. Each worked concrete cases by hand and
-with short scripts, and overlapping findings were merged into the twelve below.
-The architecture carries every fix of that review. A second review read the
-plan and the specification and simulated nothing. It added two cases.
+As the design review of the architecture records it, the plan was reviewed by
+three reviewers who had no part in it. One took normal operation at the
+typical corner, one the limits, errors and mode changes, and one the budgets.
+Each worked concrete cases by hand and with short scripts, and overlapping
+findings were merged into the twelve below. The architecture carries every fix
+of that review. A second review read the plan and the specification and
+simulated nothing. It added two cases. Neither review was repeated here.
 
 Only the ``rarray`` cell is built so far, so most of the covering runs below
 do not exist yet and are marked "not run yet".

@@ -23,20 +23,17 @@ def si_value(text):
 
 # COMMANDS
 
-def _resarray(args):
-    kit = kits.load(args.kit)
-    array = ResArray(kit, si_value(args.unit), args.groups, centroid=args.centroid,
-                     strips=args.strips, dummies=not args.no_dummies)
-    out = Path(args.out)
-    stem = out / array.name.lower()
-    array.write(spice=f"{stem}.spice", gds=f"{stem}.gds", lef=f"{stem}.lef")
-    return [f"{stem}.{ext}" for ext in ("spice", "gds", "lef")]
-
-
 def _written(primitive, out):
     stem = Path(out) / primitive.name.lower()
     primitive.write(spice=f"{stem}.spice", gds=f"{stem}.gds", lef=f"{stem}.lef")
     return [f"{stem}.{ext}" for ext in ("spice", "gds", "lef")]
+
+
+def _resarray(args):
+    kit = kits.load(args.kit)
+    array = ResArray(kit, si_value(args.unit), args.groups, centroid=args.centroid,
+                     strips=args.strips, dummies=not args.no_dummies)
+    return _written(array, args.out)
 
 
 def _diffpair(args):
@@ -57,10 +54,7 @@ def _guardring(args):
     kit = kits.load(args.kit)
     ring = around(kit, args.around, kind=args.kind, width_um=args.width, net=args.net, dnw=args.dnw,
                   well_net=args.well_net)
-    out = Path(args.out)
-    stem = out / ring.name.lower()
-    ring.write(spice=f"{stem}.spice", gds=f"{stem}.gds", lef=f"{stem}.lef")
-    return [f"{stem}.{ext}" for ext in ("spice", "gds", "lef")]
+    return _written(ring, args.out)
 
 
 def parser():

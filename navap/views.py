@@ -1,6 +1,5 @@
 import os
 import tempfile
-from contextlib import contextmanager
 from pathlib import Path
 
 import klayout.db as db
@@ -9,22 +8,6 @@ from navap.errors import NavapError
 from navap.layout import merged_rectangles
 
 LEF_LAYERS = {"li": "li1", "met1": "met1", "met2": "met2", "met3": "met3"}
-
-
-@contextmanager
-def atomic(path):
-    """Yield a temporary path beside `path`; rename it into place only on success."""
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.", suffix=".part")
-    os.close(handle)
-    try:
-        yield Path(temporary)
-        os.chmod(temporary, 0o666 & ~_umask())
-        os.replace(temporary, path)
-    finally:
-        if os.path.exists(temporary):
-            os.unlink(temporary)
 
 
 def _umask():

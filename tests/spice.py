@@ -4,7 +4,15 @@ import shutil
 import subprocess
 from pathlib import Path
 
-SKY130_LIB = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
+def sky130_lib():
+    """The kit's combined ngspice library; a missing kit is an error, never a skip."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise RuntimeError("PDK_ROOT is not set")
+    library = Path(root) / "sky130A/libs.tech/combined/sky130.lib.spice"
+    if not library.is_file():
+        raise RuntimeError(f"no SKY130 model library at {library}")
+    return library
 VALUE = re.compile(r"^(\w+) = ([-+0-9.eE]+)$")
 
 

@@ -124,3 +124,14 @@ def test_pair_in_deep_nwell(kit, tmp_path):
     diff = db.Region(top.begin_shapes_rec(layout.layer(*kit.layer("diff"))))
     assert dnw.count() == 1 and (diff - dnw).is_empty()
     assert (top.dbbox().left, top.dbbox().bottom) == (0, 0)
+
+
+@pytest.mark.parametrize("ring", [True, False])
+def test_every_mcon_under_met1(kit, tmp_path, ring):
+    DiffPair(kit, ring=ring).write(gds=tmp_path / "p.gds")
+    layout = db.Layout()
+    layout.read(str(tmp_path / "p.gds"))
+    top = layout.top_cell()
+    mcon = db.Region(top.begin_shapes_rec(layout.layer(*kit.layer("mcon"))))
+    met1 = db.Region(top.begin_shapes_rec(layout.layer(*kit.layer("met1"))))
+    assert not mcon.is_empty() and (mcon - met1).is_empty()

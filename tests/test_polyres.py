@@ -6,7 +6,7 @@ from navap.analysis import polyres
 from navap.errors import NavapError
 from navap.kits import load
 from navap.prims.resarray import ResArray
-from tests.spice import SKY130_LIB, run_ngspice
+from tests.spice import run_ngspice, sky130_lib
 
 
 @pytest.fixture(scope="module")
@@ -78,10 +78,9 @@ echo "unit_ohm = $&r"
 
 
 def test_unit_against_ngspice(kit, tmp_path):
-    assert SKY130_LIB.is_file(), f"no SKY130 model library at {SKY130_LIB}"
     array = ResArray(kit, 1250, "R1:1s")
     strips = "\n".join(f"xr{k} p n sub {array.device} l={array.strip_l_um:.3f}" for k in range(array.strips))
-    deck = UNIT_DECK.format(lib=SKY130_LIB, strips=strips, vp=1.13, vn=1.03)
+    deck = UNIT_DECK.format(lib=sky130_lib(), strips=strips, vp=1.13, vn=1.03)
     values = run_ngspice(deck, tmp_path / "unit")
     ours = polyres.strip_ohm(kit, array.strip_w_um, array.strip_l_um) / array.strips
     assert values["unit_ohm"] == pytest.approx(ours, rel=0.01)
@@ -109,8 +108,6 @@ echo "warm_ohm = $&warm"
 @pytest.mark.xfail(strict=True, raises=AssertionError, reason="ngspice 45 drops the model tc1 of the kit's body resistor, "
                    "whose value is an expression of its own voltage; the strip falls 0.15% from 25 C to 125 C")
 def test_body_tc_in_ngspice(kit, tmp_path):
-    if not SKY130_LIB.is_file():
-        raise RuntimeError(f"no SKY130 model library at {SKY130_LIB}")
-    values = run_ngspice(TC_DECK.format(lib=SKY130_LIB), tmp_path / "tc")
+    values = run_ngspice(TC_DECK.format(lib=sky130_lib()), tmp_path / "tc")
     ours = polyres.strip_ohm(kit, 5.73, 17.725, temp_c=125) / polyres.strip_ohm(kit, 5.73, 17.725, temp_c=25)
     assert values["warm_ohm"] / values["cool_ohm"] == pytest.approx(ours, rel=0.02)

@@ -1,6 +1,6 @@
 import pytest
 
-from navap.views import atomic, write_views
+from navap.views import write_views
 
 
 def test_all_views_land(tmp_path):
@@ -35,15 +35,3 @@ def test_failed_view_keeps_old_file(tmp_path):
         write_views({target: broken})
     assert target.read_text() == "old"
     assert [p.name for p in tmp_path.iterdir()] == ["a.txt"]
-
-
-def test_atomic(tmp_path):
-    target = tmp_path / "x.txt"
-    with pytest.raises(ValueError):
-        with atomic(target) as temporary:
-            temporary.write_text("half")
-            raise ValueError
-    assert list(tmp_path.iterdir()) == []
-    with atomic(target) as temporary:
-        temporary.write_text("whole")
-    assert target.read_text() == "whole"

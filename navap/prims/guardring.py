@@ -5,7 +5,7 @@ import klayout.db as db
 
 from navap.errors import NavapError
 from navap.layout import Drawing, merged_rectangles, read_gds, shifted
-from navap.views import lef_text, write_cell, write_gds, write_views
+from navap.views import write_cell
 
 KINDS = ("ptap", "ntap")
 
@@ -157,14 +157,7 @@ class GuardRing:
             x1, y1, x2, y2 = pieces[2][1]
             drawing.box("met1_pin", x1, y1, x2, y2)
             drawing.label("met1_label", net, (x1 + x2) / 2, (y1 + y2) / 2)
-        views = {}
-        if spice:
-            views[spice] = lambda path: Path(path).write_text(self.spice())
-        if gds:
-            views[gds] = lambda path: write_gds(drawing, path)
-        if lef:
-            views[lef] = lambda path: Path(path).write_text(lef_text(drawing, pins, obstruct=("li", "met1")))
-        write_views(views)
+        write_cell(drawing, pins, self.spice(), self.name, self.ports(), spice, gds, lef)
 
 
 def _grow(box, by):

@@ -4,7 +4,7 @@ from dataclasses import dataclass, field
 from navap.errors import NavapError
 from navap.layout import build_cell
 from navap.prims.mos import DUMMY, Finger, MosRow
-from navap.prims.resarray import _interleave, centroid_pattern
+from navap.prims.resarray import centroid_pattern, interleave
 from navap.views import write_cell
 
 BODY = {"nmos": "SUB", "pmos": "NW"}
@@ -45,7 +45,25 @@ def _dummies(count, body):
 
 
 class _Matched:
-    """Views shared by the transistor primitives."""
+    """Row, name and views shared by the transistor primitives."""
+
+    def _body(self):
+        if self.polarity not in BODY:
+            raise NavapError(f"polarity must be nmos or pmos, not '{self.polarity}'")
+        self.body = BODY[self.polarity]
+
+    def _place(self, assigned, gate):
+        end = _dummies(self.dummies, self.body)
+        active = [Finger(device, gate[device], left, right) for device, left, right in assigned]
+        self.row = MosRow(self.kit, self.polarity, self.w_um, self.l_um, end + active + end, self.body,
+                          ring=self.ring)
+
+    def _name(self, prefix, tag):
+        if not self.name:
+            kind = "N" if self.polarity == "nmos" else "P"
+            self.name = f"{prefix}{kind}_{tag}"
+        elif not self.name.startswith(prefix):
+            raise NavapError(f"the cell name must start with {prefix}, not '{self.name}'")
 
     def build(self, top=None):
         return build_cell(self.kit, self.name, self.row.draw, self.body, top)
@@ -82,21 +100,10 @@ class DiffPair(_Matched):
             raise NavapError(f"pattern {self.pattern} gives A and B unequal finger counts")
         if self.rows != 1:
             raise NavapError("a two-row common centroid pair is not drawn yet; use rows=1")
-        if self.polarity not in BODY:
-            raise NavapError(f"polarity must be nmos or pmos, not '{self.polarity}'")
-        self.body = BODY[self.polarity]
-        drains = {"A": "DA", "B": "DB"}
-        gates = {"A": "GA", "B": "GB"}
-        assigned = _assign(list(self.pattern), "S", drains)
-        end = _dummies(self.dummies, self.body)
-        active = [Finger(device, gates[device], left, right) for device, left, right in assigned]
-        self.row = MosRow(self.kit, self.polarity, self.w_um, self.l_um, end + active + end, self.body,
-                          ring=self.ring)
-        if not self.name:
-            kind = "N" if self.polarity == "nmos" else "P"
-            self.name = f"DIFFPAIR_{kind}_{_number(self.w_um, 'W')}_{_number(self.l_um, 'L')}_{self.pattern}"
-        elif not self.name.startswith("DIFFPAIR_"):
-            raise NavapError(f"a pair cell name must start with DIFFPAIR_, not '{self.name}'")
+        self._body()
+        assigned = _assign(list(self.pattern), "S", {"A": "DA", "B": "DB"})
+        self._place(assigned, {"A": "GA", "B": "GB"})
+        self._name("DIFFPAIR_", f"{_number(self.w_um, 'W')}_{_number(self.l_um, 'L')}_{self.pattern}")
 
     def ports(self):
         return ["DA", "DB", "GA", "GB", "S", self.body]
@@ -120,9 +127,7 @@ class Mirror(_Matched):
         if len(parts) < 2 or not all(re.fullmatch(r"[0-9]+", part.strip()) and int(part) > 0 for part in parts):
             raise NavapError(f"ratio must be positive whole numbers such as 1:2, not '{self.ratio}'")
         self.units = [int(part) for part in parts]
-        if self.polarity not in BODY:
-            raise NavapError(f"polarity must be nmos or pmos, not '{self.polarity}'")
-        self.body = BODY[self.polarity]
+        self._body()
 
         # one unit is two fingers around its own drain
         names = ["R"] + [f"O{k}" for k in range(1, len(self.units))]
@@ -131,23 +136,15 @@ class Mirror(_Matched):
             try:
                 order = centroid_pattern(groups)
             except NavapError:
-                order = _interleave(groups)
+                order = interleave(groups)
         else:
             order = [name for name, count in groups for _ in range(count)]
         drains = {"R": "G", **{f"O{k}": f"D{k}" for k in range(1, len(self.units))}}
         devices = [name for name in order for _ in range(2)]
-        assigned = _assign(devices, "S", drains)
-        end = _dummies(self.dummies, self.body)
-        active = [Finger(device, "G", left, right) for device, left, right in assigned]
-        self.row = MosRow(self.kit, self.polarity, self.w_um, self.l_um, end + active + end, self.body,
-                          ring=self.ring)
+        self._place(_assign(devices, "S", drains), {name: "G" for name in names})
         self.order = order
-        if not self.name:
-            kind = "N" if self.polarity == "nmos" else "P"
-            tag = "to".join(str(u) for u in self.units)
-            self.name = f"MIRROR_{kind}_{tag}_{_number(self.w_um, 'W')}_{_number(self.l_um, 'L')}"
-        elif not self.name.startswith("MIRROR_"):
-            raise NavapError(f"a mirror cell name must start with MIRROR_, not '{self.name}'")
+        ratio = "to".join(str(unit) for unit in self.units)
+        self._name("MIRROR_", f"{ratio}_{_number(self.w_um, 'W')}_{_number(self.l_um, 'L')}")
 
     def ports(self):
         return ["G"] + [f"D{k}" for k in range(1, len(self.units))] + ["S", self.body]

@@ -5,7 +5,6 @@ from navap.prims.guardring import GuardRing
 
 DUMMY = "dummy"
 TRACK_HEIGHT = 0.32        # met2 over the diffusion, one via1 high
-TRACK_GAP = 0.3
 HEAD_GAP = 0.3             # diff edge to gate contact
 RING_CLEARANCE = 0.4
 RING_WIDTH = 0.5
@@ -30,7 +29,7 @@ class MosRow:
     net has a met2 track over the diffusion, reached from each contact column through met1 and via1.
     """
 
-    def __init__(self, kit, polarity, w_um, l_um, fingers, body, dummies=1, ring=True):
+    def __init__(self, kit, polarity, w_um, l_um, fingers, body, ring=True):
         if polarity not in ("nmos", "pmos"):
             raise NavapError(f"polarity must be nmos or pmos, not '{polarity}'")
         self.kit = kit
@@ -40,7 +39,6 @@ class MosRow:
         self.l = float(l_um)
         self.fingers = list(fingers)
         self.body = body
-        self.dummies = dummies
         self.ring = ring
         self._check()
 
@@ -100,11 +98,11 @@ class MosRow:
 
     # SPICE
 
-    def spice_lines(self, prefix="m"):
+    def spice_lines(self):
         lines = []
         for index, finger in enumerate(self.fingers):
             drain, source = finger.left, finger.right
-            lines.append(f"x{prefix}{index} {drain} {finger.gate} {source} {self.body} {self.device} "
+            lines.append(f"xm{index} {drain} {finger.gate} {source} {self.body} {self.device} "
                          f"w={self.w:g} l={self.l:g}")
         return lines
 
@@ -122,17 +120,16 @@ class MosRow:
                 islands.append([finger])
         return islands
 
-    def draw(self, drawing, cell=None, x0=0.0, y0=0.0):
+    def draw(self, drawing, cell=None):
         """Draw the row with its ring; returns pins (net -> [(metal, box)])."""
         kit = self.kit
         w, l = self.w, self.l
         cont = kit.rule("cont_size")
-        margin = RING_WIDTH + RING_CLEARANCE + 1.2 if self.ring else 0.0
         gate_nets = self.gate_nets()
 
         # ISLANDS AND GATES
-        x = x0 + margin
-        y = y0 + margin
+        # the caller moves the cell to the origin afterwards
+        x = y = 0.0
         to_gate = kit.rule("cont_to_gate")
         columns = []                 # (x centre, net, dummy)
         gates = []                   # (x left, finger)
@@ -162,7 +159,7 @@ class MosRow:
         head_y_bottom = y - HEAD_GAP - cont
         enclosure = kit.rule("poly_cont_enclosure")
         head_width = max(l, cont + 2 * kit.rule("poly_cont_side"))
-        tied = {}
+        heads = {}
         for gate_x, finger in gates:
             top = finger.device == DUMMY or gate_nets.index(finger.gate) == 0
             if top:
@@ -180,18 +177,18 @@ class MosRow:
             drawing.box("li", centre - cont / 2 - li, cy - li, centre + cont / 2 + li, cy + cont + li, cell)
             if finger.device != DUMMY:
                 drawing.box("mcon", centre - cont / 2, cy, centre + cont / 2, cy + cont, cell)
-            tied.setdefault((finger.gate if finger.device != DUMMY else DUMMY, top), []).append(centre)
+            heads.setdefault((finger.gate if finger.device != DUMMY else DUMMY, top), []).append(centre)
 
         # NPC BANDS OVER GATE CONTACTS
         npc = kit.rule("npc_cont_enclosure")
-        for (net, top), centres in tied.items():
+        for (net, top), centres in heads.items():
             cy = head_y_top if top else head_y_bottom
             drawing.box("npc", min(centres) - cont / 2 - npc, cy - npc, max(centres) + cont / 2 + npc, cy + cont + npc, cell)
 
         # GATE TRACKS
         pins = {}
         m1 = kit.rule("met1_mcon_enclosure")
-        for (net, top), centres in tied.items():
+        for (net, top), centres in heads.items():
             if net == DUMMY:
                 continue
             cy = head_y_top if top else head_y_bottom
@@ -213,9 +210,12 @@ class MosRow:
             cx1, cx2 = centre - cont / 2, centre + cont / 2
             drawing.cuts("licon", cx1, cy1, cx2, cy2, cont, kit.rule("cont_space"), cell)
             drawing.box("li", cx1 - li, cy1 - 0.02, cx2 + li, cy2 + 0.02, cell)
-            drawing.cuts("mcon", cx1, cy1, cx2, cy2, kit.rule("mcon_size"), kit.rule("mcon_space"), cell)
             if dummy:
+                # dummy columns reach met1 only through their tie to the ring
+                if self.ring:
+                    drawing.cuts("mcon", cx1, cy1, cx2, cy2, kit.rule("mcon_size"), kit.rule("mcon_space"), cell)
                 continue
+            drawing.cuts("mcon", cx1, cy1, cx2, cy2, kit.rule("mcon_size"), kit.rule("mcon_space"), cell)
             drawing.box("met1", centre - strap, cy1 - m1, centre + strap, cy2 + m1, cell)
             ty = track_y[net]
             margin_via = (TRACK_HEIGHT - kit.rule("via1_size")) / 2
@@ -233,7 +233,7 @@ class MosRow:
             drawing.box("met2", *box, cell)
             pins.setdefault(net, []).append(("met2", box))
 
-        # DUMMY TIES
+        # RING AND DUMMY TIES
         dummy_columns = [c for c, net, d in columns if d]
         dummy_gates = [g + l / 2 for g, f in gates if f.device == DUMMY]
         extent = (diffs[0][0], y - kit.rule("gate_endcap"), diffs[-1][1], head_y_top + cont + enclosure)
@@ -252,5 +252,4 @@ class MosRow:
                 drawing.box("met1", centre - strap, inner[1] - RING_WIDTH / 2, centre + strap, inner[3] + RING_WIDTH / 2, cell)
             for centre in dummy_gates:
                 drawing.box("li", centre - cont / 2 - li, head_y_top - li, centre + cont / 2 + li, inner[3] + RING_WIDTH / 2, cell)
-            self.inner = inner
         return pins

@@ -51,12 +51,12 @@ def centroid_pattern(groups):
         raise NavapError(f"a common centroid row holds at most one group with an odd count; "
                          f"{', '.join(odd)} are odd")
     halves = [(name, count // 2) for name, count in ordered if count // 2]
-    half = _interleave(halves)
+    half = interleave(halves)
     middle = odd[:1]
     return half + middle + half[::-1]
 
 
-def _interleave(groups):
+def interleave(groups):
     """Spread each group evenly over the sequence (largest lag first)."""
     total = sum(count for _, count in groups)
     placed = {name: 0 for name, _ in groups}
