@@ -9,8 +9,8 @@ findings were merged into the twelve below. The architecture carries every fix
 of that review. A second review read the plan and the specification and
 simulated nothing. It added two cases. Neither review was repeated here.
 
-Only the ``rarray`` cell is built so far, so most of the covering runs below
-do not exist yet and are marked "not run yet".
+The all-pass and the comparator are not built yet, so most of the covering
+runs below do not exist yet and are marked "not run yet".
 
 First review
 ------------
@@ -33,8 +33,9 @@ First review
      - An fo budget of 4.1% at the worst corner. The three poles are placed
        at 100 MHz or more at typical, or a capacitor across R2 cancels the
        typical lag.
-     - allpass bench, fo_track at all seven corners (not run yet). VCII
-       study, three pole frequencies per corner (not run yet).
+     - allpass bench, fo_track at all seven corners (not run yet). The
+       vcii rows vcii_beta_bw, vcii_alpha_bw and vcii_eta_bw hold the path
+       bandwidths at every corner on the schematic (signoff run, SKY130).
    * - 2
      - A Y pole at 88 MHz against 2.2 pF of mirror gates needs about 120 uA
        per branch in ``vcii``. The total then rises to about 780 uA
@@ -44,7 +45,10 @@ First review
      - The VCII study shows bandwidth and power together at the worst
        corners before layout. Class-AB output stages are the first
        candidate.
-     - power at all corners (not run yet). VCII study report (not run yet).
+     - power at all corners (not run yet). The VCII study
+       (``studies/vcii.py``, ``doc/vcii.rst``) gives bandwidth against
+       supply current at four corners. The block estimate is 1.26 mW, inside
+       the limit and over the 1.0 mW goal.
    * - 3
      - A self-biased reference had no operating point. A VGS-over-R core
        needs 2.0 to 2.1 V on SKY130 at ss_cold. A constant-gm core with
@@ -60,9 +64,10 @@ First review
        only below 0.37 V, so Z1 clips on the negative half-wave.
      - high
      - AGND is placed from the headroom table, at about 1.1 V on SKY130 and
-       0.65 V on SG13G2.
+       0.65 V on SG13G2. The VCII design moved SKY130 to 0.6 V with a PMOS
+       input pair in the Z buffer (see the review of the VCII below).
      - thd_20ua at ss_cold (not run yet). Stretch row thd_40ua (not run
-       yet).
+       yet). The AGND sweep of the VCII study.
    * - 5
      - A 1.25 kOhm res_xhigh_po unit in ``rarray`` is shorter than one
        square. One strip at W = 5.73 um gives 0.75%, and 0.65% on the
@@ -184,5 +189,6 @@ revises the fo budget in the architecture, section Non-ideal model.
        sustained or slowly decaying ringing. The vcii bench measures the Y
        loop phase margin with 2 pF on Y.
      - Row allpass_iin_2pf_settle (pending, the all-pass is not built
-       yet). The Y loop phase margin with 2 pF belongs to the vcii bench,
-       which is not built yet.
+       yet). Row vcii_y_loop_pm holds the Y loop of the vcii schematic to
+       60 degrees with 2 pF on Y at every corner (signoff run, SKY130,
+       lowest 60.2 degrees at ss_cold).

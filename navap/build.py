@@ -3,6 +3,7 @@ import sys
 from pathlib import Path
 
 from navap import kits
+from navap.blocks import Vcii
 from navap.errors import NavapError
 from navap.prims.guardring import Ringed
 from navap.prims.matched import DiffPair, Mirror
@@ -25,12 +26,20 @@ def cells(kit):
     }
 
 
+def blocks(kit):
+    """Blocks whose layout is not drawn yet, by cell name; only their SPICE view is written."""
+    return {"vcii": Vcii(kit)}
+
+
 def build(kit_name, out):
     kit = kits.load(kit_name)
     out = Path(out)
     for name, cell in cells(kit).items():
         cell.write(spice=out / f"{name}.spice", gds=out / f"{name}.gds", lef=out / f"{name}.lef", top=name)
         print(f"wrote {out / name}.{{spice,gds,lef}}")
+    for name, block in blocks(kit).items():
+        block.write(spice=out / f"{name}.spice")
+        print(f"wrote {out / name}.spice")
 
 
 def main(argv=None):

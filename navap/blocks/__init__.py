@@ -1,0 +1,3 @@
+from navap.blocks.vcii import Vcii, sizing
+
+__all__ = ["Vcii", "sizing"]

@@ -2,7 +2,7 @@
 
 navap draws matched analog layout primitives (common-centroid pairs, interdigitated mirrors, unit-resistor and MiM arrays, guard rings) with klayout.db from kit rules, and assembles analog blocks from them on SKY130 and IHP SG13G2. Each primitive is a dataclass that writes its SPICE subcircuit, GDS and LEF from one description. The first block is a quadrature phase shifter: a VCII+ first-order all-pass filter and a continuous-time comparator.
 
-So far the SKY130 cells `rarray` (the R1/R2 resistor array), `diffpair_abba`, `diffpair_abba_p`, `mirror_1to2` and `guardring_pair` (the pair inside a deep n-well ring) are drawn and pass drc, lvs, pex and lef. Everything still open is listed in `signoff/pending`.
+So far the SKY130 cells `rarray` (the R1/R2 resistor array), `diffpair_abba`, `diffpair_abba_p`, `mirror_1to2` and `guardring_pair` (the pair inside a deep n-well ring) are drawn and pass drc, lvs, pex and lef. The VCII+ (`vcii`) exists as a schematic, written by `navap.blocks.Vcii` from one topology and a sizing table per kit (SKY130 only so far), and its own rows are held by signoff on the schematic (`doc/vcii.rst`). Everything still open is listed in `signoff/pending`.
 
 ## Set-up
 
@@ -51,9 +51,11 @@ klayout (klayout.db), numpy and sympy come from PyPI at the versions pinned in `
 |---|---|
 | `navap/kits` | kit data, one TOML file per kit |
 | `navap/prims` | primitives |
-| `navap/analysis` | own calculations (poly resistor model) |
+| `navap/analysis` | own calculations (poly resistor model, sympy transfer model of the all-pass) |
+| `navap/blocks` | blocks built from the primitives, with their sizing tables |
 | `navap/checks` | own layout checks (ring and dummy check) |
 | `benches` | ngspice decks that signoff runs |
 | `signoff` | configuration, locked limits and the pending list |
 | `tests` | pytest, with own inputs in `tests/cases`, planted faults in `tests/faults` |
+| `studies` | design studies run outside CI, each with its generated results |
 | `doc` | design notes and the design-review table |
