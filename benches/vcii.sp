@@ -39,6 +39,18 @@ iyinj 0 la dc 0 ac {iyi}
 vzinj lzn lz dc 0 ac {vzi}
 izinj 0 lz dc 0 ac {izi}
 
+* START-UP
+* the supply ramps from zero, and IREF is drawn by a sink that, like the chip's mirror, carries no
+* current while its node sits at 0 V
+xstart sy sx1 sx2 sz sagnd siref svdd vss vcii
+vsdd svdd 0 pwl(0 0 10u {supply})
+vsagnd sagnd 0 pwl(0 0 10u {agnd})
+bsink siref 0 i = {iref}*(1-exp(-max(v(siref),0)/0.05))
+csy sy 0 {cy}
+vsx1 sx1 sagnd 0
+vsx2 sx2 sagnd 0
+rsz sz sagnd {rload}
+
 .control
 op
 let idd = -1e6*i(vdd)
@@ -51,6 +63,12 @@ echo "agnd_ua = $&iagnd"
 echo "y_offset_mv = $&yoff"
 echo "z_offset_mv = $&zoff"
 echo "x1_offset_ua = $&x1off"
+
+* START-UP
+tran 20n 40u uic
+meas tran startup_ua avg i(vsdd) from=35u to=40u
+let ratio = -1e6*startup_ua/op1.idd
+echo "startup_ratio = $&ratio"
 
 * CURRENT INTO Y
 ac dec 40 1k 2g

@@ -192,3 +192,72 @@ revises the fo budget in the architecture, section Non-ideal model.
        yet). Row vcii_y_loop_pm holds the Y loop of the vcii schematic to
        60 degrees with 2 pF on Y at every corner (signoff run, SKY130,
        lowest 60.2 degrees at ss_cold).
+
+Review of the VCII change
+-------------------------
+
+The VCII design moved SKY130's AGND from about 1.1 V to 0.6 V, with a
+flipped-voltage-follower Y stage and a PMOS-input folded-cascode Z buffer
+(``doc/vcii.rst``). The change was given to one reviewer who had no part in
+it, with the netlist, the bench, the design note, the study and the plan. The
+reviewer ran the cell alone and two ``vcii`` cells in the all-pass with ideal
+R1, R2 and C, and stopped at five faults. The all-pass figures below are
+from those runs, with both VCIIs of one sizing and an ideal IREF.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - \#
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - V1
+     - The bias could rest at zero current. The PMOS cascode bias was made
+       from nb, and nb came through a PMOS copy cascoded from that bias. A
+       supply ramp with IREF drawn by a transistor sink stayed at 115 to
+       130 uA against 340 uA at ss_cold, tt and ff_hot.
+     - high
+     - The reference diode and the branch into nb carry no cascode, so nb
+       exists as soon as IREF draws current.
+     - Row vcii_startup (supply ramp with a sink that is off at 0 V). The
+       old bias gives a ratio of 0.34 to 0.38 in that bench, the new one
+       1.00 at every corner.
+   * - V2
+     - THD of i_AP at fo with 20 uA peak is above 1%: 1.10% at tt, 2.66% at
+       ss 125 C and 3.84% at ff 125 C. VCII2's Y input is nonlinear,
+       because the Y current peak of 28 uA at fo takes the 50 uA shunt bias
+       down to 22 uA.
+     - high
+     - None yet. VCII2 needs a shunt bias of 60 uA or more and a higher Y
+       loop gain. This is left to the all-pass work and listed with the
+       thd_20ua row.
+     - thd_20ua (pending, the all-pass is not built).
+   * - V3
+     - Low-frequency gain outside 1 dB: -1.15 dB at ff 125 C with R and C
+       low, -0.95 dB at ff 125 C and -0.81 dB at ss 125 C with nominal R.
+       r_y + r_z of 122 Ohm against R2 of 1.95 kOhm is 12.5%.
+     - high
+     - None yet. The row vcii_ry_rz holds r_y + r_z to the 15 Ohm budget and
+       is missed (33 to 135 Ohm). Listed with the gain rows.
+     - vcii_ry_rz (missed), gain_min (pending).
+   * - V4
+     - fo cannot hold 5% with any one lag-cancelling capacitor. With 7 pF
+       across R2 the fo error runs from +2.28% at ss_cold to -7.90% at
+       ff 125 C with R and C low, a spread of 10.2 points against 10.
+     - high
+     - None yet. The spread of the path lags over corners must shrink,
+       which needs higher bandwidth at 125 C (50 to 54 MHz now) and a
+       smaller r_y. Listed with fo_track.
+     - fo_track (pending).
+   * - V5
+     - The study reported THD from transients that had started in the
+       zero-current state of V1 (59.5% at ss_cold, AGND 0.65 V).
+     - medium
+     - The study rejects any run whose supply current lies outside 300 to
+       380 uA, and the sweep was run again after V1 was mended.
+     - ``tests/test_study.py``; ``studies/vcii_results.txt`` as committed.
+
+The reviewer did not check AGND moving by 50 mV, the supply at 1.62 or
+1.98 V, or the figure table of the note against the bench.

@@ -45,6 +45,7 @@ AGND_LEVELS = tuple(round(0.45 + 0.025 * step, 3) for step in range(17))
 AMPLITUDES_UA = (20, 40)
 THD_LIMIT = 0.5
 NOMINAL_AGND = 0.6
+SUPPLY_UA = (300.0, 380.0)            # a settled VCII draws about 330 uA
 
 THD_DECK = """\
 * vcii: THD of X1 and Z for a sine current into Y
@@ -64,6 +65,7 @@ rz z agnd 2.5k
 
 .control
 tran 10n 30u 0 10n
+meas tran supply_ua avg i(vdd) from=20u to=30u
 fourier 100k v(x1) v(z)
 .endc
 
@@ -152,6 +154,10 @@ def thd_point(work, corner, amplitude, agnd):
     folder = work / f"thd_{corner}_{amplitude}u_{agnd:.3f}"
     deck = THD_DECK.format(agnd=f"{agnd:.3f}", amplitude=amplitude)
     log = simulate(folder, assemble(deck, corner, netlist()))
+    # a transient whose start fell into a wrong operating point still prints a THD, so the bias is checked
+    supply = [float(match[2]) for line in log.splitlines() if (match := VALUE.match(line)) and match[1] == "supply_ua"]
+    if len(supply) != 1 or not SUPPLY_UA[0] <= -1e6 * supply[0] <= SUPPLY_UA[1]:
+        raise StudyError(f"supply current {supply} A is outside {SUPPLY_UA} uA in {folder / 'run.log'}")
     found = {signal.lower(): value for signal, value in FOURIER.findall(log)}
     thd = {}
     for signal in ("v(x1)", "v(z)"):

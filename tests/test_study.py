@@ -59,3 +59,25 @@ def test_missing_figure_fails(study, tmp_path, monkeypatch):
     monkeypatch.setattr(study, "simulate", lambda folder, deck: "supply_ua = 340\n")
     with pytest.raises(study.StudyError, match="beta_f3db_mhz"):
         study.bias_point(tmp_path, "tt", 5)
+
+
+FOURIER_LOG = ("Fourier analysis for v(x1):\n  No. Harmonics: 10, THD: 0.2 %, Gridsize: 200\n"
+               "Fourier analysis for v(z):\n  No. Harmonics: 10, THD: 0.3 %, Gridsize: 200\n")
+
+
+@pytest.mark.parametrize("supply_a, passes", [(-299.9e-6, False), (-300.1e-6, True), (-379.9e-6, True),
+                                              (-380.1e-6, False)])
+def test_thd_run_needs_a_settled_bias(study, tmp_path, monkeypatch, supply_a, passes):
+    log = f"supply_ua = {supply_a:.6e} from= 2.0e-05 to= 3.0e-05\n" + FOURIER_LOG
+    monkeypatch.setattr(study, "simulate", lambda folder, deck: log)
+    if passes:
+        assert study.thd_point(tmp_path, "tt", 20, 0.6) == (0.2, 0.3)
+    else:
+        with pytest.raises(study.StudyError, match="supply current"):
+            study.thd_point(tmp_path, "tt", 20, 0.6)
+
+
+def test_thd_run_without_supply_fails(study, tmp_path, monkeypatch):
+    monkeypatch.setattr(study, "simulate", lambda folder, deck: FOURIER_LOG)
+    with pytest.raises(study.StudyError):
+        study.thd_point(tmp_path, "tt", 20, 0.6)

@@ -91,11 +91,10 @@ class Vcii:
             mos(f"mpc{tag}", "pmos", node, "pcas", f"p{tag}", "VDD", cascode_w, cascode_l, units)
 
         # BIAS
-        # both reference diodes are cascoded, so they sit at the drain voltage of their copies
-        mos("mpref", "pmos", "pref", "IREF", "VDD", "VDD", source_w, source_l)
-        mos("mcpref", "pmos", "IREF", "pcas", "pref", "VDD", cascode_w, cascode_l)
-        mos("mpnb", "pmos", "pnb", "IREF", "VDD", "VDD", source_w, source_l)
-        mos("mcpnb", "pmos", "nb", "pcas", "pnb", "VDD", cascode_w, cascode_l)
+        # The PMOS reference and the branch into nb carry no cascode: pcas is made from nb, so a
+        # cascode there would let the bias rest at zero current.
+        mos("mpref", "pmos", "IREF", "IREF", "VDD", "VDD", source_w, source_l)
+        mos("mpnb", "pmos", "nb", "IREF", "VDD", "VDD", source_w, source_l)
         mos("mcnb", "nmos", "nb", "ncas", "nbd", "VSS", *size["z_fold_cascode"])
         mos("mnnb", "nmos", "nbd", "nb", "VSS", "VSS", bias_w, bias_l)
         mos("mpncas", "pmos", "ncas", "IREF", "VDD", "VDD", source_w, source_l)

@@ -1,8 +1,6 @@
 .subckt vcii_core Y X1 X2 Z AGND IREF VDD VSS A G ZN
-xmpref pref IREF VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1
-xmcpref IREF pcas pref VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5
-xmpnb pnb IREF VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1
-xmcpnb nb pcas pnb VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5
+xmpref IREF IREF VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1
+xmpnb nb IREF VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1
 xmcnb nb ncas nbd VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5
 xmnnb nbd nb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2
 xmpncas ncas IREF VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1
@@ -44,7 +42,7 @@ xmcload2 o2 pcas l2 VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5
 xmzout Z o2 VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1
 xmpzo pzo IREF VDD VDD sky130_fd_pr__pfet_01v8 w=120 l=1 nf=6
 xmpczo Z pcas pzo VDD sky130_fd_pr__pfet_01v8 w=120 l=0.5 nf=6
-xcmiller o2 Z sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
+xcmiller o2 Z sky130_fd_pr__cap_mim_m3_1 w=10.8 l=10.8
 .ends vcii_core
 
 .subckt vcii Y X1 X2 Z AGND IREF VDD VSS
