@@ -243,9 +243,11 @@ A to G and ZN to Z. The bench instantiates a second copy of ``vcii_core`` and
 opens each loop with a 0 V voltage injection in series and a current
 injection at the same node, in two AC runs, and combines them by
 Middlebrook's double injection. No DC path is opened. The formula is checked
-against a two-pole loop worked by hand in ``tests/test_loop_gain.py``. After
-layout the extracted netlist is flat, so the loop figures will need these
-nets kept apart in the layout.
+against the closed-form return ratio of a two-pole loop in
+``tests/test_loop_gain.py``. The extracted netlist of a layout holds only
+``vcii``, so this part of the bench will not run after extraction as it
+stands. The layout must keep ``vcii_core`` as a cell of its own, or the loops
+must be opened another way.
 
 Bandwidth against power
 -----------------------

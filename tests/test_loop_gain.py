@@ -9,7 +9,7 @@ FORMULA = ["let ti = (1-iload)/iload", "let loop = (tv*ti-1)/(tv+ti+2)", "let yp
 
 
 def loop(hz):
-    """Return ratio of the case deck, worked by hand: gm1 into rc || cc, gm2 into ra || ca || rg."""
+    """Return ratio of the case deck in closed form: gm1 into rc || cc, gm2 into ra || ca || rg."""
     s = 2j * numpy.pi * hz
     node_c = 1 / (1 / 100e3 + s * 1e-12)
     node_a = 1 / (1 / 10e3 + 1 / 10e3 + s * 0.4e-12)
