@@ -148,3 +148,10 @@ def test_copy_loads_unchanged(monkeypatch, tmp_path):
     copy = load_text(monkeypatch, tmp_path, (KIT_DIR / "ihp-sg13g2.toml").read_text())
     assert copy.rules == original.rules
     assert copy.roles == original.roles
+
+
+def test_nearest_rounds_both_ways():
+    kit = kits.load("sky130")
+    assert kit.nearest(0.1024) == 0.1
+    assert kit.nearest(0.1026) == 0.105
+    assert kit.snap(0.1001) == 0.105

@@ -1,4 +1,5 @@
 import re
+from pathlib import Path
 
 import pytest
 
@@ -124,3 +125,10 @@ def test_copies_are_whole_fingers(kit):
     assert devices["mpx1"].w / devices["mpx1"].fingers == pytest.approx(unit.w)
     assert devices["mfollow"].w / devices["mfollow"].fingers == pytest.approx(devices["mrep"].w)
     assert " nf=5" in Vcii(kit).spice()
+
+
+def test_bench_agnd_is_the_sized_level(kit):
+    # the deck sets AGND as a fraction of the supply, which must land on the level the sizing is for
+    bench = (Path(__file__).resolve().parents[1] / "benches/vcii.sp").read_text()
+    assert ".param agnd = {vdd/3}\n" in bench
+    assert Vcii(kit).agnd_v == pytest.approx(kit.supply_v / 3)

@@ -57,7 +57,7 @@ def strip_length_um(kit, w_um, strip_ohm_target, temp_c=DESIGN_TEMP_C):
         raise NavapError(f"{strip_ohm_target:g} Ohm is below the two heads of a {w_um} um strip "
                          f"({2 * head:.1f} Ohm)")
     length = body / body_per_um + model["dl_um"]
-    return round(round(length / kit.grid_um) * kit.grid_um, 6)
+    return kit.nearest(length)
 
 
 def strip_sigma(kit, w_um, l_um):

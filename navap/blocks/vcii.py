@@ -1,5 +1,5 @@
 import tomllib
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from importlib import resources
 from pathlib import Path
 from types import MappingProxyType
@@ -62,7 +62,7 @@ class Vcii:
 
     kit: object
     name: str = "vcii"
-    sizes: dict = field(default=None)
+    sizes: dict | None = None
 
     def __post_init__(self):
         self.table = _checked(self.kit.name, self.sizes) if self.sizes is not None else sizing(self.kit.name)
@@ -83,8 +83,8 @@ class Vcii:
         # Copies are whole fingers of one unit width, because the models bin by finger width and a
         # single wide device carries up to 15% more than its count of units.
         def mos(name, kind, drain, gate, source, body, w, l, fingers=1):
-            devices.append(Device(name, kind, (drain, gate, source, body), self._grid(w * fingers),
-                                  self._grid(l), fingers))
+            devices.append(Device(name, kind, (drain, gate, source, body), self.kit.nearest(w * fingers),
+                                  self.kit.nearest(l), fingers))
 
         def pmos_source(tag, node, units):
             mos(f"mp{tag}", "pmos", f"p{tag}", "IREF", "VDD", "VDD", source_w, source_l, units)
@@ -141,9 +141,6 @@ class Vcii:
         pmos_source("zo", "Z", size["z_source_units"])
         devices.append(Device("cmiller", "capacitor", ("o2", "Z"), *size["z_miller"]))
         return devices
-
-    def _grid(self, value):
-        return round(round(value / self.kit.grid_um) * self.kit.grid_um, 6)
 
     def _line(self, device):
         kit = self.kit

@@ -39,6 +39,10 @@ class Kit:
     def rule_name(self, role):
         return self.roles[role]
 
+    def nearest(self, value_um):
+        """Round to the nearest point of the manufacturing grid."""
+        return round(round(value_um / self.grid_um) * self.grid_um, 6)
+
     def snap(self, value_um):
         """Round up to the manufacturing grid."""
         steps = round(value_um / self.grid_um, 6)

@@ -18,10 +18,6 @@ class Finger:
     right: str
 
 
-def _grid(kit, value):
-    return round(round(value / kit.grid_um) * kit.grid_um, 6)
-
-
 class MosRow:
     """One row of gate fingers over a shared diffusion, with dummies in their own diffusion and a ring.
 
@@ -49,7 +45,7 @@ class MosRow:
         if self.w < 0.42 or self.l < kit.rule("poly_width"):
             raise NavapError(f"{self.device} needs w of at least 0.42 um and l of at least "
                              f"{kit.rule('poly_width')} um, not w={self.w} l={self.l}")
-        if abs(_grid(kit, self.w) - self.w) > 1e-9 or abs(_grid(kit, self.l) - self.l) > 1e-9:
+        if abs(kit.nearest(self.w) - self.w) > 1e-9 or abs(kit.nearest(self.l) - self.l) > 1e-9:
             raise NavapError(f"w and l must lie on the {kit.grid_um} um grid")
         if not self.fingers:
             raise NavapError("a row needs at least one finger")
@@ -69,17 +65,17 @@ class MosRow:
     @property
     def contact_region(self):
         kit = self.kit
-        return _grid(kit, kit.rule("cont_size") + 2 * kit.rule("cont_to_gate"))
+        return kit.nearest(kit.rule("cont_size") + 2 * kit.rule("cont_to_gate"))
 
     @property
     def end_region(self):
         kit = self.kit
         need = kit.rule("diff_cont_enclosure") + kit.rule("cont_size") + kit.rule("cont_to_gate")
-        return _grid(kit, max(need, kit.rule("gate_extension")))
+        return kit.nearest(max(need, kit.rule("gate_extension")))
 
     @property
     def pitch(self):
-        return _grid(self.kit, self.l + self.contact_region)
+        return self.kit.nearest(self.l + self.contact_region)
 
     def gate_nets(self):
         nets = []
@@ -135,7 +131,7 @@ class MosRow:
         gates = []                   # (x left, finger)
         diffs = []
         for island in self._segments():
-            start = _grid(kit, x)
+            start = kit.nearest(x)
             first = island[0]
             columns.append((start + self.end_region - to_gate - cont / 2, first.left, first.device == DUMMY))
             for position, finger in enumerate(island):
@@ -200,7 +196,7 @@ class MosRow:
         tracks = self.track_nets()
         space = kit.rule("met2_space")
         span = len(tracks) * TRACK_HEIGHT + (len(tracks) - 1) * space
-        track_y = {net: _grid(kit, y + (w - span) / 2 + k * (TRACK_HEIGHT + space)) for k, net in enumerate(tracks)}
+        track_y = {net: kit.nearest(y + (w - span) / 2 + k * (TRACK_HEIGHT + space)) for k, net in enumerate(tracks)}
         track_x = {}
         cy1 = y + kit.rule("diff_cont_enclosure")
         cy2 = y + w - kit.rule("diff_cont_enclosure")
@@ -240,7 +236,7 @@ class MosRow:
         if self.ring:
             inner = (extent[0] - RING_CLEARANCE - 0.6, head_y_bottom - enclosure - RING_CLEARANCE - 0.4,
                      extent[2] + RING_CLEARANCE + 0.6, extent[3] + RING_CLEARANCE + 0.4)
-            inner = tuple(_grid(kit, v) for v in inner)
+            inner = tuple(kit.nearest(v) for v in inner)
             kind = "ptap" if self.polarity == "nmos" else "ntap"
             ring = GuardRing(kit, inner, kind=kind, width_um=RING_WIDTH, net=self.body)
             pins[self.body] = ring.draw(drawing, cell)
