@@ -193,6 +193,77 @@ revises the fo budget in the architecture, section Non-ideal model.
        60 degrees with 2 pF on Y at every corner (signoff run, SKY130,
        lowest 60.2 degrees at ss_cold).
 
+Review of the first signed-off cells
+------------------------------------
+
+After the first five SKY130 cells passed, their layouts were read back with
+klayout.db and Magic and simulated with the drawn SA and SB, and the ring and
+dummy check was run on 67 mutated layouts (seed 7130). Findings 13 to 15 are
+mended in the primitives below. Findings 16 to 20 (ring corner contacts, odd
+mirror ratios, rings that do not follow the well, patterns that are not common
+centroid, and the check's blind spots) are not mended yet. Findings 21 and 22
+come from the later review of the change for layout-dependent effects and
+bear on the same repair.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - \#
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 13
+     - Diffusion-edge stress was not matched. The end dummies sat in their
+       own diffusion, so the outer A fingers of ``diffpair_abba`` were
+       0.285 um from an edge and the B fingers 1.565 and 2.845 um. With the
+       drawn SA and SB the NMOS pair had -6.6 mV of offset, the PMOS pair
+       -22 mV and ``mirror_1to2`` a ratio error of -0.85%. Magic writes no
+       SA or SB, so the signed-off run showed none of it.
+     - high
+     - The diffusion runs through the dummies, with 3 at each end of the
+       NMOS pair and 6 of the PMOS pair. ``make build`` extracts the pairs
+       and the mirror with Magic and adds each device's SA and SB, and
+       signoff simulates that netlist (``extracted``).
+     - Rows pair_offset_corners and pair_p_offset_corners (at most 1 mV)
+       and mirror_ratio_corners (at most 0.2%) in ``signoff run
+       signoff/sky130.toml``, and the fault ``dummy_split``. The old cells
+       extracted the same way gave -6.59 mV, -22.2 mV and -0.848%
+       (``doc/matched.rst``).
+   * - 14
+     - R1 and 2 R2 carried unequal wire resistance, about 4.8 Ohm more on
+       2 R2. With ``parasitics = "rc"`` the ratio error was -0.10% to
+       -0.13% over the corners.
+     - high
+     - Each group's junction tracks carry met2 in proportion to its units,
+       and ``rarray`` is extracted at ``rc``.
+     - Row rarray_ratio_corners (at most 0.05%) at ``rc`` in ``signoff run
+       signoff/sky130.toml`` (``doc/rarray.rst``).
+   * - 15
+     - The ABBA drains were unbalanced. DA took both end columns and a met2
+       track across the row, DB one middle column, and C(DA) was 8.20 fF
+       against 5.05 fF for C(DB).
+     - medium
+     - Each device is built from two-finger units around its own drain, and
+       every met2 track spans the whole row with the source track between
+       the two drains.
+     - Rows pair_drain_balance and pair_p_drain_balance (at most 5% of the
+       mean) in ``signoff run signoff/sky130.toml``.
+   * - 21
+     - A dummy in shared diffusion cannot have every terminal on the ring
+       net, because its inner terminal is the neighbour's node.
+     - high
+     - A dummy takes its neighbour's node on both sides and its gate on the
+       ring net. ``MosRow`` refuses any other dummy.
+     - ``test_dummy_off_and_in_neighbours_node``; lvs of every cell.
+   * - 22
+     - Equal SA and SB sets cannot be reached in one row.
+     - medium
+     - The number of dummies is set from the simulated residue (about
+       0.4 mV for both pairs). Two cross-coupled rows are not drawn yet.
+     - pair_offset_corners and pair_p_offset_corners.
+
 Review of the VCII change
 -------------------------
 

@@ -2,16 +2,22 @@ Matched transistor primitives
 =============================
 
 ``DiffPair`` and ``Mirror`` draw SKY130 nfet_01v8 or pfet_01v8 fingers in one
-row over shared diffusion. Neighbouring fingers share a source or drain
-wherever the pattern allows, and the diffusion is cut where it does not (ABAB
-is cut twice, ABBA never). Dummy fingers sit in their own diffusion at both
-row ends, with gate, source, drain and body on the ring net. An NMOS row has a
-p-tap ring (net SUB), and a PMOS row an n-tap ring in its n-well (net NW).
+row over one diffusion. Each device is built from units of two fingers around
+its own drain, with the source outside, so neighbouring units share a source
+and every drain column lies between two fingers of its own device. A pattern
+such as ABBA names the order of the units, so the pair ABBA has eight fingers
+(A A B B B B A A). The diffusion runs through the dummy fingers at both row
+ends. A dummy takes the node of its neighbour on both sides, which is the
+source in every pattern, and its gate is tied to the ring net, so it is off.
+An NMOS row has a p-tap ring (net SUB), and a PMOS row an n-tap ring in its
+n-well (net NW).
 
 The gate nets run on met1 above and below the row. Every source and drain
 net has a met2 track over the diffusion, which each contact column reaches
-through met1 and via1. A mirror reference drain shares its net with the gate,
-so its met1 strap runs up into the gate track.
+through met1 and via1. Every track spans the whole row, so the two drains of a
+pair see the same wiring. In a pair the source track lies between the two
+drain tracks. A mirror reference drain shares its net with the gate, so its
+met1 strap runs up into the gate track.
 
 Cells
 -----
@@ -24,28 +30,97 @@ Cells
      - Ports
      - Size
    * - ``diffpair_abba``
-     - nfet_01v8, 4 fingers of 4 um by 1 um in ABBA, 2 dummies
+     - nfet_01v8, 8 fingers of 4 um by 1 um in ABBA units, 3 dummies at
+       each end
      - DA, DB, GA, GB, S, SUB
-     - 12.3 um by 8.0 um
+     - 21.5 um by 8.0 um
    * - ``diffpair_abba_p``
-     - pfet_01v8, as ``diffpair_abba``, in an n-tap ring
+     - pfet_01v8, as ``diffpair_abba`` with 6 dummies at each end, in an
+       n-tap ring
      - DA, DB, GA, GB, S, NW
-     - 12.5 um by 8.1 um
+     - 29.3 um by 8.1 um
    * - ``mirror_1to2``
      - nfet_01v8, reference 2 fingers and output 4 fingers of 12 um by
-       6 um in O R O, 2 dummies
+       6 um in O R O units, 1 dummy at each end
      - G (gate and reference drain), D1, S, SUB
-     - 54.9 um by 16.0 um
-
+     - 53.8 um by 16.0 um
    * - ``guardring_pair``
      - ``diffpair_abba`` inside a p-tap ring over deep n-well, with an n-tap
        ring in n-well around it
      - as ``diffpair_abba``, with SUB now the isolated p-well, and VDD
-     - 16.8 um by 12.4 um
+     - 25.9 um by 12.4 um
 
 All four pass drc, lvs, pex and lef in ``signoff run signoff/sky130.toml``.
 In ``guardring_pair`` the n-well overlaps the deep n-well edge by 0.4 um
 outside (nwell.5a) and 1.03 um inside (nwell.6).
+
+Diffusion-edge stress
+---------------------
+
+The kit models shift threshold and mobility with the distances SA and SB
+from each gate to the two diffusion edges along its channel, but Magic writes
+neither. ``make build`` therefore extracts the pairs and the mirror with our
+own Magic script (``navap/magic/extract.tcl``) and ``navap.extract`` adds the
+SA and SB of every device, read off the flattened GDS at the position that
+Magic reports for it. The netlists go to ``build/sky130/lod/``, and
+``signoff/sky130.toml`` names them as ``extracted``, so every pair and mirror
+row is measured with the stress. Devices are matched to positions by the
+order in which Magic writes both files, and each match is checked by model,
+size and nets, and at ``rc`` also by the place of the gate's own piece of its
+net. Any disagreement stops the build. An unlabelled substrate (``VSUBS``,
+under a PMOS cell) is tied to ground.
+
+In one row the A units are always outermost, so SA and SB cannot be equal for
+A and B. The residue falls as the diffusion edges move out, and the number of
+dummies was chosen from the tt offset with the drawn SA and SB. These figures
+were taken from scratch builds, one per dummy count, each with
+``signoff sim signoff/sky130.toml pair --samples 0 --corner tt`` (and
+``pair_p``). The sweep script was not committed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Dummies at each end
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+   * - NMOS pair offset, mV
+     - -1.55
+     - -0.73
+     - -0.42
+     - -0.26
+     -
+     -
+     -
+   * - PMOS pair offset, mV
+     -
+     -
+     - -1.41
+     -
+     - -0.60
+     - -0.43
+     - -0.32
+
+Three dummies at each end hold the NMOS pair and six the PMOS pair near
+0.43 mV, inside the 1 mV row with room for the layout around them. Two
+cross-coupled rows (ABBA over BAAB) would cancel the stress exactly and are
+not drawn yet.
+
+The extraction was checked twice. The SA and SB that it writes for the
+pair agree with a hand calculation from the rule values (end region
+licon.5c + licon.1 + licon.11 = 0.285 um, pitch 1.28 um) and with the edges
+read off the GDS for the first A finger (test ``test_sa_sb_by_hand``). The
+cells as they stood before this change, built from commit 5711594 and
+extracted the same way, gave -6.59 mV for the NMOS pair, -22.2 mV for the
+PMOS pair and -0.848% for the mirror at tt, against -6.6 mV, -22 mV and
+-0.85% in finding 13 of the review of the first signed-off cells, which were
+obtained without our code. The fault ``dummy_split`` puts the end dummies
+back into their own diffusion, and ``pair_offset_corners`` catches it at
+-5.3 mV.
 
 Ring and dummy check
 --------------------

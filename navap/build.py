@@ -5,12 +5,17 @@ from pathlib import Path
 from navap import kits
 from navap.blocks import Vcii
 from navap.errors import NavapError
+from navap.extract import annotate
 from navap.prims.guardring import Ringed
 from navap.prims.matched import DiffPair, Mirror
 from navap.prims.resarray import ResArray
 
 # R1 = 4 units, R2 = 2 units of 1.25 kOhm in one interleaved array
 RARRAY = {"unit_ohm": 1250.0, "groups": "R1:4s,R2:2s", "centroid": True}
+
+# Cells whose rows are measured on our own extraction with each device's SA and SB, which Magic does not
+# write; the value is the cell's parasitics in the signoff configuration.
+LOD_CELLS = {"diffpair_abba": "c", "diffpair_abba_p": "c", "mirror_1to2": "rc"}
 
 
 def cells(kit):
@@ -19,10 +24,10 @@ def cells(kit):
         raise NavapError(f"no cells are drawn for kit {kit.name} yet")
     return {
         "rarray": ResArray(kit, **RARRAY),
-        "diffpair_abba": DiffPair(kit, w_um=4.0, l_um=1.0, fingers=4, pattern="ABBA", dummies=2),
-        "diffpair_abba_p": DiffPair(kit, w_um=4.0, l_um=1.0, fingers=4, pattern="ABBA", dummies=2, polarity="pmos"),
+        "diffpair_abba": DiffPair(kit, w_um=4.0, l_um=1.0, fingers=8, pattern="ABBA", dummies=6),
+        "diffpair_abba_p": DiffPair(kit, w_um=4.0, l_um=1.0, fingers=8, pattern="ABBA", dummies=12, polarity="pmos"),
         "mirror_1to2": Mirror(kit, ratio="1:2", w_um=12.0, l_um=6.0, interdigitate=True),
-        "guardring_pair": Ringed(DiffPair(kit, w_um=4.0, l_um=1.0, fingers=4, pattern="ABBA", dummies=2), dnw=True),
+        "guardring_pair": Ringed(DiffPair(kit, w_um=4.0, l_um=1.0, fingers=8, pattern="ABBA", dummies=6), dnw=True),
     }
 
 
@@ -37,6 +42,10 @@ def build(kit_name, out):
     for name, cell in cells(kit).items():
         cell.write(spice=out / f"{name}.spice", gds=out / f"{name}.gds", lef=out / f"{name}.lef", top=name)
         print(f"wrote {out / name}.{{spice,gds,lef}}")
+        if name in LOD_CELLS:
+            annotate(kit, out / f"{name}.gds", name, out / f"{name}.spice", out / "lod" / f"{name}.spice",
+                     rc=LOD_CELLS[name] == "rc")
+            print(f"wrote {out / 'lod' / name}.spice")
     for name, block in blocks(kit).items():
         block.write(spice=out / f"{name}.spice")
         print(f"wrote {out / name}.spice")

@@ -76,7 +76,7 @@ def parser():
     diffpair.add_argument("--kit", required=True)
     diffpair.add_argument("--w", type=float, default=4.0, help="finger width in um")
     diffpair.add_argument("--l", type=float, default=1.0, help="gate length in um")
-    diffpair.add_argument("--fingers", type=int, default=4)
+    diffpair.add_argument("--fingers", type=int, default=8, help="two per letter of the pattern")
     diffpair.add_argument("--pattern", default="ABBA")
     diffpair.add_argument("--dummies", type=int, default=2, help="dummy fingers in the row, half at each end")
     diffpair.add_argument("--rows", type=int, default=1)

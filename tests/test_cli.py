@@ -94,7 +94,7 @@ def test_guardring_bad_gds_writes_nothing(tmp_path, capsys, case):
 
 
 @pytest.mark.parametrize("argv", [
-    ["prim", "diffpair", "--kit", "sky130", "--w", "4", "--l", "1", "--fingers", "4", "--pattern", "ABBA", "--dummies", "2"],
+    ["prim", "diffpair", "--kit", "sky130", "--w", "4", "--l", "1", "--fingers", "8", "--pattern", "ABBA", "--dummies", "2"],
     ["prim", "mirror", "--kit", "sky130", "--ratio", "1:2", "--l", "2", "--interdigitate"],
 ])
 def test_transistor_prims_write_three_views(tmp_path, argv):
@@ -104,6 +104,7 @@ def test_transistor_prims_write_three_views(tmp_path, argv):
 
 @pytest.mark.parametrize("argv", [
     ["prim", "diffpair", "--kit", "sky130", "--fingers", "4", "--pattern", "ABB"],
+    ["prim", "diffpair", "--kit", "sky130", "--fingers", "4", "--pattern", "ABBA"],
     ["prim", "diffpair", "--kit", "sky130", "--rows", "2"],
     ["prim", "diffpair", "--kit", "sky130", "--dummies", "3"],
     ["prim", "diffpair", "--kit", "nokit"],

@@ -6,7 +6,7 @@ import pytest
 from navap.errors import NavapError
 from navap.kits import load
 from navap.prims.matched import DiffPair, Mirror
-from navap.prims.mos import DUMMY
+from navap.prims.mos import DUMMY, Finger, MosRow
 
 
 @pytest.fixture(scope="module")
@@ -20,22 +20,22 @@ def nets(row):
 
 # DIFFPAIR
 
-def test_abba_shares_every_region(kit):
+def test_abba_units_around_own_drains(kit):
     pair = DiffPair(kit)
-    assert nets(pair.row) == [("A", "DA", "S"), ("B", "S", "DB"), ("B", "DB", "S"), ("A", "S", "DA")]
-    assert len(pair.row._segments()) == 3         # dummy, pair, dummy
+    assert nets(pair.row) == [("A", "S", "DA"), ("A", "DA", "S"), ("B", "S", "DB"), ("B", "DB", "S"),
+                              ("B", "S", "DB"), ("B", "DB", "S"), ("A", "S", "DA"), ("A", "DA", "S")]
+    assert len(pair.row._segments()) == 1          # dummies included
 
 
-def test_abab_breaks_where_it_must(kit):
-    pair = DiffPair(kit, pattern="ABAB")
-    sequence = nets(pair.row)
-    assert all("S" in (left, right) for _, left, right in sequence)
-    assert all({left, right} - {"S"} == {f"D{device}"} for device, left, right in sequence)
-    # A after B meets DB with no S to share, so the diffusion is cut twice
-    assert len(pair.row._segments()) == 2 + 3
+def test_drains_balanced(kit):
+    row = DiffPair(kit).row
+    columns = [f.right for f in row.fingers]
+    assert columns.count("DA") == columns.count("DB") == 2
+    assert row.track_nets() == ["DA", "S", "DB"]
 
 
-@pytest.mark.parametrize("pattern, fingers", [("ABB", 4), ("ABBA", 3), ("ABCA", 4), ("AABA", 4), ("", 0), ("abba", 4)])
+@pytest.mark.parametrize("pattern, fingers", [("ABB", 6), ("ABBA", 4), ("ABBA", 7), ("ABCA", 8), ("AABA", 8),
+                                              ("", 0), ("abba", 8)])
 def test_pattern_must_match(kit, pattern, fingers):
     with pytest.raises(NavapError):
         DiffPair(kit, pattern=pattern, fingers=fingers)
@@ -56,7 +56,40 @@ def test_dummies_at_both_ends(kit):
     row = DiffPair(kit, dummies=4).row
     assert [f.device for f in row.fingers[:2]] == [DUMMY, DUMMY]
     assert [f.device for f in row.fingers[-2:]] == [DUMMY, DUMMY]
-    assert all((f.gate, f.left, f.right) == ("SUB", "SUB", "SUB") for f in row.fingers if f.device == DUMMY)
+    assert all((f.gate, f.left, f.right) == ("SUB", "S", "S") for f in row.fingers if f.device == DUMMY)
+
+
+def test_dummy_takes_neighbours_node(kit):
+    row = Mirror(kit, ratio="1:2", dummies=2).row
+    assert (row.fingers[0].left, row.fingers[0].right) == (row.fingers[1].left,) * 2
+    assert (row.fingers[-1].left, row.fingers[-1].right) == (row.fingers[-2].right,) * 2
+
+
+@pytest.mark.parametrize("dummy", [Finger(DUMMY, "SUB", "SUB", "S"), Finger(DUMMY, "S", "S", "S"),
+                                   Finger(DUMMY, "GA", "S", "S")])
+def test_dummy_off_and_in_neighbours_node(kit, dummy):
+    active = DiffPair(kit).row.fingers[1:-1]
+    with pytest.raises(NavapError, match="dummy"):
+        MosRow(kit, "nmos", 4.0, 1.0, [dummy] + active, "SUB")
+
+
+@pytest.mark.parametrize("tracks", [["DA", "S"], ["DA", "S", "DB", "DB"], ["DA", "S", "DC"]])
+def test_track_order_lists_every_net(kit, tracks):
+    fingers = DiffPair(kit).row.fingers
+    with pytest.raises(NavapError, match="track order"):
+        MosRow(kit, "nmos", 4.0, 1.0, fingers, "SUB", tracks=tracks)
+
+
+@pytest.mark.parametrize("make", [lambda kit: DiffPair(kit, dummies=6), lambda kit: Mirror(kit, ratio="1:2")])
+def test_one_diffusion_and_equal_tracks(kit, tmp_path, make):
+    make(kit).write(gds=tmp_path / "p.gds")
+    layout = db.Layout()
+    layout.read(str(tmp_path / "p.gds"))
+    top = layout.top_cell()
+    diff = db.Region(top.begin_shapes_rec(layout.layer(*kit.layer("diff")))).merged()
+    met2 = db.Region(top.begin_shapes_rec(layout.layer(*kit.layer("met2")))).merged()
+    assert diff.count() == 1
+    assert len({(box.left, box.right) for box in (p.bbox() for p in met2.each())}) == 1
 
 
 def test_device_limits(kit):

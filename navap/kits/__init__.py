@@ -22,6 +22,7 @@ class Kit:
     devices: Mapping[str, str]
     resistor: Mapping[str, object]
     corners: Mapping[str, Mapping[str, object]]
+    magicrc: str = ""                 # under $PDK_ROOT/process; empty when Magic does not extract this kit
 
     def layer(self, name):
         try:
@@ -77,6 +78,7 @@ def load(name):
             devices=MappingProxyType(dict(data["devices"])),
             resistor=_freeze(data.get("resistor", {})),
             corners=_freeze(data.get("corners", {})),
+            magicrc=str(data.get("magicrc", "")),
         )
     except (tomllib.TOMLDecodeError, KeyError, TypeError, ValueError, IndexError) as err:
         raise KitError(f"kit {name}: cannot read its data ({err})") from None

@@ -38,10 +38,11 @@ def _assign(devices, source, drains):
     return best[1]
 
 
-def _dummies(count, body):
-    if count < 0 or count % 2:
+def _dummies(count, body, node):
+    """One end's dummies, in the diffusion of the neighbouring node and gated off from the ring net."""
+    if not isinstance(count, int) or count < 0 or count % 2:
         raise NavapError(f"dummies are placed in equal numbers at both row ends, so the count must be even, not {count}")
-    return [Finger(DUMMY, body, body, body) for _ in range(count // 2)]
+    return [Finger(DUMMY, body, node, node) for _ in range(count // 2)]
 
 
 class _Matched:
@@ -52,11 +53,12 @@ class _Matched:
             raise NavapError(f"polarity must be nmos or pmos, not '{self.polarity}'")
         self.body = BODY[self.polarity]
 
-    def _place(self, assigned, gate):
-        end = _dummies(self.dummies, self.body)
+    def _place(self, assigned, gate, tracks=None):
         active = [Finger(device, gate[device], left, right) for device, left, right in assigned]
-        self.row = MosRow(self.kit, self.polarity, self.w_um, self.l_um, end + active + end, self.body,
-                          ring=self.ring)
+        left = _dummies(self.dummies, self.body, active[0].left)
+        right = _dummies(self.dummies, self.body, active[-1].right)
+        self.row = MosRow(self.kit, self.polarity, self.w_um, self.l_um, left + active + right, self.body,
+                          ring=self.ring, tracks=tracks)
 
     def _name(self, prefix, tag):
         if not self.name:
@@ -79,10 +81,12 @@ class _Matched:
 
 @dataclass
 class DiffPair(_Matched):
+    """Each letter of the pattern is a unit of two fingers around its own drain, with the source outside."""
+
     kit: object
     w_um: float = 4.0
     l_um: float = 1.0
-    fingers: int = 4
+    fingers: int = 8
     pattern: str = "ABBA"
     dummies: int = 2
     rows: int = 1
@@ -94,15 +98,17 @@ class DiffPair(_Matched):
     def __post_init__(self):
         if not isinstance(self.pattern, str) or not re.fullmatch(r"[AB]+", self.pattern):
             raise NavapError(f"pattern must be made of the letters A and B, not '{self.pattern}'")
-        if not isinstance(self.fingers, int) or len(self.pattern) != self.fingers:
-            raise NavapError(f"pattern {self.pattern} has {len(self.pattern)} letters for {self.fingers} fingers")
+        if not isinstance(self.fingers, int) or 2 * len(self.pattern) != self.fingers:
+            raise NavapError(f"each letter of pattern {self.pattern} is a unit of two fingers around its drain, "
+                             f"so it needs {2 * len(self.pattern)} fingers, not {self.fingers}")
         if self.pattern.count("A") != self.pattern.count("B"):
             raise NavapError(f"pattern {self.pattern} gives A and B unequal finger counts")
         if self.rows != 1:
             raise NavapError("a two-row common centroid pair is not drawn yet; use rows=1")
         self._body()
-        assigned = _assign(list(self.pattern), "S", {"A": "DA", "B": "DB"})
-        self._place(assigned, {"A": "GA", "B": "GB"})
+        units = [letter for letter in self.pattern for _ in range(2)]
+        assigned = _assign(units, "S", {"A": "DA", "B": "DB"})
+        self._place(assigned, {"A": "GA", "B": "GB"}, tracks=["DA", "S", "DB"])
         self._name("DIFFPAIR_", f"{_number(self.w_um, 'W')}_{_number(self.l_um, 'L')}_{self.pattern}")
 
     def ports(self):

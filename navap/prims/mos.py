@@ -19,13 +19,16 @@ class Finger:
 
 
 class MosRow:
-    """One row of gate fingers over a shared diffusion, with dummies in their own diffusion and a ring.
+    """One row of gate fingers whose diffusion runs through the end dummies, in a ring.
 
-    Gate nets run on met1 above (first gate net) and below (second) the row. Every source and drain
-    net has a met2 track over the diffusion, reached from each contact column through met1 and via1.
+    A dummy carries its neighbour's node on both sides and its gate on the ring net, so it is off and
+    the active fingers see diffusion edges that are as far away as the dummies make them. Gate nets run
+    on met1 above (first gate net) and below (second) the row. Every source and drain net has a met2
+    track over the diffusion, reached from each contact column through met1 and via1, and every track
+    spans the whole row, so equal nets see equal wiring.
     """
 
-    def __init__(self, kit, polarity, w_um, l_um, fingers, body, ring=True):
+    def __init__(self, kit, polarity, w_um, l_um, fingers, body, ring=True, tracks=None):
         if polarity not in ("nmos", "pmos"):
             raise NavapError(f"polarity must be nmos or pmos, not '{polarity}'")
         self.kit = kit
@@ -36,6 +39,7 @@ class MosRow:
         self.fingers = list(fingers)
         self.body = body
         self.ring = ring
+        self.order = list(tracks) if tracks else None
         self._check()
 
     # RULES
@@ -49,6 +53,13 @@ class MosRow:
             raise NavapError(f"w and l must lie on the {kit.grid_um} um grid")
         if not self.fingers:
             raise NavapError("a row needs at least one finger")
+        for finger in self.fingers:
+            if finger.device == DUMMY and (finger.gate != self.body or finger.left != finger.right):
+                raise NavapError(f"a dummy takes its neighbour's node on both sides and its gate on {self.body}, "
+                                 f"not gate {finger.gate} between {finger.left} and {finger.right}")
+        if self.order is not None and sorted(self.order) != sorted(self._nets()):
+            raise NavapError(f"track order {', '.join(self.order)} does not list the row's nets "
+                             f"{', '.join(self._nets())} once each")
         gates = self.gate_nets()
         if len(gates) > 2:
             raise NavapError(f"a row carries at most two gate nets, not {', '.join(gates)}")
@@ -84,13 +95,17 @@ class MosRow:
                 nets.append(finger.gate)
         return nets
 
-    def track_nets(self):
+    def _nets(self):
         nets = []
         for finger in self.fingers:
             for net in (finger.left, finger.right):
-                if finger.device != DUMMY and net not in nets:
+                if net not in nets:
                     nets.append(net)
         return nets
+
+    def track_nets(self):
+        """Source and drain nets from the bottom track up."""
+        return self.order or self._nets()
 
     # SPICE
 
@@ -108,9 +123,7 @@ class MosRow:
         """Split the fingers into diffusion islands where neighbours do not share a net."""
         islands = [[self.fingers[0]]]
         for finger in self.fingers[1:]:
-            previous = islands[-1][-1]
-            shared = previous.right == finger.left and (previous.device == DUMMY) == (finger.device == DUMMY)
-            if shared:
+            if islands[-1][-1].right == finger.left:
                 islands[-1].append(finger)
             else:
                 islands.append([finger])
@@ -127,17 +140,17 @@ class MosRow:
         # the caller moves the cell to the origin afterwards
         x = y = 0.0
         to_gate = kit.rule("cont_to_gate")
-        columns = []                 # (x centre, net, dummy)
+        columns = []                 # (x centre, net)
         gates = []                   # (x left, finger)
         diffs = []
         for island in self._segments():
             start = kit.nearest(x)
             first = island[0]
-            columns.append((start + self.end_region - to_gate - cont / 2, first.left, first.device == DUMMY))
+            columns.append((start + self.end_region - to_gate - cont / 2, first.left))
             for position, finger in enumerate(island):
                 gate_x = start + self.end_region + position * self.pitch
                 gates.append((gate_x, finger))
-                columns.append((gate_x + l + to_gate + cont / 2, finger.right, finger.device == DUMMY))
+                columns.append((gate_x + l + to_gate + cont / 2, finger.right))
             end = start + 2 * self.end_region + (len(island) - 1) * self.pitch + l
             diffs.append((start, end))
             x = end + kit.rule("tap_space")
@@ -197,40 +210,34 @@ class MosRow:
         space = kit.rule("met2_space")
         span = len(tracks) * TRACK_HEIGHT + (len(tracks) - 1) * space
         track_y = {net: kit.nearest(y + (w - span) / 2 + k * (TRACK_HEIGHT + space)) for k, net in enumerate(tracks)}
-        track_x = {}
         cy1 = y + kit.rule("diff_cont_enclosure")
         cy2 = y + w - kit.rule("diff_cont_enclosure")
         li = kit.rule("local_cont_enclosure")
         strap = cont / 2 + m1
-        for centre, net, dummy in columns:
+        for centre, net in columns:
             cx1, cx2 = centre - cont / 2, centre + cont / 2
             drawing.cuts("licon", cx1, cy1, cx2, cy2, cont, kit.rule("cont_space"), cell)
             drawing.box("li", cx1 - li, cy1 - 0.02, cx2 + li, cy2 + 0.02, cell)
-            if dummy:
-                # dummy columns reach met1 only through their tie to the ring
-                if self.ring:
-                    drawing.cuts("mcon", cx1, cy1, cx2, cy2, kit.rule("mcon_size"), kit.rule("mcon_space"), cell)
-                continue
             drawing.cuts("mcon", cx1, cy1, cx2, cy2, kit.rule("mcon_size"), kit.rule("mcon_space"), cell)
             drawing.box("met1", centre - strap, cy1 - m1, centre + strap, cy2 + m1, cell)
             ty = track_y[net]
             margin_via = (TRACK_HEIGHT - kit.rule("via1_size")) / 2
             drawing.box("via1", centre - kit.rule("via1_size") / 2, ty + margin_via,
                         centre + kit.rule("via1_size") / 2, ty + margin_via + kit.rule("via1_size"), cell)
-            track_x.setdefault(net, []).append(centre)
             # a drain tied to a gate net meets that gate's met1 track
             if net in gate_nets:
                 top = gate_nets.index(net) == 0
                 reach = head_y_top + cont + m1 if top else head_y_bottom - m1
                 drawing.box("met1", centre - strap, min(cy1 - m1, reach), centre + strap, max(cy2 + m1, reach), cell)
 
-        for net, xs in track_x.items():
-            box = (min(xs) - 0.3, track_y[net], max(xs) + 0.3, track_y[net] + TRACK_HEIGHT)
+        left = min(c for c, _ in columns) - 0.3
+        right = max(c for c, _ in columns) + 0.3
+        for net in tracks:
+            box = (left, track_y[net], right, track_y[net] + TRACK_HEIGHT)
             drawing.box("met2", *box, cell)
             pins.setdefault(net, []).append(("met2", box))
 
-        # RING AND DUMMY TIES
-        dummy_columns = [c for c, net, d in columns if d]
+        # RING AND DUMMY GATES
         dummy_gates = [g + l / 2 for g, f in gates if f.device == DUMMY]
         extent = (diffs[0][0], y - kit.rule("gate_endcap"), diffs[-1][1], head_y_top + cont + enclosure)
         if self.ring:
@@ -244,8 +251,6 @@ class MosRow:
                 grow = kit.rule("nwell_tap_enclosure")
                 ox1, oy1, ox2, oy2 = ring.outer
                 drawing.box("nwell", ox1 - grow, oy1 - grow, ox2 + grow, oy2 + grow, cell)
-            for centre in dummy_columns:
-                drawing.box("met1", centre - strap, inner[1] - RING_WIDTH / 2, centre + strap, inner[3] + RING_WIDTH / 2, cell)
             for centre in dummy_gates:
                 drawing.box("li", centre - cont / 2 - li, head_y_top - li, centre + cont / 2 + li, inner[3] + RING_WIDTH / 2, cell)
         return pins

@@ -5,13 +5,13 @@ MACRO diffpair_abba
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN diffpair_abba 0 0 ;
-  SIZE 12.340 BY 7.950 ;
+  SIZE 21.460 BY 7.950 ;
   PIN GA
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 4.105 6.215 8.235 6.505 ;
+        RECT 6.105 6.215 15.355 6.505 ;
     END
   END GA
   PIN GB
@@ -19,7 +19,7 @@ MACRO diffpair_abba
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 5.385 1.445 6.955 1.735 ;
+        RECT 8.665 1.445 12.795 1.735 ;
     END
   END GB
   PIN DA
@@ -27,7 +27,7 @@ MACRO diffpair_abba
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 3.310 3.355 9.030 3.675 ;
+        RECT 1.470 3.355 19.990 3.675 ;
     END
   END DA
   PIN S
@@ -35,7 +35,7 @@ MACRO diffpair_abba
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 4.590 3.815 7.750 4.135 ;
+        RECT 1.470 3.815 19.990 4.135 ;
     END
   END S
   PIN DB
@@ -43,7 +43,7 @@ MACRO diffpair_abba
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 5.870 4.275 6.470 4.595 ;
+        RECT 1.470 4.275 19.990 4.595 ;
     END
   END DB
   PIN SUB
@@ -51,46 +51,66 @@ MACRO diffpair_abba
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 0.125 0.125 12.215 0.625 ;
+        RECT 0.125 0.125 21.335 0.625 ;
       LAYER met1 ;
-        RECT 0.125 7.325 12.215 7.825 ;
+        RECT 0.125 7.325 21.335 7.825 ;
       LAYER met1 ;
         RECT 0.125 0.625 0.625 7.325 ;
       LAYER met1 ;
-        RECT 11.715 0.625 12.215 7.325 ;
+        RECT 20.835 0.625 21.335 7.325 ;
     END
   END SUB
   OBS
     LAYER li1 ;
-      RECT 5.365 1.425 5.695 1.755 ;
-      RECT 6.645 1.425 6.975 1.755 ;
+      RECT 8.645 1.425 8.975 1.755 ;
+      RECT 9.925 1.425 10.255 1.755 ;
+      RECT 11.205 1.425 11.535 1.755 ;
+      RECT 12.485 1.425 12.815 1.755 ;
       RECT 1.605 2.015 1.935 5.935 ;
       RECT 2.885 2.015 3.215 5.935 ;
-      RECT 3.445 2.015 3.775 5.935 ;
-      RECT 4.725 2.015 5.055 5.935 ;
-      RECT 6.005 2.015 6.335 5.935 ;
-      RECT 7.285 2.015 7.615 5.935 ;
-      RECT 8.565 2.015 8.895 5.935 ;
-      RECT 9.125 2.015 9.455 5.935 ;
-      RECT 10.405 2.015 10.735 5.935 ;
-      RECT 4.085 6.195 4.415 6.525 ;
-      RECT 7.925 6.195 8.255 6.525 ;
+      RECT 4.165 2.015 4.495 5.935 ;
+      RECT 5.445 2.015 5.775 5.935 ;
+      RECT 6.725 2.015 7.055 5.935 ;
+      RECT 8.005 2.015 8.335 5.935 ;
+      RECT 9.285 2.015 9.615 5.935 ;
+      RECT 10.565 2.015 10.895 5.935 ;
+      RECT 11.845 2.015 12.175 5.935 ;
+      RECT 13.125 2.015 13.455 5.935 ;
+      RECT 14.405 2.015 14.735 5.935 ;
+      RECT 15.685 2.015 16.015 5.935 ;
+      RECT 16.965 2.015 17.295 5.935 ;
+      RECT 18.245 2.015 18.575 5.935 ;
+      RECT 19.525 2.015 19.855 5.935 ;
+      RECT 6.085 6.195 6.415 6.525 ;
+      RECT 7.365 6.195 7.695 6.525 ;
+      RECT 13.765 6.195 14.095 6.525 ;
+      RECT 15.045 6.195 15.375 6.525 ;
       RECT 0.125 0.625 0.625 7.325 ;
       RECT 2.245 6.195 2.575 7.325 ;
-      RECT 9.765 6.195 10.095 7.325 ;
-      RECT 0.125 7.325 11.715 7.825 ;
-      RECT 11.715 0.625 12.215 7.825 ;
-      RECT 0.125 0.125 12.215 0.625 ;
+      RECT 3.525 6.195 3.855 7.325 ;
+      RECT 4.805 6.195 5.135 7.325 ;
+      RECT 16.325 6.195 16.655 7.325 ;
+      RECT 17.605 6.195 17.935 7.325 ;
+      RECT 18.885 6.195 19.215 7.325 ;
+      RECT 0.125 7.325 20.835 7.825 ;
+      RECT 20.835 0.625 21.335 7.825 ;
+      RECT 0.125 0.125 21.335 0.625 ;
     LAYER met1 ;
-      RECT 3.465 1.975 3.755 5.975 ;
-      RECT 4.745 1.975 5.035 5.975 ;
-      RECT 6.025 1.975 6.315 5.975 ;
-      RECT 7.305 1.975 7.595 5.975 ;
-      RECT 8.585 1.975 8.875 5.975 ;
-      RECT 1.625 0.625 1.915 7.325 ;
-      RECT 2.905 0.625 3.195 7.325 ;
-      RECT 9.145 0.625 9.435 7.325 ;
-      RECT 10.425 0.625 10.715 7.325 ;
+      RECT 1.625 1.975 1.915 5.975 ;
+      RECT 2.905 1.975 3.195 5.975 ;
+      RECT 4.185 1.975 4.475 5.975 ;
+      RECT 5.465 1.975 5.755 5.975 ;
+      RECT 6.745 1.975 7.035 5.975 ;
+      RECT 8.025 1.975 8.315 5.975 ;
+      RECT 9.305 1.975 9.595 5.975 ;
+      RECT 10.585 1.975 10.875 5.975 ;
+      RECT 11.865 1.975 12.155 5.975 ;
+      RECT 13.145 1.975 13.435 5.975 ;
+      RECT 14.425 1.975 14.715 5.975 ;
+      RECT 15.705 1.975 15.995 5.975 ;
+      RECT 16.985 1.975 17.275 5.975 ;
+      RECT 18.265 1.975 18.555 5.975 ;
+      RECT 19.545 1.975 19.835 5.975 ;
   END
 END diffpair_abba
 

@@ -5,19 +5,19 @@ MACRO guardring_pair
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN guardring_pair 0 0 ;
-  SIZE 16.755 BY 12.365 ;
+  SIZE 25.875 BY 12.365 ;
   PIN SUB
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 2.335 2.335 14.425 2.835 ;
+        RECT 2.335 2.335 23.545 2.835 ;
       LAYER met1 ;
-        RECT 2.335 9.535 14.425 10.035 ;
+        RECT 2.335 9.535 23.545 10.035 ;
       LAYER met1 ;
         RECT 2.335 2.835 2.835 9.535 ;
       LAYER met1 ;
-        RECT 13.925 2.835 14.425 9.535 ;
+        RECT 23.045 2.835 23.545 9.535 ;
     END
   END SUB
   PIN VDD
@@ -25,13 +25,13 @@ MACRO guardring_pair
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 0.180 0.180 16.575 0.680 ;
+        RECT 0.180 0.180 25.695 0.680 ;
       LAYER met1 ;
-        RECT 0.180 11.685 16.575 12.185 ;
+        RECT 0.180 11.685 25.695 12.185 ;
       LAYER met1 ;
         RECT 0.180 0.680 0.680 11.685 ;
       LAYER met1 ;
-        RECT 16.075 0.680 16.575 11.685 ;
+        RECT 25.195 0.680 25.695 11.685 ;
     END
   END VDD
   PIN GA
@@ -39,7 +39,7 @@ MACRO guardring_pair
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 6.315 8.425 10.445 8.715 ;
+        RECT 8.315 8.425 17.565 8.715 ;
     END
   END GA
   PIN GB
@@ -47,7 +47,7 @@ MACRO guardring_pair
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 7.595 3.655 9.165 3.945 ;
+        RECT 10.875 3.655 15.005 3.945 ;
     END
   END GB
   PIN DA
@@ -55,7 +55,7 @@ MACRO guardring_pair
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 5.520 5.565 11.240 5.885 ;
+        RECT 3.680 5.565 22.200 5.885 ;
     END
   END DA
   PIN S
@@ -63,7 +63,7 @@ MACRO guardring_pair
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 6.800 6.025 9.960 6.345 ;
+        RECT 3.680 6.025 22.200 6.345 ;
     END
   END S
   PIN DB
@@ -71,52 +71,72 @@ MACRO guardring_pair
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 8.080 6.485 8.680 6.805 ;
+        RECT 3.680 6.485 22.200 6.805 ;
     END
   END DB
   OBS
     LAYER li1 ;
-      RECT 7.575 3.635 7.905 3.965 ;
-      RECT 8.855 3.635 9.185 3.965 ;
+      RECT 10.855 3.635 11.185 3.965 ;
+      RECT 12.135 3.635 12.465 3.965 ;
+      RECT 13.415 3.635 13.745 3.965 ;
+      RECT 14.695 3.635 15.025 3.965 ;
       RECT 3.815 4.225 4.145 8.145 ;
       RECT 5.095 4.225 5.425 8.145 ;
-      RECT 5.655 4.225 5.985 8.145 ;
-      RECT 6.935 4.225 7.265 8.145 ;
-      RECT 8.215 4.225 8.545 8.145 ;
-      RECT 9.495 4.225 9.825 8.145 ;
-      RECT 10.775 4.225 11.105 8.145 ;
-      RECT 11.335 4.225 11.665 8.145 ;
-      RECT 12.615 4.225 12.945 8.145 ;
-      RECT 6.295 8.405 6.625 8.735 ;
-      RECT 10.135 8.405 10.465 8.735 ;
+      RECT 6.375 4.225 6.705 8.145 ;
+      RECT 7.655 4.225 7.985 8.145 ;
+      RECT 8.935 4.225 9.265 8.145 ;
+      RECT 10.215 4.225 10.545 8.145 ;
+      RECT 11.495 4.225 11.825 8.145 ;
+      RECT 12.775 4.225 13.105 8.145 ;
+      RECT 14.055 4.225 14.385 8.145 ;
+      RECT 15.335 4.225 15.665 8.145 ;
+      RECT 16.615 4.225 16.945 8.145 ;
+      RECT 17.895 4.225 18.225 8.145 ;
+      RECT 19.175 4.225 19.505 8.145 ;
+      RECT 20.455 4.225 20.785 8.145 ;
+      RECT 21.735 4.225 22.065 8.145 ;
+      RECT 8.295 8.405 8.625 8.735 ;
+      RECT 9.575 8.405 9.905 8.735 ;
+      RECT 15.975 8.405 16.305 8.735 ;
+      RECT 17.255 8.405 17.585 8.735 ;
       RECT 2.335 2.835 2.835 9.535 ;
       RECT 4.455 8.405 4.785 9.535 ;
-      RECT 11.975 8.405 12.305 9.535 ;
-      RECT 2.335 9.535 13.925 10.035 ;
-      RECT 13.925 2.835 14.425 10.035 ;
-      RECT 2.335 2.335 14.425 2.835 ;
+      RECT 5.735 8.405 6.065 9.535 ;
+      RECT 7.015 8.405 7.345 9.535 ;
+      RECT 18.535 8.405 18.865 9.535 ;
+      RECT 19.815 8.405 20.145 9.535 ;
+      RECT 21.095 8.405 21.425 9.535 ;
+      RECT 2.335 9.535 23.045 10.035 ;
+      RECT 23.045 2.835 23.545 10.035 ;
+      RECT 2.335 2.335 23.545 2.835 ;
       RECT 1.560 2.060 2.060 10.305 ;
-      RECT 1.560 10.305 14.695 10.805 ;
-      RECT 14.695 2.060 15.195 10.805 ;
-      RECT 1.560 1.560 15.195 2.060 ;
+      RECT 1.560 10.305 23.815 10.805 ;
+      RECT 23.815 2.060 24.315 10.805 ;
+      RECT 1.560 1.560 24.315 2.060 ;
       RECT 0.180 0.680 0.680 11.685 ;
-      RECT 0.180 11.685 16.075 12.185 ;
-      RECT 16.075 0.680 16.575 12.185 ;
-      RECT 0.180 0.180 16.575 0.680 ;
+      RECT 0.180 11.685 25.195 12.185 ;
+      RECT 25.195 0.680 25.695 12.185 ;
+      RECT 0.180 0.180 25.695 0.680 ;
     LAYER met1 ;
-      RECT 5.675 4.185 5.965 8.185 ;
-      RECT 6.955 4.185 7.245 8.185 ;
-      RECT 8.235 4.185 8.525 8.185 ;
-      RECT 9.515 4.185 9.805 8.185 ;
-      RECT 10.795 4.185 11.085 8.185 ;
-      RECT 3.835 2.835 4.125 9.535 ;
-      RECT 5.115 2.835 5.405 9.535 ;
-      RECT 11.355 2.835 11.645 9.535 ;
-      RECT 12.635 2.835 12.925 9.535 ;
+      RECT 3.835 4.185 4.125 8.185 ;
+      RECT 5.115 4.185 5.405 8.185 ;
+      RECT 6.395 4.185 6.685 8.185 ;
+      RECT 7.675 4.185 7.965 8.185 ;
+      RECT 8.955 4.185 9.245 8.185 ;
+      RECT 10.235 4.185 10.525 8.185 ;
+      RECT 11.515 4.185 11.805 8.185 ;
+      RECT 12.795 4.185 13.085 8.185 ;
+      RECT 14.075 4.185 14.365 8.185 ;
+      RECT 15.355 4.185 15.645 8.185 ;
+      RECT 16.635 4.185 16.925 8.185 ;
+      RECT 17.915 4.185 18.205 8.185 ;
+      RECT 19.195 4.185 19.485 8.185 ;
+      RECT 20.475 4.185 20.765 8.185 ;
+      RECT 21.755 4.185 22.045 8.185 ;
       RECT 1.560 2.060 2.060 10.305 ;
-      RECT 1.560 10.305 14.695 10.805 ;
-      RECT 14.695 2.060 15.195 10.805 ;
-      RECT 1.560 1.560 15.195 2.060 ;
+      RECT 1.560 10.305 23.815 10.805 ;
+      RECT 23.815 2.060 24.315 10.805 ;
+      RECT 1.560 1.560 24.315 2.060 ;
   END
 END guardring_pair
 

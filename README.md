@@ -14,6 +14,8 @@ make build PYTHON=.venv/bin/python     # every SKY130 view into build/sky130/
 make check PYTHON=.venv/bin/python     # the tests, as .ci/run calls them
 ```
 
+`make build` also extracts the pairs and the mirror with Magic and writes `build/sky130/lod/CELL.spice`, in which each transistor carries the SA and SB of its drawn diffusion (`navap.extract`). Magic writes neither, and the kit models need both for diffusion-edge stress, so signoff simulates these cells on that netlist (`extracted` in `signoff/sky130.toml`).
+
 `make signoff KIT=sky130` builds and then runs `signoff run signoff/sky130.toml`. `make check-rings KIT=sky130` runs the ring and dummy check (`navap.checks.rings`) on every built GDS. `.ci/run` installs what it needs, runs the tests, builds, runs signoff on every kit's configuration and prints `signoff/pending`.
 
 ## Sign-off
@@ -25,7 +27,7 @@ The project needs the `signoff` command, which is installed on the design machin
 ```sh
 navap prim resarray --kit sky130 --unit 1.25k --groups R1:4s,R2:2s --centroid --out build/prims
 navap prim guardring --kit sky130 --around build/prims/resarray_r1x4_r2x2_1250_cc.gds --out build/prims
-navap prim diffpair --kit sky130 --w 4 --l 1 --fingers 4 --pattern ABBA --dummies 2 --out build/prims
+navap prim diffpair --kit sky130 --w 4 --l 1 --fingers 8 --pattern ABBA --dummies 6 --out build/prims
 navap prim mirror --kit sky130 --ratio 1:2 --l 2 --interdigitate --out build/prims
 navap prim guardring --kit sky130 --around build/prims/diffpair_n_w4_l1_abba.gds --dnw --out build/prims
 ```
@@ -54,6 +56,7 @@ klayout (klayout.db), numpy and sympy come from PyPI at the versions pinned in `
 | `navap/analysis` | own calculations (poly resistor model, sympy transfer model of the all-pass) |
 | `navap/blocks` | blocks built from the primitives, with their sizing tables |
 | `navap/checks` | own layout checks (ring and dummy check) |
+| `navap/extract.py`, `navap/magic` | Magic extraction with each device's SA and SB |
 | `benches` | ngspice decks that signoff runs |
 | `signoff` | configuration, locked limits and the pending list |
 | `tests` | pytest, with own inputs in `tests/cases`, planted faults in `tests/faults` |
