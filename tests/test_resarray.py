@@ -5,7 +5,8 @@ import pytest
 
 from navap.errors import NavapError
 from navap.kits import load
-from navap.prims.resarray import MIN_BODY_UM2, ResArray, centroid_pattern, parse_groups
+from navap.prims.resarray import (MIN_BODY_UM2, SQUARES_SLACK, TRACK_WIDTH, ResArray, centroid_pattern,
+                                  parse_groups)
 
 
 @pytest.fixture(scope="module")
@@ -127,3 +128,84 @@ def test_strip_length_limit(kit):
     ResArray(kit, 17500, "R1:1s")
     with pytest.raises(NavapError, match="strips .* long"):
         ResArray(kit, 17600, "R1:1s")
+
+
+# WIRE BALANCE
+
+def per_unit(array, widths=None):
+    squares = array.wire_squares(widths)
+    return {name: squares[name] / count for name, count in array.group_list}
+
+
+@pytest.mark.parametrize("groups, centroid", [("R1:4s,R2:2s", True), ("R2:2s,R1:4s", True),
+                                              ("A:6s,B:4s,C:2s", True), ("C:2s,B:4s,A:6s", True),
+                                              ("A:3s,B:2s", True), ("B:2s,A:3s", True),
+                                              ("R1:4s,R2:2s", False), ("R2:2s,R1:4s", False)])
+def test_equal_squares_per_unit(kit, groups, centroid):
+    array = ResArray(kit, 1250, groups, centroid=centroid)
+    widths = array.track_widths()
+    values = per_unit(array)
+    assert max(values.values()) - min(values.values()) <= SQUARES_SLACK
+    assert min(widths.values()) == TRACK_WIDTH
+    assert all(round(width / kit.grid_um, 6).is_integer() for width in widths.values())
+
+
+def test_listing_order_free(kit):
+    for first, second in (("R1:4s,R2:2s", "R2:2s,R1:4s"), ("A:6s,B:4s,C:2s", "B:4s,C:2s,A:6s")):
+        assert ResArray(kit, 1250, first).track_widths() == ResArray(kit, 1250, second).track_widths()
+
+
+def test_r1_r2_wiring(kit):
+    # R2 spans three pitches on the second top track, R1 five pitches in three junctions on the first
+    array = ResArray(kit, 1250, "R1:4s,R2:2s")
+    assert array.track_widths() == {"R1": 0.8, "R2": 0.99}
+    squares = array.wire_squares()
+    assert squares["R1"] == pytest.approx(2 * squares["R2"], abs=2 * SQUARES_SLACK)
+
+
+def test_old_wiring_unbalanced(kit):
+    array = ResArray(kit, 1250, "R1:4s,R2:2s")
+    values = per_unit(array, {"R1": TRACK_WIDTH, "R2": TRACK_WIDTH})
+    assert values["R2"] - values["R1"] == pytest.approx(11.2, abs=0.1)
+
+
+@pytest.mark.parametrize("past", [0.98, 1.02])
+def test_squares_just_past_slack(kit, past):
+    array = ResArray(kit, 1250, "R1:4s,R2:2s")
+    widths = array.track_widths()
+
+    # R2 squares per unit are a + b / width, since its track is the outermost
+    narrow = dict(widths, R2=0.9)
+    b = (per_unit(array, narrow)["R2"] - per_unit(array)["R2"]) / (1 / 0.9 - 1 / widths["R2"])
+    a = per_unit(array)["R2"] - b / widths["R2"]
+    excess = past * SQUARES_SLACK + per_unit(array)["R1"]
+    wiring = dict(widths, R2=b / (excess - a))
+
+    values = per_unit(array, wiring)
+    assert values["R2"] - values["R1"] == pytest.approx(past * SQUARES_SLACK)
+    assert (array.wire_spread(wiring) > SQUARES_SLACK) == (past > 1)
+
+
+def test_single_unit_group_left_out(kit):
+    array = ResArray(kit, 1250, "A:4s,B:1s")
+    assert array.track_widths() == {"A": TRACK_WIDTH, "B": TRACK_WIDTH}
+    assert array.wire_spread() == 0
+    assert per_unit(array)["B"] < per_unit(array)["A"]
+
+
+def test_drawn_tracks_and_vias(kit, tmp_path):
+    array = ResArray(kit, 1250, "R1:4s,R2:2s")
+    array.write(gds=tmp_path / "a.gds")
+    layout = db.Layout()
+    layout.read(str(tmp_path / "a.gds"))
+    shapes = lambda name: db.Region(layout.top_cell().begin_shapes_rec(layout.layer(*kit.layer(name))))
+
+    heights = {round(p.bbox().height() * layout.dbu, 3) for p in shapes("met2").merged().each()}
+    assert heights == {TRACK_WIDTH, 0.99}
+
+    # one via window per head, all alike
+    cuts = shapes("via1")
+    windows = list(cuts.sized(100).merged().each())
+    counts = {len(list((cuts & db.Region(window)).each())) for window in windows}
+    assert len(windows) == 2 * 6
+    assert counts == {4}

@@ -1,5 +1,6 @@
 import math
 import re
+from collections import namedtuple
 from dataclasses import dataclass, field
 
 from navap.analysis.polyres import strip_length_um
@@ -12,12 +13,17 @@ GROUP = re.compile(r"^([A-Za-z][A-Za-z0-9_]*):([0-9]+)s$")
 DUMMY = "dummy"
 MIN_BODY_UM2 = 100.0        # body area of one unit, for the R1/R2 ratio budget
 MAX_STRIP_UM = 250.0
+RING_WIDTH = 0.5
 
 # ROUTING CHANNEL
-TRACK_WIDTH = 0.8
+TRACK_WIDTH = 0.8           # narrowest track, and width of every riser and via window
 TRACK_SPACE = 0.4
 CHANNEL_MARGIN = 0.3
 PIN_LENGTH = 2.0
+BUS_INSET = 0.06            # head bus edge inside the poly head
+SQUARES_SLACK = 0.5         # wire squares per unit by which two groups may differ
+
+Route = namedtuple("Route", "net group x1 x2 xs offset width")
 
 
 def parse_groups(text):
@@ -157,17 +163,28 @@ class ResArray:
 
     # LAYOUT
 
+    def _columns(self):
+        """Left edges of the unit slots, the unit width and the slot centres."""
+        kit = self.kit
+        gap = kit.rule("res_to_poly")
+        unit_width = self.strips * self.strip_w_um + (self.strips - 1) * gap
+        margin = max(kit.rule("implant_tap_enclosure"), kit.rule("res_implant_enclosure"))
+        x0 = margin + ((RING_WIDTH + kit.rule("res_to_diff")) if self.ring else 0.0)
+        lefts = [x0 + i * (unit_width + gap) for i in range(len(self.pattern))]
+        centres = [kit.snap(left + unit_width / 2 - kit.grid_um / 2) for left in lefts]
+        return lefts, unit_width, centres
+
     def _tracks(self, side, centres):
-        """Assign each span of one side to a routing track; returns (net, x1, x2, track)."""
+        """Assign each span of one side to a routing track; returns (net, group, x1, x2, track, xs)."""
         spans = {}
         for position, nets in enumerate(self.connections()):
             net = nets[0] if side == "bottom" else nets[1]
             if net == "SUB":
                 continue
-            spans.setdefault(net, []).append(centres[position])
+            spans.setdefault((net, self.pattern[position]), []).append(centres[position])
         placed = []
         ends = []
-        for net, xs in sorted(spans.items(), key=lambda item: min(item[1])):
+        for (net, group), xs in sorted(spans.items(), key=lambda item: min(item[1])):
             x1 = min(xs) - (PIN_LENGTH / 2 if len(xs) == 1 else TRACK_WIDTH / 2)
             x2 = max(xs) + (PIN_LENGTH / 2 if len(xs) == 1 else TRACK_WIDTH / 2)
             for track, end in enumerate(ends):
@@ -177,32 +194,105 @@ class ResArray:
             else:
                 track = len(ends)
                 ends.append(x2)
-            placed.append((net, x1, x2, track, xs))
+            placed.append((net, group, x1, x2, track, xs))
         return placed, len(ends)
+
+    def _channel(self, side, centres, widths):
+        """Routes of one side, each with its offset from the row edge and its width, and the channel height.
+
+        A track is as wide as its widest junction, and the tracks beyond it move out by that much.
+        """
+        spans, count = self._tracks(side, centres)
+        heights = [TRACK_WIDTH] * count
+        for net, group, x1, x2, track, xs in spans:
+            if len(xs) > 1:
+                heights[track] = max(heights[track], widths[group])
+        offsets = [CHANNEL_MARGIN + sum(heights[:track]) + track * TRACK_SPACE for track in range(count)]
+        routes = [Route(net, group, x1, x2, xs, offsets[track], widths[group] if len(xs) > 1 else TRACK_WIDTH)
+                  for net, group, x1, x2, track, xs in spans]
+        height = 2 * CHANNEL_MARGIN + sum(heights) + max(count - 1, 0) * TRACK_SPACE
+        return routes, height
+
+    def _wiring(self, widths):
+        """Riser squares and junction track length (um, riser centre to riser centre) of each group."""
+        _, _, centres = self._columns()
+        risers = {name: 0.0 for name, _ in self.group_list}
+        lengths = {name: 0.0 for name, _ in self.group_list}
+        for side in ("bottom", "top"):
+            routes, _ = self._channel(side, centres, widths)
+            for route in routes:
+                riser = BUS_INSET + route.offset + TRACK_WIDTH / 2
+                risers[route.group] += len(route.xs) * riser / TRACK_WIDTH
+                lengths[route.group] += max(route.xs) - min(route.xs)
+        return risers, lengths
+
+    def wire_squares(self, widths=None):
+        """Squares of met1 riser and met2 junction track in the series path of each group.
+
+        Both metals are 0.125 Ohm/sq on SKY130, so their squares are added as they are.
+        """
+        widths = self.track_widths() if widths is None else widths
+        risers, lengths = self._wiring(widths)
+        return {name: risers[name] + lengths[name] / widths.get(name, TRACK_WIDTH) for name, _ in self.group_list}
+
+    def wire_spread(self, widths=None):
+        """Largest difference in wire squares per unit between groups of two or more units."""
+        squares = self.wire_squares(widths)
+        per_unit = [squares[name] / count for name, count in self.group_list if count > 1]
+        return max(per_unit) - min(per_unit) if per_unit else 0.0
+
+    def track_widths(self):
+        """Junction track width of each group, so that every group carries the same wire squares per unit.
+
+        The group with the fewest squares per unit keeps the narrowest track and the others are widened.
+        Risers are alike except in length to a farther track, which is counted. A group of one unit has
+        no junction and only its two risers, so it is left out of the balance.
+        """
+        counts = dict(self.group_list)
+        joined = [name for name, count in self.group_list if count > 1]
+        widths = {name: TRACK_WIDTH for name in counts}
+
+        # widening a track moves the tracks beyond it, so repeat until the widths settle
+        for _ in range(20):
+            risers, lengths = self._wiring(widths)
+            if not joined:
+                break
+            target = min((risers[name] + lengths[name] / TRACK_WIDTH) / counts[name] for name in joined)
+            settled = dict(widths)
+            for name in joined:
+                track = target * counts[name] - risers[name]
+                if track <= 0:
+                    raise NavapError(f"the risers of group {name} alone exceed the wire squares per unit "
+                                     f"of the other groups; its wiring cannot be balanced")
+                settled[name] = max(TRACK_WIDTH, self.kit.nearest(lengths[name] / track))
+            if settled == widths:
+                break
+            widths = settled
+
+        spread = self.wire_spread(widths)
+        if spread > SQUARES_SLACK:
+            raise NavapError(f"wire squares per unit differ by {spread:.2f} between groups, "
+                             f"above {SQUARES_SLACK:g}")
+        return widths
 
     def draw(self, drawing, cell=None):
         kit = self.kit
-        w = self.strip_w_um
         length = self.strip_l_um
         head = kit.resistor["head_length_um"]
         gap = kit.rule("res_to_poly")
-        ring_width = 0.5
         ring_gap = kit.rule("res_to_diff")
 
-        pitch = w + gap
-        unit_width = self.strips * w + (self.strips - 1) * gap
-        slots = len(self.pattern)
+        pitch = self.strip_w_um + gap
+        lefts, unit_width, centres = self._columns()
         margin = max(kit.rule("implant_tap_enclosure"), kit.rule("res_implant_enclosure"))
-        base = margin + (ring_width if self.ring else 0.0)
-        x0 = base + (ring_gap if self.ring else 0.0)
-        lefts = [x0 + i * (unit_width + gap) for i in range(slots)]
-        centres = [kit.snap(left + unit_width / 2 - kit.grid_um / 2) for left in lefts]
+        base = margin + (RING_WIDTH if self.ring else 0.0)
+        x0 = lefts[0]
 
-        bottom_spans, bottom_tracks = self._tracks("bottom", centres)
-        top_spans, top_tracks = self._tracks("top", centres)
-        channel = lambda tracks: 2 * CHANNEL_MARGIN + tracks * TRACK_WIDTH + max(tracks - 1, 0) * TRACK_SPACE
-        below = max(ring_gap, channel(bottom_tracks))
-        above = max(ring_gap, channel(top_tracks))
+        widths = self.track_widths()
+        bottom_routes, bottom_height = self._channel("bottom", centres, widths)
+        top_routes, top_height = self._channel("top", centres, widths)
+        below = max(ring_gap, bottom_height)
+        above = max(ring_gap, top_height)
         y_body = base + below + head
         y_top = y_body + length
         x_end = lefts[-1] + unit_width
@@ -212,8 +302,8 @@ class ResArray:
             for strip in range(self.strips):
                 sx = left + strip * pitch
                 self._strip(drawing, sx, y_body, cell)
-            drawing.box("met1", left + 0.02, y_body - head + 0.06, left + unit_width - 0.02, y_body + 0.025, cell)
-            drawing.box("met1", left + 0.02, y_top - 0.025, left + unit_width - 0.02, y_top + head - 0.06, cell)
+            drawing.box("met1", left + 0.02, y_body - head + BUS_INSET, left + unit_width - 0.02, y_body + 0.025, cell)
+            drawing.box("met1", left + 0.02, y_top - 0.025, left + unit_width - 0.02, y_top + head - BUS_INSET, cell)
 
         # IMPLANTS
         grow = kit.rule("res_implant_enclosure")
@@ -222,30 +312,34 @@ class ResArray:
         drawing.box("psdm", x0 - grow, y_body - head - grow, x_end + grow, y_top + head + grow, cell)
 
         # ROUTING
+        # Risers are TRACK_WIDTH wide and land on a via window TRACK_WIDTH square at the near edge of the
+        # track, whatever its width, so that only the track squares differ between groups.
         ring_inner = (x0 - ring_gap, y_body - head - below, x_end + ring_gap, y_top + head + above)
         pins = {}
-        for side, spans in (("bottom", bottom_spans), ("top", top_spans)):
+        for side, routes in (("bottom", bottom_routes), ("top", top_routes)):
             sense = -1 if side == "bottom" else 1
             edge = (y_body - head) if side == "bottom" else (y_top + head)
-            bus = (y_body - head + 0.06) if side == "bottom" else (y_top + head - 0.06)
-            for net, x1, x2, track, xs in spans:
-                near = edge + sense * (CHANNEL_MARGIN + track * (TRACK_WIDTH + TRACK_SPACE))
-                far = near + sense * TRACK_WIDTH
-                drawing.box("met2", x1, near, x2, far, cell)
-                for x in xs:
-                    drawing.box("met1", x - TRACK_WIDTH / 2, bus - sense * 0.5, x + TRACK_WIDTH / 2, far, cell)
-                    self._vias(drawing, x - TRACK_WIDTH / 2, min(near, far), x + TRACK_WIDTH / 2, max(near, far), cell)
-                if len(xs) == 1:
-                    pins[net] = [("met2", (x1, min(near, far), x2, max(near, far)))]
+            bus = edge - sense * BUS_INSET
+            for route in routes:
+                near = edge + sense * route.offset
+                far = near + sense * route.width
+                window = near + sense * TRACK_WIDTH
+                drawing.box("met2", route.x1, near, route.x2, far, cell)
+                for x in route.xs:
+                    drawing.box("met1", x - TRACK_WIDTH / 2, bus - sense * 0.5, x + TRACK_WIDTH / 2, window, cell)
+                    self._vias(drawing, x - TRACK_WIDTH / 2, min(near, window), x + TRACK_WIDTH / 2,
+                               max(near, window), cell)
+                if len(route.xs) == 1:
+                    pins[route.net] = [("met2", (route.x1, min(near, far), route.x2, max(near, far)))]
             if self.dummies and self.ring:
-                ring_edge = ring_inner[1] - ring_width / 2 if side == "bottom" else ring_inner[3] + ring_width / 2
+                ring_edge = ring_inner[1] - RING_WIDTH / 2 if side == "bottom" else ring_inner[3] + RING_WIDTH / 2
                 for position, group in enumerate(self.pattern):
                     if group == DUMMY:
                         x = centres[position]
                         drawing.box("met1", x - TRACK_WIDTH / 2, bus - sense * 0.5, x + TRACK_WIDTH / 2, ring_edge, cell)
 
         if self.ring:
-            ring = GuardRing(kit, ring_inner, kind="ptap", width_um=ring_width, net="SUB")
+            ring = GuardRing(kit, ring_inner, kind="ptap", width_um=RING_WIDTH, net="SUB")
             pins["SUB"] = ring.draw(drawing, cell)
 
             # one p+ implant over ring and strips, since the gap between the two would be below psdm.1

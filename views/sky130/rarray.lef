@@ -5,7 +5,7 @@ MACRO rarray
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN rarray 0 0 ;
-  SIZE 250.130 BY 27.135 ;
+  SIZE 250.130 BY 27.325 ;
   PIN R1P
     DIRECTION INOUT ;
     USE SIGNAL ;
@@ -45,11 +45,11 @@ MACRO rarray
       LAYER met1 ;
         RECT 0.125 0.125 250.005 0.625 ;
       LAYER met1 ;
-        RECT 0.125 26.510 250.005 27.010 ;
+        RECT 0.125 26.700 250.005 27.200 ;
       LAYER met1 ;
-        RECT 0.125 0.625 0.625 26.510 ;
+        RECT 0.125 0.625 0.625 26.700 ;
       LAYER met1 ;
-        RECT 249.505 0.625 250.005 26.510 ;
+        RECT 249.505 0.625 250.005 26.700 ;
     END
   END SUB
   OBS
@@ -134,9 +134,9 @@ MACRO rarray
       RECT 230.875 21.750 236.605 23.910 ;
       RECT 237.085 21.750 242.815 23.910 ;
       RECT 243.295 21.750 249.025 23.910 ;
-      RECT 0.125 0.625 0.625 26.510 ;
-      RECT 0.125 26.510 249.505 27.010 ;
-      RECT 249.505 0.625 250.005 27.010 ;
+      RECT 0.125 0.625 0.625 26.700 ;
+      RECT 0.125 26.700 249.505 27.200 ;
+      RECT 249.505 0.625 250.005 27.200 ;
       RECT 0.125 0.125 250.005 0.625 ;
     LAYER met1 ;
       RECT 1.125 2.085 31.655 4.130 ;
@@ -167,15 +167,15 @@ MACRO rarray
       RECT 63.225 21.805 93.755 23.850 ;
       RECT 171.240 23.850 172.040 26.210 ;
       RECT 156.375 21.805 186.905 23.850 ;
-      RECT 15.990 23.850 16.790 26.510 ;
+      RECT 15.990 23.850 16.790 26.700 ;
       RECT 1.125 21.805 31.655 23.850 ;
-      RECT 233.340 23.850 234.140 26.510 ;
+      RECT 233.340 23.850 234.140 26.700 ;
       RECT 218.475 21.805 249.005 23.850 ;
     LAYER met2 ;
       RECT 109.140 0.925 140.990 1.725 ;
       RECT 47.040 24.210 109.940 25.010 ;
       RECT 140.190 24.210 203.090 25.010 ;
-      RECT 78.090 25.410 172.040 26.210 ;
+      RECT 78.090 25.410 172.040 26.400 ;
   END
 END rarray
 
