@@ -239,7 +239,7 @@ bear on the same repair.
      - Each group's junction tracks carry met2 in proportion to its units,
        and ``rarray`` is extracted at ``rc``.
      - Row rarray_ratio_corners (at most 0.05%) at ``rc`` in ``signoff run
-       signoff/sky130.toml`` (``doc/rarray.rst``).
+       signoff/sky130.toml``, -0.0019% to -0.0025% (``doc/rarray.rst``).
    * - 15
      - The ABBA drains were unbalanced. DA took both end columns and a met2
        track across the row, DB one middle column, and C(DA) was 8.20 fF
@@ -249,7 +249,8 @@ bear on the same repair.
        every met2 track spans the whole row with the source track between
        the two drains.
      - Rows pair_drain_balance and pair_p_drain_balance (at most 5% of the
-       mean) in ``signoff run signoff/sky130.toml``.
+       mean) in ``signoff run signoff/sky130.toml``, -0.29% and -0.63% at
+       worst.
    * - 21
      - A dummy in shared diffusion cannot have every terminal on the ring
        net, because its inner terminal is the neighbour's node.

@@ -140,9 +140,15 @@ Matching
 --------
 
 The mirror bench forces 40 uA into G and holds D1 at the voltage of G. The
-pair bench sinks 20 uA from S, holds both drains at VDD and drives GB until
-the drain currents are equal. The figures below are from the whole
-``signoff run signoff/sky130.toml`` on the extracted netlists.
+NMOS pair bench sinks 20 uA from S, holds both drains at VDD and drives GB
+until the drain currents are equal. The PMOS pair bench sources 20 uA into S
+at an input common mode of VDD/3 and holds both drains at ground. Both pair
+benches then open the loop and drive each drain alone at 1 MHz, and the
+imaginary part of its current gives the drain capacitance, with device,
+junction and wiring capacitance together. The pairs are simulated at ``c``
+and the mirror at ``rc``, all with the drawn SA and SB. The figures below
+are from the whole ``signoff run signoff/sky130.toml`` of this change, over
+the eight corners of the configuration.
 
 .. list-table::
    :header-rows: 1
@@ -150,15 +156,30 @@ the drain currents are equal. The figures below are from the whole
    * - Row
      - Value
      - Limit
-   * - mirror_ratio_corners, worst corner
-     - 8.3e-10%
-     - -1 to +1%
+   * - pair_offset_corners
+     - -0.416 to -0.421 mV
+     - -1 to +1 mV
+   * - pair_p_offset_corners
+     - -0.427 to -0.430 mV
+     - -1 to +1 mV
+   * - pair_drain_balance (C(DA) 11.7 fF at tt)
+     - -0.25 to -0.29%
+     - -5 to +5%
+   * - pair_p_drain_balance (C(DA) 9.2 fF at tt)
+     - -0.58 to -0.63%
+     - -5 to +5%
+   * - mirror_ratio_corners
+     - +0.036 to +0.053%
+     - -0.2 to +0.2%
    * - mirror_ratio_3sigma, 40 samples at tt
-     - 0.65%
+     - 0.70%
      - 1.35%
    * - pair_offset_3sigma, 40 samples at tt
-     - 5.2 mV
+     - 4.0 mV
      - 7.5 mV
+
+Before the units around own drains, C(DA) and C(DB) of the NMOS pair were
+7.78 fF and 4.72 fF in the same bench (the old cell, extracted as above).
 
 The mirror was first drawn at 4 um by 2 um fingers and then 8 um by 4 um, and
 ``signoff sim ... mirror --samples 40`` gave a ratio sigma of 1.44% (at 10 uA)
