@@ -132,7 +132,8 @@ shape, and for a dummy at both ends of every row whose gate (or resistor
 head) connects to the ring through licon, li, mcon, met1 and via1. The fault
 ``ring_deleted`` removes the tap ring of the resistor array, and the check
 reports ``no tap ring`` on it. A gap of 1.5 um cut into the top side of the
-``rarray`` ring was reported at 100.000, 26.585 to 101.500, 27.085 um, and
+``rarray`` ring, as the array was drawn before its tracks were widened, was
+reported at 100.000, 26.585 to 101.500, 27.085 um, and
 the tap shapes read back with klayout.db showed no tap in that box and tap on
 both sides of it. The layout was not opened in the KLayout viewer.
 
