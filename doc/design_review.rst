@@ -265,6 +265,73 @@ bear on the same repair.
        0.4 mV for both pairs). Two cross-coupled rows are not drawn yet.
      - pair_offset_corners and pair_p_offset_corners.
 
+Review of the repair for diffusion-edge stress and wiring
+---------------------------------------------------------
+
+The repair above (two-finger units, diffusion through the dummies, our own
+extraction with SA and SB, balanced array tracks) was given to one reviewer
+who had no part in it. The reviewer built cells at other sizes in a copy of
+the project, extracted them with ``navap.extract``, ran the benches at tt
+with scratch scripts and one whole signoff run, and stopped at five faults.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - \#
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - L1
+     - ``mirror_1to2`` met its 0.2% row only because two errors cancelled.
+       At tt the stress alone gave -0.199% and the wire resistance alone
+       +0.243%, the sum +0.044%. The wire error came from the source
+       columns, each reaching its track through one via1, where the inner
+       columns carry twice the current of the end ones, and from the
+       reference current running along the gate line.
+     - high
+     - Tracks share the diffusion height, so every column reaches its track
+       through as many via1 as fit. The pin of a diode-connected net sits on
+       its drain track, so no current runs along the gate line. The mirror
+       has two dummies at each end. Each effect is now held on its own.
+     - ``test_mirror_effects_each_inside`` (stress alone at ``c``, wire
+       resistance alone at ``rc``, both at most 0.2%), and
+       mirror_ratio_corners with both. The effects now read -0.086% and
+       +0.093% at tt. A 4 um by 2 um mirror still gives +0.26% at ``rc``
+       alone. No row holds that size, so it is named in the closing note.
+   * - L2
+     - The default dummy count left a pair outside its row with no error.
+       ``DiffPair(kit)`` had 2 dummies, so -1.55 mV (NMOS) and -5.27 mV
+       (PMOS), and 0 dummies were accepted.
+     - medium
+     - The count defaults by polarity to the one the pair rows were met
+       with (6 NMOS, 12 PMOS). A smaller count is still drawn when asked
+       for, and the rows judge it.
+     - ``test_dummies_set_the_offset``; pair_offset_corners and
+       pair_p_offset_corners.
+   * - L3
+     - Patterns that are not common centroid are accepted. AABB and ABAB
+       units build and show no offset from stress, and ``Mirror`` falls back
+       to O1 O1 R O1 for 1:3.
+     - medium
+     - None in this change. These are findings 17 and 19, which the work
+       on refusals mends.
+     - Not covered yet.
+   * - L4
+     - An array with a group of one unit stayed unbalanced. ``R1:2s,R2:1s``
+       extracted at ``rc`` gave +0.365% at tt, with no error.
+     - medium
+     - ``ResArray`` refuses a group of one unit beside groups with
+       junctions.
+     - ``test_single_unit_group_refused``.
+   * - L5
+     - The cell name did not carry the dummy count, so two different
+       layouts shared ``DIFFPAIR_N_W4_L1_ABBA``.
+     - low
+     - The name ends in the dummy count (``DIFFPAIR_N_W4_L1_ABBA_D6``).
+     - ``test_guardring_dnw`` and the committed views.
+
 Review of the VCII change
 -------------------------
 

@@ -14,10 +14,17 @@ n-well (net NW).
 
 The gate nets run on met1 above and below the row. Every source and drain
 net has a met2 track over the diffusion, which each contact column reaches
-through met1 and via1. Every track spans the whole row, so the two drains of a
-pair see the same wiring. In a pair the source track lies between the two
-drain tracks. A mirror reference drain shares its net with the gate, so its
-met1 strap runs up into the gate track.
+through met1 and a column of via1. Every track spans the whole row, so the two
+drains of a pair see the same wiring. The tracks share the diffusion height
+(up to 3 um each, above which met2 needs 0.28 um spacing), so a column reaches
+its track through as many via1 as fit. In a pair the source track lies
+between the two drain tracks. A mirror reference drain shares its net with
+the gate, so its met1 strap runs up into the gate track, and the pin of that
+net is placed on its drain track, so the reference current never runs along
+the gate line.
+
+The dummy count defaults to 6 for NMOS and 12 for PMOS, half at each end,
+and the generated cell name ends in it (``DIFFPAIR_N_W4_L1_ABBA_D6``).
 
 Cells
 -----
@@ -41,9 +48,9 @@ Cells
      - 29.3 um by 8.1 um
    * - ``mirror_1to2``
      - nfet_01v8, reference 2 fingers and output 4 fingers of 12 um by
-       6 um in O R O units, 1 dummy at each end
+       6 um in O R O units, 2 dummies at each end
      - G (gate and reference drain), D1, S, SUB
-     - 53.8 um by 16.0 um
+     - 66.3 um by 16.0 um
    * - ``guardring_pair``
      - ``diffpair_abba`` inside a p-tap ring over deep n-well, with an n-tap
        ring in n-well around it
@@ -163,17 +170,17 @@ the eight corners of the configuration.
    * - pair_p_offset_corners
      - -0.427 to -0.430 mV
      - -1 to +1 mV
-   * - pair_drain_balance (C(DA) 11.7 fF at tt)
-     - -0.25 to -0.29%
+   * - pair_drain_balance (C(DA) 13.4 fF at tt)
+     - -1.29 to -1.39%
      - -5 to +5%
-   * - pair_p_drain_balance (C(DA) 9.2 fF at tt)
-     - -0.58 to -0.63%
+   * - pair_p_drain_balance (C(DA) 11.3 fF at tt)
+     - -2.06 to -2.17%
      - -5 to +5%
    * - mirror_ratio_corners
-     - +0.036 to +0.053%
+     - +0.006 to +0.009%
      - -0.2 to +0.2%
    * - mirror_ratio_3sigma, 40 samples at tt
-     - 0.70%
+     - 0.81%
      - 1.35%
    * - pair_offset_3sigma, 40 samples at tt
      - 4.0 mV
@@ -181,6 +188,15 @@ the eight corners of the configuration.
 
 Before the units around own drains, C(DA) and C(DB) of the NMOS pair were
 7.78 fF and 4.72 fF in the same bench (the old cell, extracted as above).
+The taller tracks that the mirror needs moved the NMOS pair's balance from
+-0.3% to -1.3% in the same bench. Which coupling grew more on DB was not
+traced.
+
+The mirror row sees diffusion-edge stress and wire resistance together, and
+the two have opposite signs. ``test_mirror_effects_each_inside`` holds each
+alone, and at tt the stress gives -0.086% (``c``) and the wiring +0.093%
+(``rc`` without SA and SB). Before the via1 columns and the drain-track pin,
+the wiring alone gave +0.243%.
 
 The mirror was first drawn at 4 um by 2 um fingers and then 8 um by 4 um, and
 ``signoff sim ... mirror --samples 40`` gave a ratio sigma of 1.44% (at 10 uA)

@@ -24,10 +24,11 @@ def cells(kit):
         raise NavapError(f"no cells are drawn for kit {kit.name} yet")
     return {
         "rarray": ResArray(kit, **RARRAY),
-        "diffpair_abba": DiffPair(kit, w_um=4.0, l_um=1.0, fingers=8, pattern="ABBA", dummies=6),
-        "diffpair_abba_p": DiffPair(kit, w_um=4.0, l_um=1.0, fingers=8, pattern="ABBA", dummies=12, polarity="pmos"),
-        "mirror_1to2": Mirror(kit, ratio="1:2", w_um=12.0, l_um=6.0, interdigitate=True),
-        "guardring_pair": Ringed(DiffPair(kit, w_um=4.0, l_um=1.0, fingers=8, pattern="ABBA", dummies=6), dnw=True),
+        "diffpair_abba": DiffPair(kit, w_um=4.0, l_um=1.0, fingers=8, pattern="ABBA"),
+        "diffpair_abba_p": DiffPair(kit, w_um=4.0, l_um=1.0, fingers=8, pattern="ABBA", polarity="pmos"),
+        # at 6 um gates two dummies a side keep the stress and the wiring each below 0.1%
+        "mirror_1to2": Mirror(kit, ratio="1:2", w_um=12.0, l_um=6.0, interdigitate=True, dummies=4),
+        "guardring_pair": Ringed(DiffPair(kit, w_um=4.0, l_um=1.0, fingers=8, pattern="ABBA"), dnw=True),
     }
 
 

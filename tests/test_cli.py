@@ -119,7 +119,7 @@ def test_transistor_prim_errors_write_nothing(tmp_path, capsys, argv):
 
 def test_guardring_dnw(tmp_path, capsys):
     assert main(["prim", "diffpair", "--kit", "sky130", "--out", str(tmp_path / "pair")]) == 0
-    source = tmp_path / "pair" / "diffpair_n_w4_l1_abba.gds"
+    source = tmp_path / "pair" / "diffpair_n_w4_l1_abba_d6.gds"
     assert main(["prim", "guardring", "--kit", "sky130", "--around", str(source), "--dnw", "--out", str(tmp_path / "ring")]) == 0
     assert "SUB VDD" in next((tmp_path / "ring").glob("*.spice")).read_text()
     assert main(["prim", "guardring", "--kit", "sky130", "--around", str(source), "--dnw", "--kind", "ntap",

@@ -81,7 +81,7 @@ def test_wire_resistance(kit, tmp_path):
     annotate(kit, tmp_path / "m.gds", "mm", tmp_path / "m.spice", tmp_path / "lod.spice", rc=True)
     text = (tmp_path / "lod.spice").read_text()
     assert re.search(r"^R", text, re.MULTILINE)
-    assert len(devices(tmp_path / "lod.spice")) == 8
+    assert len(devices(tmp_path / "lod.spice")) == 12          # 6 fingers, 6 dummies
 
 
 def test_configuration_reads_these_netlists():

@@ -1,7 +1,9 @@
+import re
 from pathlib import Path
 
 import pytest
 
+from navap.build import cells
 from navap.extract import annotate
 from navap.kits import load
 from navap.prims.matched import DiffPair
@@ -26,3 +28,24 @@ def test_dummies_set_the_offset(tmp_path, dummies, inside):
     value = offset(tmp_path, dummies)
     assert value < 0
     assert (abs(value) <= 1.0) == inside
+
+
+def mirror_error(tmp_path, rc, stress):
+    cell = cells(load("sky130"))["mirror_1to2"]
+    cell.write(spice=tmp_path / "m.spice", gds=tmp_path / "m.gds", top="mirror_1to2")
+    annotate(load("sky130"), tmp_path / "m.gds", "mirror_1to2", tmp_path / "m.spice", tmp_path / "lod.spice", rc=rc)
+    netlist = (tmp_path / "lod.spice").read_text()
+    if not stress:
+        netlist = re.sub(r" sa=\S+ sb=\S+", "", netlist)
+    (tmp_path / "lod.spice").write_text(netlist)
+    title, *body = (ROOT / "benches" / "mirror.sp").read_text().splitlines()
+    deck = "\n".join([title, f".lib {sky130_lib()} tt", ".param vdd=1.8",
+                      f".include {tmp_path / 'lod.spice'}", *body]) + "\n"
+    return run_ngspice(deck, tmp_path / "run")["mirror_ratio_err_pct"]
+
+
+# The row sees stress and wire resistance together, so each is held on its own here, to keep
+# one from hiding the other.
+@pytest.mark.parametrize("rc, stress", [(False, True), (True, False)])
+def test_mirror_effects_each_inside(tmp_path, rc, stress):
+    assert abs(mirror_error(tmp_path, rc, stress)) <= 0.2

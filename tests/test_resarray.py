@@ -186,11 +186,17 @@ def test_squares_just_past_slack(kit, past):
     assert (array.wire_spread(wiring) > SQUARES_SLACK) == (past > 1)
 
 
-def test_single_unit_group_left_out(kit):
-    array = ResArray(kit, 1250, "A:4s,B:1s")
-    assert array.track_widths() == {"A": TRACK_WIDTH, "B": TRACK_WIDTH}
-    assert array.wire_spread() == 0
-    assert per_unit(array)["B"] < per_unit(array)["A"]
+@pytest.mark.parametrize("groups", ["A:4s,B:1s", "R1:2s,R2:1s", "R2:1s,R1:2s"])
+def test_single_unit_group_refused(kit, groups, tmp_path):
+    array = ResArray(kit, 1250, groups)
+    with pytest.raises(NavapError, match="of one unit has no junction"):
+        array.write(spice=tmp_path / "a.spice", gds=tmp_path / "a.gds", lef=tmp_path / "a.lef")
+    assert list(tmp_path.iterdir()) == []
+
+
+@pytest.mark.parametrize("groups", ["A:1s", "A:1s,B:1s"])
+def test_single_unit_groups_alone(kit, groups):
+    assert ResArray(kit, 1250, groups, centroid=False).wire_spread() <= SQUARES_SLACK
 
 
 def test_drawn_tracks_and_vias(kit, tmp_path):

@@ -9,6 +9,10 @@ from navap.views import write_cell
 
 BODY = {"nmos": "SUB", "pmos": "NW"}
 
+# Dummies in a row, half at each end, that hold the 4 um by 1 um pairs below 0.5 mV of offset from
+# diffusion-edge stress; the PMOS models carry the larger stress terms.
+DUMMIES = {"nmos": 6, "pmos": 12}
+
 
 def _number(value, name):
     text = f"{value:g}".replace(".", "p")
@@ -52,6 +56,8 @@ class _Matched:
         if self.polarity not in BODY:
             raise NavapError(f"polarity must be nmos or pmos, not '{self.polarity}'")
         self.body = BODY[self.polarity]
+        if self.dummies is None:
+            self.dummies = DUMMIES[self.polarity]
 
     def _place(self, assigned, gate, tracks=None):
         active = [Finger(device, gate[device], left, right) for device, left, right in assigned]
@@ -63,7 +69,7 @@ class _Matched:
     def _name(self, prefix, tag):
         if not self.name:
             kind = "N" if self.polarity == "nmos" else "P"
-            self.name = f"{prefix}{kind}_{tag}"
+            self.name = f"{prefix}{kind}_{tag}_D{self.dummies}"
         elif not self.name.startswith(prefix):
             raise NavapError(f"the cell name must start with {prefix}, not '{self.name}'")
 
@@ -88,7 +94,7 @@ class DiffPair(_Matched):
     l_um: float = 1.0
     fingers: int = 8
     pattern: str = "ABBA"
-    dummies: int = 2
+    dummies: int | None = None       # default by polarity (DUMMIES)
     rows: int = 1
     polarity: str = "nmos"
     ring: bool = True
@@ -122,7 +128,7 @@ class Mirror(_Matched):
     l_um: float = 2.0
     w_um: float = 4.0
     interdigitate: bool = True
-    dummies: int = 2
+    dummies: int | None = None       # default by polarity (DUMMIES)
     polarity: str = "nmos"
     ring: bool = True
     name: str = ""

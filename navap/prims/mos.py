@@ -4,7 +4,8 @@ from navap.errors import NavapError
 from navap.prims.guardring import GuardRing
 
 DUMMY = "dummy"
-TRACK_HEIGHT = 0.32        # met2 over the diffusion, one via1 high
+TRACK_HEIGHT = 0.32        # least met2 track over the diffusion, one via1 high
+MAX_TRACK_HEIGHT = 3.0     # wider met2 needs 0.28 um spacing (m2.3ab)
 HEAD_GAP = 0.3             # diff edge to gate contact
 RING_CLEARANCE = 0.4
 RING_WIDTH = 0.5
@@ -72,6 +73,14 @@ class MosRow:
         tracks = len(self.track_nets())
         if tracks * TRACK_HEIGHT + (tracks - 1) * kit.rule("met2_space") > self.w - 0.1:
             raise NavapError(f"w={self.w} um holds no {tracks} met2 tracks; draw wider fingers")
+
+    @property
+    def track_height(self):
+        """Tracks share the diffusion height, so each column reaches its track through as many via1 as fit."""
+        count = len(self.track_nets())
+        share = (self.w - 0.1 - (count - 1) * self.kit.rule("met2_space")) / count
+        share = min(share, MAX_TRACK_HEIGHT)
+        return max(TRACK_HEIGHT, round(int(share / self.kit.grid_um + 1e-9) * self.kit.grid_um, 6))
 
     @property
     def contact_region(self):
@@ -208,8 +217,10 @@ class MosRow:
         # CONTACT COLUMNS
         tracks = self.track_nets()
         space = kit.rule("met2_space")
-        span = len(tracks) * TRACK_HEIGHT + (len(tracks) - 1) * space
-        track_y = {net: kit.nearest(y + (w - span) / 2 + k * (TRACK_HEIGHT + space)) for k, net in enumerate(tracks)}
+        height = self.track_height
+        span = len(tracks) * height + (len(tracks) - 1) * space
+        bottom = kit.nearest(y + (w - span) / 2)
+        track_y = {net: round(bottom + k * (height + space), 6) for k, net in enumerate(tracks)}
         cy1 = y + kit.rule("diff_cont_enclosure")
         cy2 = y + w - kit.rule("diff_cont_enclosure")
         li = kit.rule("local_cont_enclosure")
@@ -221,9 +232,10 @@ class MosRow:
             drawing.cuts("mcon", cx1, cy1, cx2, cy2, kit.rule("mcon_size"), kit.rule("mcon_space"), cell)
             drawing.box("met1", centre - strap, cy1 - m1, centre + strap, cy2 + m1, cell)
             ty = track_y[net]
-            margin_via = (TRACK_HEIGHT - kit.rule("via1_size")) / 2
-            drawing.box("via1", centre - kit.rule("via1_size") / 2, ty + margin_via,
-                        centre + kit.rule("via1_size") / 2, ty + margin_via + kit.rule("via1_size"), cell)
+            via = kit.rule("via1_size")
+            margin = kit.rule("met2_via1_enclosure")
+            drawing.cuts("via1", centre - via / 2, ty + margin, centre + via / 2, ty + height - margin,
+                         via, kit.rule("via1_space"), cell)
             # a drain tied to a gate net meets that gate's met1 track
             if net in gate_nets:
                 top = gate_nets.index(net) == 0
@@ -233,9 +245,14 @@ class MosRow:
         left = min(c for c, _ in columns) - 0.3
         right = max(c for c, _ in columns) + 0.3
         for net in tracks:
-            box = (left, track_y[net], right, track_y[net] + TRACK_HEIGHT)
+            box = (left, track_y[net], right, track_y[net] + height)
             drawing.box("met2", *box, cell)
-            pins.setdefault(net, []).append(("met2", box))
+
+            # a diode's current enters at its drain track, so none runs along the gate line
+            if net in gate_nets:
+                pins.setdefault(net, []).insert(0, ("met2", box))
+            else:
+                pins.setdefault(net, []).append(("met2", box))
 
         # RING AND DUMMY GATES
         dummy_gates = [g + l / 2 for g, f in gates if f.device == DUMMY]

@@ -236,17 +236,17 @@ class ResArray:
         return {name: risers[name] + lengths[name] / widths.get(name, TRACK_WIDTH) for name, _ in self.group_list}
 
     def wire_spread(self, widths=None):
-        """Largest difference in wire squares per unit between groups of two or more units."""
+        """Largest difference in wire squares per unit between groups."""
         squares = self.wire_squares(widths)
-        per_unit = [squares[name] / count for name, count in self.group_list if count > 1]
-        return max(per_unit) - min(per_unit) if per_unit else 0.0
+        per_unit = [squares[name] / count for name, count in self.group_list]
+        return max(per_unit) - min(per_unit)
 
     def track_widths(self):
         """Junction track width of each group, so that every group carries the same wire squares per unit.
 
         The group with the fewest squares per unit keeps the narrowest track and the others are widened.
         Risers are alike except in length to a farther track, which is counted. A group of one unit has
-        no junction and only its two risers, so it is left out of the balance.
+        no junction to widen, so beside a group with junctions it cannot be balanced and is refused.
         """
         counts = dict(self.group_list)
         joined = [name for name, count in self.group_list if count > 1]
@@ -270,6 +270,10 @@ class ResArray:
             widths = settled
 
         spread = self.wire_spread(widths)
+        single = [name for name, count in self.group_list if count == 1]
+        if spread > SQUARES_SLACK and single and joined:
+            raise NavapError(f"group {', '.join(single)} of one unit has no junction to widen, so its wire "
+                             f"squares per unit fall {spread:.2f} below the others; use two or more units per group")
         if spread > SQUARES_SLACK:
             raise NavapError(f"wire squares per unit differ by {spread:.2f} between groups, "
                              f"above {SQUARES_SLACK:g}")

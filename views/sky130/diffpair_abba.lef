@@ -27,7 +27,7 @@ MACRO diffpair_abba
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 1.470 3.355 19.990 3.675 ;
+        RECT 1.470 2.025 19.990 3.230 ;
     END
   END DA
   PIN S
@@ -35,7 +35,7 @@ MACRO diffpair_abba
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 1.470 3.815 19.990 4.135 ;
+        RECT 1.470 3.370 19.990 4.575 ;
     END
   END S
   PIN DB
@@ -43,7 +43,7 @@ MACRO diffpair_abba
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 1.470 4.275 19.990 4.595 ;
+        RECT 1.470 4.715 19.990 5.920 ;
     END
   END DB
   PIN SUB

@@ -27,7 +27,7 @@ MACRO diffpair_abba_p
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 1.525 3.410 27.725 3.730 ;
+        RECT 1.525 2.080 27.725 3.285 ;
     END
   END DA
   PIN S
@@ -35,7 +35,7 @@ MACRO diffpair_abba_p
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 1.525 3.870 27.725 4.190 ;
+        RECT 1.525 3.425 27.725 4.630 ;
     END
   END S
   PIN DB
@@ -43,7 +43,7 @@ MACRO diffpair_abba_p
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 1.525 4.330 27.725 4.650 ;
+        RECT 1.525 4.770 27.725 5.975 ;
     END
   END DB
   PIN NW

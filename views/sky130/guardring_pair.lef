@@ -55,7 +55,7 @@ MACRO guardring_pair
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 3.680 5.565 22.200 5.885 ;
+        RECT 3.680 4.235 22.200 5.440 ;
     END
   END DA
   PIN S
@@ -63,7 +63,7 @@ MACRO guardring_pair
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 3.680 6.025 22.200 6.345 ;
+        RECT 3.680 5.580 22.200 6.785 ;
     END
   END S
   PIN DB
@@ -71,7 +71,7 @@ MACRO guardring_pair
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 3.680 6.485 22.200 6.805 ;
+        RECT 3.680 6.925 22.200 8.130 ;
     END
   END DB
   OBS

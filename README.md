@@ -27,9 +27,9 @@ The project needs the `signoff` command, which is installed on the design machin
 ```sh
 navap prim resarray --kit sky130 --unit 1.25k --groups R1:4s,R2:2s --centroid --out build/prims
 navap prim guardring --kit sky130 --around build/prims/resarray_r1x4_r2x2_1250_cc.gds --out build/prims
-navap prim diffpair --kit sky130 --w 4 --l 1 --fingers 8 --pattern ABBA --dummies 6 --out build/prims
+navap prim diffpair --kit sky130 --w 4 --l 1 --fingers 8 --pattern ABBA --out build/prims
 navap prim mirror --kit sky130 --ratio 1:2 --l 2 --interdigitate --out build/prims
-navap prim guardring --kit sky130 --around build/prims/diffpair_n_w4_l1_abba.gds --dnw --out build/prims
+navap prim guardring --kit sky130 --around build/prims/diffpair_n_w4_l1_abba_d6.gds --dnw --out build/prims
 ```
 
 A group is `NAME:COUNTs`, a series chain of COUNT units. Values take SI suffixes (`1.25k`, `2meg`). Bad input is reported on stderr with exit status 1, and no file is written.
