@@ -216,6 +216,20 @@ def schematic_ports(path, cell):
     return match.group(1).split()
 
 
+def with_ports(lines, cell, ports):
+    """Netlist lines with the subcircuit header of `cell` in the schematic's port order."""
+    header = [i for i, line in enumerate(lines) if re.match(rf"\.subckt\s+{re.escape(cell)}\b", line, re.IGNORECASE)]
+    if len(header) != 1:
+        raise NavapError(f"magic's netlist has no single subcircuit {cell}")
+    end = header[0] + 1
+    while end < len(lines) and lines[end].startswith("+"):
+        end += 1
+    found = " ".join(line.lstrip("+") for line in lines[header[0]:end]).split()[2:]
+    if sorted(found) != sorted(ports):
+        raise NavapError(f"magic's ports of {cell} ({' '.join(found)}) are not the schematic's ({' '.join(ports)})")
+    return lines[:header[0]] + [f".subckt {cell} {' '.join(ports)}"] + lines[end:]
+
+
 def annotate(kit, gds, cell, schematic, out, rc=False, workdir=None):
     """Write `out`: Magic's flat netlist of `cell`, each MOS with the SA and SB of its drawn diffusion."""
     out = Path(out)
@@ -238,13 +252,7 @@ def annotate(kit, gds, cell, schematic, out, rc=False, workdir=None):
             sa, sb = edges.sa_sb(device)
             lines[index] += f" sa={sa:.6g} sb={sb:.6g}"
 
-    header = [i for i, line in enumerate(lines) if re.match(rf"\.subckt\s+{re.escape(cell)}\b", line, re.IGNORECASE)]
-    if len(header) != 1:
-        raise NavapError(f"magic's netlist has no single subcircuit {cell}")
-    found = lines[header[0]].split()[2:]
-    if sorted(found) != sorted(ports):
-        raise NavapError(f"magic's ports of {cell} ({' '.join(found)}) are not the schematic's ({' '.join(ports)})")
-    lines[header[0]] = f".subckt {cell} {' '.join(ports)}"
+    lines = with_ports(lines, cell, ports)
 
     # an unlabelled substrate is the chip's ground, not a floating node
     if SUBSTRATE not in ports:

@@ -206,3 +206,18 @@ def test_garbled_node_line_fails(tmp_path):
     (tmp_path / "a.res.ext").write_text('rnode "GB.t0" 0 0 400\n')
     with pytest.raises(NavapError, match="cannot read"):
         read_nodes(tmp_path / "a.res.ext", 0.005)
+
+
+# SUBCIRCUIT HEADER
+
+def test_ports_reordered_across_continuation():
+    lines = [".subckt pair S DA", "+ DB GA GB SUB", "X0 DA GA S SUB m w=4 l=1", ".ends"]
+    assert extract.with_ports(lines, "pair", ["DA", "DB", "GA", "GB", "S", "SUB"]) == [
+        ".subckt pair DA DB GA GB S SUB", "X0 DA GA S SUB m w=4 l=1", ".ends"]
+
+
+@pytest.mark.parametrize("lines, match", [([".subckt pair S DA DB GA GB", ".ends"], "are not the schematic's"),
+                                          ([".subckt other DA DB GA GB S SUB", ".ends"], "no single subcircuit")])
+def test_ports_that_differ_fail(lines, match):
+    with pytest.raises(NavapError, match=match):
+        extract.with_ports(lines, "pair", ["DA", "DB", "GA", "GB", "S", "SUB"])
