@@ -11,6 +11,7 @@ from pathlib import Path
 import klayout.db as db
 
 from navap import kits
+from navap.checks.rings import Shapes
 from navap.errors import NavapError
 from navap.layout import read_gds
 
@@ -166,13 +167,10 @@ class Edges:
     """Distance from each gate to the diffusion edges on both sides along its channel."""
 
     def __init__(self, kit, layout, cell):
-        def region(name):
-            index = layout.find_layer(*kit.layer(name))
-            return db.Region() if index is None else db.Region(cell.begin_shapes_rec(index)).merged()
-
+        shapes = Shapes(kit, layout, cell)
         self.dbu = layout.dbu
-        self.diff = region("diff")
-        self.gates = self.diff & region("poly")
+        self.diff = shapes["diff"]
+        self.gates = self.diff & shapes["poly"]
 
     def sa_sb(self, device):
         """(sa, sb) in um for the gate whose lower left corner Magic reports."""

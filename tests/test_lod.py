@@ -12,14 +12,18 @@ from tests.spice import run_ngspice, sky130_lib
 ROOT = Path(__file__).resolve().parents[1]
 
 
+def bench(tmp_path, name, netlist):
+    """Figures of one committed bench at tt on a netlist of the cell."""
+    title, *body = (ROOT / "benches" / f"{name}.sp").read_text().splitlines()
+    deck = "\n".join([title, f".lib {sky130_lib()} tt", ".param vdd=1.8", f".include {netlist}", *body]) + "\n"
+    return run_ngspice(deck, tmp_path / "run")
+
+
 def offset(tmp_path, dummies):
     kit = load("sky130")
     DiffPair(kit, dummies=dummies).write(spice=tmp_path / "p.spice", gds=tmp_path / "p.gds", top="diffpair_abba")
     annotate(kit, tmp_path / "p.gds", "diffpair_abba", tmp_path / "p.spice", tmp_path / "lod.spice")
-    title, *body = (ROOT / "benches" / "pair.sp").read_text().splitlines()
-    deck = "\n".join([title, f".lib {sky130_lib()} tt", ".param vdd=1.8",
-                      f".include {tmp_path / 'lod.spice'}", *body]) + "\n"
-    return run_ngspice(deck, tmp_path / "run")["pair_offset_mv"]
+    return bench(tmp_path, "pair", tmp_path / "lod.spice")["pair_offset_mv"]
 
 
 # One dummy at each end leaves the pair just past the 1 mV row, three hold it well inside.
@@ -38,10 +42,7 @@ def mirror_error(tmp_path, rc, stress):
     if not stress:
         netlist = re.sub(r" sa=\S+ sb=\S+", "", netlist)
     (tmp_path / "lod.spice").write_text(netlist)
-    title, *body = (ROOT / "benches" / "mirror.sp").read_text().splitlines()
-    deck = "\n".join([title, f".lib {sky130_lib()} tt", ".param vdd=1.8",
-                      f".include {tmp_path / 'lod.spice'}", *body]) + "\n"
-    return run_ngspice(deck, tmp_path / "run")["mirror_ratio_err_pct"]
+    return bench(tmp_path, "mirror", tmp_path / "lod.spice")["mirror_ratio_err_pct"]
 
 
 # The row sees stress and wire resistance together, so each is held on its own here, to keep
