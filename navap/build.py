@@ -32,6 +32,48 @@ def cells(kit):
     }
 
 
+def sizes(kit):
+    """Each generator at sizes across its range, by cell name; signed off for drc, lvs, pex and lef only."""
+    if kit.name != "sky130":
+        raise NavapError(f"no cells are drawn for kit {kit.name} yet")
+
+    def pair(w, l, polarity="nmos", pattern="ABBA"):
+        return DiffPair(kit, w_um=w, l_um=l, fingers=2 * len(pattern), pattern=pattern, polarity=polarity)
+
+    def mirror(ratio, w, l, polarity="nmos"):
+        return Mirror(kit, ratio=ratio, w_um=w, l_um=l, interdigitate=True, polarity=polarity)
+
+    return {
+        # ring corner contacts at an inner height of 2.21 + 0.34 k um failed licon.2 before
+        "diffpair_n_w1p55_l0p5": pair(1.55, 0.5),
+        "diffpair_n_w1p4_l0p26": pair(1.4, 0.26),
+        "diffpair_n_w2_l0p3_f16": pair(2.0, 0.3, pattern="ABBABAAB"),
+        "diffpair_n_w8_l2": pair(8.0, 2.0),
+        "diffpair_n_w10_l4": pair(10.0, 4.0),
+        "diffpair_p_w1p55_l0p5": pair(1.55, 0.5, "pmos"),
+        "diffpair_p_w2_l0p26": pair(2.0, 0.26, "pmos"),
+        "diffpair_p_w6_l4": pair(6.0, 4.0, "pmos"),
+        "diffpair_p_w10_l2": pair(10.0, 2.0, "pmos"),
+        "mirror_n_1to1_w1p55_l0p5": mirror("1:1", 1.55, 0.5),
+        "mirror_n_1to3_w4_l2": mirror("1:3", 4.0, 2.0),
+        "mirror_n_3to5_w2_l1": mirror("3:5", 2.0, 1.0),
+        "mirror_n_1to4_w6_l0p5": mirror("1:4", 6.0, 0.5),
+        "mirror_n_1to2to3_w2_l1": mirror("1:2:3", 2.0, 1.0),
+        "mirror_p_1to2_w4_l2": mirror("1:2", 4.0, 2.0, "pmos"),
+        "mirror_p_1to3_w2_l0p5": mirror("1:3", 2.0, 0.5, "pmos"),
+        "guardring_n_w1p55_l0p5": Ringed(pair(1.55, 0.5), dnw=True),
+        "guardring_n_w4_l1": Ringed(pair(4.0, 1.0)),
+        "guardring_p_w4_l1": Ringed(pair(4.0, 1.0, "pmos")),
+        "guardring_p_w1p55_l0p5": Ringed(pair(1.55, 0.5, "pmos")),
+        "guardring_mirror_n_1to3_w4_l2": Ringed(mirror("1:3", 4.0, 2.0), dnw=True),
+        "rarray_500_a4_b2": ResArray(kit, 500.0, "A:4s,B:2s"),
+        "rarray_2k_a2_b2": ResArray(kit, 2000.0, "A:2s,B:2s"),
+        "rarray_10k_a3_b2": ResArray(kit, 10000.0, "A:3s,B:2s"),
+        "rarray_5k_a2_b2_c4": ResArray(kit, 5000.0, "A:2s,B:2s,C:4s"),
+        "rarray_20k_r1_8_r2_4_s3": ResArray(kit, 20000.0, "R1:8s,R2:4s", strips=3),
+    }
+
+
 def blocks(kit):
     """Blocks whose layout is not drawn yet, by cell name; only their SPICE view is written."""
     return {"vcii": Vcii(kit)}
@@ -40,7 +82,7 @@ def blocks(kit):
 def build(kit_name, out):
     kit = kits.load(kit_name)
     out = Path(out)
-    for name, cell in cells(kit).items():
+    for name, cell in {**cells(kit), **sizes(kit)}.items():
         cell.write(spice=out / f"{name}.spice", gds=out / f"{name}.gds", lef=out / f"{name}.lef", top=name)
         print(f"wrote {out / name}.{{spice,gds,lef}}")
         if name in LOD_CELLS:

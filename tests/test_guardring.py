@@ -3,6 +3,7 @@ import pytest
 
 from navap.errors import NavapError
 from navap.kits import load
+from navap.layout import Drawing
 from navap.prims.guardring import GuardRing, around
 from navap.prims.resarray import ResArray
 
@@ -56,3 +57,38 @@ def test_around_clears_resistor(kit, tmp_path):
     # the sides have only poly to clear; above and below lie the routing channels
     assert gaps[0] == pytest.approx(kit.rule("res_to_diff"), abs=kit.grid_um)
     assert gaps[2] == pytest.approx(kit.rule("res_to_diff"), abs=kit.grid_um)
+
+
+# CORNER CONTACTS
+
+def cut_spacing_ok(kit, inner, kind="ptap", width=0.5):
+    drawing = Drawing(kit, "T")
+    GuardRing(kit, inner, kind=kind, width_um=width).draw(drawing)
+    ok = True
+    for name, space in (("licon", kit.rule("cont_space")), ("mcon", kit.rule("mcon_space"))):
+        cuts = db.Region(drawing.top.begin_shapes_rec(drawing.index(name)))
+        ok &= cuts.space_check(drawing.dbu(space)).is_empty()
+    return ok
+
+
+# 2.205 um passed before the repair; 2.21 and 2.215 um plus 0.34 k um failed licon.2
+@pytest.mark.parametrize("height", [2.205, 2.21, 2.215, 2.55, 2.555, 4.25])
+@pytest.mark.parametrize("kind", ["ptap", "ntap"])
+def test_corner_contacts_at_failing_heights(kit, height, kind):
+    assert cut_spacing_ok(kit, (0, 0, 3.0, height), kind)
+    assert cut_spacing_ok(kit, (0, 0, height, 3.0), kind)
+
+
+@pytest.mark.parametrize("width", [0.41, 0.5, 0.8])
+def test_corner_contacts_every_height(kit, width):
+    bad = [h for h in (round(1.0 + 0.005 * k, 3) for k in range(700)) if not cut_spacing_ok(kit, (0, 0, 3.0, h), width=width)]
+    assert bad == []
+
+
+def test_short_side_keeps_its_cuts(kit):
+    # a side of one contact's length still gets a contact between the corner ones
+    drawing = Drawing(kit, "T")
+    GuardRing(kit, (0, 0, 3.0, 0.5)).draw(drawing)
+    cuts = db.Region(drawing.top.begin_shapes_rec(drawing.index("licon")))
+    left = cuts & db.Region(drawing.dbox(-0.5, 0.0, 0.0, 0.5))
+    assert left.count() == 1

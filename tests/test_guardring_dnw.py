@@ -110,7 +110,7 @@ def test_bad_combinations(kit, tmp_path):
     with pytest.raises(NavapError, match="net of its own"):
         GuardRing(kit, (0, 0, 10, 10), dnw=True, well_net="SUB")
     ResArray(kit, 1250, "R1:4s,R2:2s", ring=False).write(gds=tmp_path / "a.gds")
-    with pytest.raises(NavapError, match="p-tap"):
+    with pytest.raises(NavapError, match="its ring is ptap, not ntap"):
         around(kit, tmp_path / "a.gds", kind="ntap", dnw=True)
 
 

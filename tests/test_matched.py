@@ -5,7 +5,7 @@ import pytest
 
 from navap.errors import NavapError
 from navap.kits import load
-from navap.prims.matched import DiffPair, Mirror
+from navap.prims.matched import DiffPair, Mirror, check_matched
 from navap.prims.mos import DUMMY, Finger, MosRow
 
 
@@ -39,6 +39,33 @@ def test_drains_balanced(kit):
 def test_pattern_must_match(kit, pattern, fingers):
     with pytest.raises(NavapError):
         DiffPair(kit, pattern=pattern, fingers=fingers)
+
+
+# patterns that are not common centroid, by units of two fingers around their own drain
+@pytest.mark.parametrize("pattern", ["ABAB", "AABB", "ABBAAB", "BABA"])
+def test_pattern_not_centroid_refused(kit, pattern):
+    with pytest.raises(NavapError, match="not common centroid"):
+        DiffPair(kit, pattern=pattern, fingers=2 * len(pattern))
+
+
+@pytest.mark.parametrize("pattern", ["ABBA", "BAAB", "ABBABAAB", "ABABBABA"])
+def test_pattern_centroid_accepted(kit, pattern):
+    DiffPair(kit, pattern=pattern, fingers=2 * len(pattern))
+
+
+# finger rows that are common centroid but point one device's drains one way, in both orders
+@pytest.mark.parametrize("assigned, device", [
+    ([("A", "S", "DA"), ("B", "S", "DB"), ("B", "DB", "S"), ("A", "S", "DA")], "A"),
+    ([("A", "S", "DA"), ("B", "S", "DB"), ("B", "S", "DB"), ("A", "DA", "S")], "B"),
+])
+def test_drain_direction_refused(assigned, device):
+    with pytest.raises(NavapError, match=f"gives {device} 0 fingers with the drain on the left and 2"):
+        check_matched(assigned, {"A": "DA", "B": "DB"}, "row")
+
+
+def test_balanced_row_accepted():
+    check_matched([("A", "S", "DA"), ("B", "S", "DB"), ("B", "DB", "S"), ("A", "DA", "S")],
+                  {"A": "DA", "B": "DB"}, "row")
 
 
 def test_two_rows_refused(kit):
@@ -106,10 +133,52 @@ def test_device_limits(kit):
 
 def test_mirror_interdigitated(kit):
     mirror = Mirror(kit, ratio="1:2")
-    assert mirror.order == ["O1", "R", "O1"]
+    assert mirror.order == ["O1", "O1", "R", "R", "O1", "O1"]
     assert mirror.ports() == ["G", "D1", "S", "SUB"]
     devices = [f.device for f in mirror.row.fingers if f.device != DUMMY]
     assert devices.count("R") == 2 and devices.count("O1") == 4
+
+
+def balanced(mirror):
+    places, ways = {}, {}
+    for index, finger in enumerate(f for f in mirror.row.fingers if f.device != DUMMY):
+        places.setdefault(finger.device, []).append(index)
+        drain = "G" if finger.device == "R" else "D" + finger.device[1:]
+        ways.setdefault(finger.device, []).append(1 if finger.left == drain else -1)
+    centres = {sum(at) / len(at) for at in places.values()}
+    return len(centres) == 1 and all(sum(way) == 0 for way in ways.values())
+
+
+# odd ratios interleaved by finger: the larger odd group (first by name on a tie) gives one finger to each end
+@pytest.mark.parametrize("ratio, order", [
+    ("1:3", "O1 O1 O1 R R O1 O1 O1"),
+    ("3:1", "R R R O1 O1 R R R"),
+    ("1:1", "O1 R R O1"),
+    ("3:5", "O1 O1 O1 R R O1 O1 R R O1 O1 R R O1 O1 O1"),
+    ("1:2:3", "O2 O1 O1 O2 O2 R R O2 O2 O1 O1 O2"),
+])
+def test_odd_ratio_by_finger(kit, ratio, order):
+    mirror = Mirror(kit, ratio=ratio)
+    assert mirror.order == order.split()
+    assert balanced(mirror)
+    assert len(mirror.row._segments()) == 1
+
+
+@pytest.mark.parametrize("ratio", ["1:2", "1:4", "2:3", "1:1:2", "2:2:4"])
+def test_ratio_centroid(kit, ratio):
+    assert balanced(Mirror(kit, ratio=ratio))
+
+
+# two odd groups fit, three do not
+@pytest.mark.parametrize("ratio", ["1:1:1", "1:3:5", "3:1:1:2"])
+def test_odd_ratio_refused(kit, ratio):
+    with pytest.raises(NavapError, match=f"ratio {ratio} cannot be interdigitated.*are odd"):
+        Mirror(kit, ratio=ratio)
+
+
+def test_plain_mirror_kept_when_asked(kit):
+    mirror = Mirror(kit, ratio="1:1:1", interdigitate=False)
+    assert mirror.order == "R R O1 O1 O2 O2".split()
 
 
 def test_mirror_reference_is_diode(kit):

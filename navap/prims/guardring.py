@@ -21,6 +21,7 @@ class GuardRing:
     dnw: bool = False                            # isolate the inner p-well in deep n-well
     well_net: str = "VDD"                        # n-tap ring around the deep n-well
     fill: tuple = ()                             # ring implant bridged to the contents, um
+    shared_well: bool = False                    # an n-tap ring in the n-well of its contents
 
     def __post_init__(self):
         if self.kind not in KINDS:
@@ -126,20 +127,25 @@ class GuardRing:
             drawing.box(implant, *box, cell)
         if kind == "ntap" and well:
             grow = drawing.dbu(kit.rule("nwell_tap_enclosure"))
-            drawing.region("nwell", db.Region(outside.enlarged(grow, grow)) - db.Region(hole.enlarged(-grow, -grow)), cell)
+            nwell = db.Region(outside.enlarged(grow, grow))
+            if not self.shared_well:
+                nwell -= db.Region(hole.enlarged(-grow, -grow))
+            drawing.region("nwell", nwell, cell)
 
         # CONTACTS
         drawing.region("li", ring, cell)
         drawing.region("met1", ring, cell)
-        inset = (width - kit.rule("cont_size")) / 2
-        margin = (width - kit.rule("mcon_size")) / 2
+        # the bottom and top pieces hold the corner cuts; a side's cuts keep one cut space clear of them
         pieces = _sides(inner, outer)
-        for x1, y1, x2, y2 in pieces:
-            along_x = (x2 - x1) >= (y2 - y1)
-            cx1, cy1, cx2, cy2 = (x1 + inset, y1 + inset, x2 - inset, y2 - inset) if along_x else (x1 + inset, y1, x2 - inset, y2)
-            drawing.cuts("licon", cx1, cy1, cx2, cy2, kit.rule("cont_size"), kit.rule("cont_space"), cell)
-            mx1, my1, mx2, my2 = (x1 + margin, y1 + margin, x2 - margin, y2 - margin) if along_x else (x1 + margin, y1 + 0.1, x2 - margin, y2 - 0.1)
-            drawing.cuts("mcon", mx1, my1, mx2, my2, kit.rule("mcon_size"), kit.rule("mcon_space"), cell)
+        for layer, size, space in (("licon", kit.rule("cont_size"), kit.rule("cont_space")),
+                                   ("mcon", kit.rule("mcon_size"), kit.rule("mcon_space"))):
+            inset = (width - size) / 2
+            clear = kit.snap(max(space - inset, 0.0))
+            for k, (x1, y1, x2, y2) in enumerate(pieces):
+                if k < 2:
+                    drawing.cuts(layer, x1 + inset, y1 + inset, x2 - inset, y2 - inset, size, space, cell)
+                elif y2 - y1 - 2 * clear >= size - 1e-9:
+                    drawing.cuts(layer, x1 + inset, y1 + clear, x2 - inset, y2 - clear, size, space, cell)
         return [("met1", side) for side in pieces]
 
     # STANDALONE VIEWS
@@ -173,8 +179,18 @@ def _sides(inner, outer):
 
 # CLEARANCES TO THE TAP INNER EDGE
 
-def _clearances(kit, kind):
+def _clearances(kit, kind, shared_well=False):
     grow = kit.rule("implant_tap_enclosure")
+    if kind == "ntap" and shared_well:
+        # p-diffusion in the same n-well as the ring
+        return {
+            "diff": kit.rule("tap_space"),
+            "tap": kit.rule("tap_space"),
+            "poly": kit.rule("res_to_diff"),
+            "psdm": grow,
+            "li": kit.rule("local_space"),
+            "met1": kit.rule("met1_space"),
+        }
     if kind == "ptap":
         return {
             "diff": kit.rule("tap_space"),
@@ -197,23 +213,52 @@ def _clearances(kit, kind):
     }
 
 
-def around(kit, gds_path, kind="ptap", width_um=0.5, net="SUB", dnw=False, well_net="VDD"):
-    """Ring that clears every drawn layer of the top cell of a GDS file."""
+def around(kit, gds_path, kind=None, width_um=0.5, net=None, dnw=False, well_net="VDD"):
+    """Ring that clears every drawn layer of the top cell of a GDS file.
+
+    The ring follows the well of the contents: an n-tap ring in their n-well when all their diffusion
+    lies in n-well, a p-tap ring otherwise; `kind` may only confirm that choice.
+    """
     path = Path(gds_path)
     layout = read_gds(path)
     tops = layout.top_cells()
     if len(tops) != 1:
         raise NavapError(f"{path} must hold exactly one top cell, not {len(tops)}")
-    return around_cell(kit, layout, tops[0], kind, width_um, net, dnw, well_net)
+    top = tops[0]
+    well = well_of(kit, layout, top)
+    follows = "ntap" if well == "all" else "ptap"
+    if kind is not None and kind != follows:
+        where = "all lies in n-well" if well == "all" else "does not all lie in n-well"
+        raise NavapError(f"the diffusion of {top.name} {where}, so its ring is {follows}, not {kind}")
+    if dnw and well != "none":
+        raise NavapError(f"{top.name} has n-well; a deep n-well under it would join that well to the n-well "
+                         "ring, so --dnw is refused")
+    net = net or ("NW" if follows == "ntap" else "SUB")
+    return around_cell(kit, layout, top, follows, width_um, net, dnw, well_net, shared_well=follows == "ntap")
 
 
-def around_cell(kit, layout, top, kind="ptap", width_um=0.5, net="SUB", dnw=False, well_net="VDD"):
+def well_of(kit, layout, top):
+    """'all' when every diffusion and tap of the cell lies in n-well, 'none' when it has no n-well, else 'some'."""
+    def region(name):
+        index = layout.find_layer(*kit.layer(name))
+        return db.Region() if index is None else db.Region(top.begin_shapes_rec(index)).merged()
+    nwell = region("nwell")
+    if nwell.is_empty():
+        return "none"
+    active = region("diff") + region("tap")
+    return "all" if (active - nwell).is_empty() and not active.is_empty() else "some"
+
+
+def around_cell(kit, layout, top, kind="ptap", width_um=0.5, net="SUB", dnw=False, well_net="VDD",
+                shared_well=False):
     """Ring that clears every drawn layer of one cell of a layout."""
     if top.bbox().empty():
         raise NavapError(f"cell {top.name} is empty")
+    if shared_well and kind != "ntap":
+        raise NavapError("only an n-tap ring can share the n-well of its contents")
 
     box = None
-    for name, clearance in _clearances(kit, kind).items():
+    for name, clearance in _clearances(kit, kind, shared_well).items():
         layer, datatype = kit.layer(name)
         index = layout.find_layer(layer, datatype)
         if index is None:
@@ -227,16 +272,24 @@ def around_cell(kit, layout, top, kind="ptap", width_um=0.5, net="SUB", dnw=Fals
         raise NavapError(f"cell {top.name} has no layer that a ring must clear")
     inner = tuple(_outward(kit, v, s) for v, s in ((box.left, -1), (box.bottom, -1), (box.right, 1), (box.top, 1)))
     ring = GuardRing(kit, inner, kind=kind, width_um=width_um, net=net, name=f"GUARDRING_{top.name}",
-                     dnw=dnw, well_net=well_net)
+                     dnw=dnw, well_net=well_net, shared_well=shared_well)
     ring.fill = _implant_fill(kit, layout, top, ring)
     return ring
 
 
 class Ringed:
-    """A primitive with a further ring drawn around it, as one cell."""
+    """A primitive with a further ring drawn around it, as one cell.
+
+    The ring follows the primitive's well: a p-tap ring around NMOS, optionally isolated in deep n-well,
+    and an n-tap ring in the n-well of a PMOS primitive. A met1 strap joins it to the primitive's own ring.
+    """
 
     def __init__(self, primitive, top="", dnw=False, well_net="VDD"):
         self.primitive = primitive
+        self.pmos = getattr(primitive, "polarity", "nmos") == "pmos"
+        if dnw and self.pmos:
+            raise NavapError(f"{primitive.name} is PMOS in its own n-well; a deep n-well under it would join "
+                             f"that well to the n-well ring, so --dnw is refused")
         self.top = top or f"GUARDRING_{primitive.name}"
         self.dnw = dnw
         self.well_net = well_net
@@ -248,9 +301,21 @@ class Ringed:
         self.top = top or self.top
         primitive = self.primitive
         drawing, pins = primitive.build(top=self.top)
-        ring = around_cell(primitive.kit, drawing.layout, drawing.top, net=primitive.body, dnw=self.dnw,
-                           well_net=self.well_net)
+        body = primitive.body
+        if self.pmos:
+            ring = around_cell(primitive.kit, drawing.layout, drawing.top, kind="ntap", net=body, shared_well=True)
+        else:
+            ring = around_cell(primitive.kit, drawing.layout, drawing.top, net=body, dnw=self.dnw,
+                               well_net=self.well_net)
         ring_pins = ring.draw_nets(drawing)
+
+        # strap across the left gap, over the primitive's own ring side
+        _, own = pins[body][2]
+        _, outer_side = ring_pins[body][2]
+        strap = (outer_side[2], own[1], own[0], own[3])
+        drawing.box("met1", *strap)
+        ring_pins[body] = ring_pins[body] + [("met1", strap)] + pins.pop(body)
+
         pins = shifted({**ring_pins, **pins}, *drawing.to_origin())
         if self.dnw:
             x1, y1, x2, y2 = pins[self.well_net][2][1]

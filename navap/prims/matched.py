@@ -4,7 +4,7 @@ from dataclasses import dataclass, field
 from navap.errors import NavapError
 from navap.layout import build_cell
 from navap.prims.mos import DUMMY, Finger, MosRow
-from navap.prims.resarray import centroid_pattern, interleave
+from navap.prims.resarray import centroid_pattern
 from navap.views import write_cell
 
 BODY = {"nmos": "SUB", "pmos": "NW"}
@@ -40,6 +40,48 @@ def _assign(devices, source, drains):
         if best is None or breaks < best[0]:
             best = (breaks, fingers)
     return best[1]
+
+
+def finger_order(groups):
+    """Fingers of a common centroid row whose units are two fingers around their own drain.
+
+    Where two groups have an odd unit count, the larger one (first by name on a tie) gives one finger
+    to each row end, so its drain lies at both ends and the other odd group takes the middle.
+    """
+    try:
+        return [name for name in centroid_pattern(groups) for _ in range(2)]
+    except NavapError:
+        pass
+    odd = sorted((name for name, count in groups if count % 2), key=lambda name: (-dict(groups)[name], name))
+    if len(odd) != 2:
+        raise NavapError(f"a common centroid row holds at most two groups with an odd unit count, one of them "
+                         f"split over the row ends; {', '.join(sorted(odd))} are odd")
+    end = odd[0]
+    rest = [(name, count - 1 if name == end else count) for name, count in groups]
+    middle = centroid_pattern([(name, count) for name, count in rest if count])
+    return [end] + [name for name in middle for _ in range(2)] + [end]
+
+
+def check_matched(assigned, drains, what):
+    """Refuse a row whose devices do not share one centroid or do not carry equal fingers each way.
+
+    `assigned` is (device, left net, right net) per finger; a finger points left when its drain is left.
+    """
+    places = {}
+    ways = {}
+    for index, (device, left, right) in enumerate(assigned):
+        places.setdefault(device, []).append(index)
+        count = ways.setdefault(device, [0, 0])
+        count[0 if left == drains[device] else 1] += 1
+    centres = {device: sum(at) / len(at) for device, at in places.items()}
+    if max(centres.values()) - min(centres.values()) > 1e-9:
+        where = ", ".join(f"{device} at {centres[device] + 0.5:g}" for device in sorted(centres))
+        raise NavapError(f"{what} is not common centroid: by finger, the centres lie {where}")
+    for device in sorted(ways):
+        left, right = ways[device]
+        if left != right:
+            raise NavapError(f"{what} gives {device} {left} fingers with the drain on the left and {right} with "
+                             "it on the right, so stress and tilt shift its current one way")
 
 
 def _dummies(count, body, node):
@@ -113,7 +155,9 @@ class DiffPair(_Matched):
             raise NavapError("a two-row common centroid pair is not drawn yet; use rows=1")
         self._body()
         units = [letter for letter in self.pattern for _ in range(2)]
-        assigned = _assign(units, "S", {"A": "DA", "B": "DB"})
+        drains = {"A": "DA", "B": "DB"}
+        assigned = _assign(units, "S", drains)
+        check_matched(assigned, drains, f"pattern {self.pattern}")
         self._place(assigned, {"A": "GA", "B": "GB"}, tracks=["DA", "S", "DB"])
         self._name("DIFFPAIR_", f"{_number(self.w_um, 'W')}_{_number(self.l_um, 'L')}_{self.pattern}")
 
@@ -144,17 +188,19 @@ class Mirror(_Matched):
         # one unit is two fingers around its own drain
         names = ["R"] + [f"O{k}" for k in range(1, len(self.units))]
         groups = list(zip(names, self.units))
+        drains = {"R": "G", **{f"O{k}": f"D{k}" for k in range(1, len(self.units))}}
         if self.interdigitate:
             try:
-                order = centroid_pattern(groups)
-            except NavapError:
-                order = interleave(groups)
+                devices = finger_order(groups)
+            except NavapError as err:
+                raise NavapError(f"ratio {self.ratio} cannot be interdigitated: {err}") from None
+            assigned = _assign(devices, "S", drains)
+            check_matched(assigned, drains, f"ratio {self.ratio}")
         else:
-            order = [name for name, count in groups for _ in range(count)]
-        drains = {"R": "G", **{f"O{k}": f"D{k}" for k in range(1, len(self.units))}}
-        devices = [name for name in order for _ in range(2)]
-        self._place(_assign(devices, "S", drains), {name: "G" for name in names})
-        self.order = order
+            devices = [name for name, count in groups for _ in range(2 * count)]
+            assigned = _assign(devices, "S", drains)
+        self._place(assigned, {name: "G" for name in names})
+        self.order = devices
         ratio = "to".join(str(unit) for unit in self.units)
         self._name("MIRROR_", f"{ratio}_{_number(self.w_um, 'W')}_{_number(self.l_um, 'L')}")
 

@@ -11,6 +11,16 @@ MACRO guardring_pair
     USE SIGNAL ;
     PORT
       LAYER met1 ;
+        RECT 1.560 1.560 24.315 2.060 ;
+      LAYER met1 ;
+        RECT 1.560 10.305 24.315 10.805 ;
+      LAYER met1 ;
+        RECT 1.560 2.060 2.060 10.305 ;
+      LAYER met1 ;
+        RECT 23.815 2.060 24.315 10.305 ;
+      LAYER met1 ;
+        RECT 2.060 2.835 2.335 9.535 ;
+      LAYER met1 ;
         RECT 2.335 2.335 23.545 2.835 ;
       LAYER met1 ;
         RECT 2.335 9.535 23.545 10.035 ;
@@ -133,10 +143,6 @@ MACRO guardring_pair
       RECT 19.195 4.185 19.485 8.185 ;
       RECT 20.475 4.185 20.765 8.185 ;
       RECT 21.755 4.185 22.045 8.185 ;
-      RECT 1.560 2.060 2.060 10.305 ;
-      RECT 1.560 10.305 23.815 10.805 ;
-      RECT 23.815 2.060 24.315 10.805 ;
-      RECT 1.560 1.560 24.315 2.060 ;
   END
 END guardring_pair
 

@@ -1,0 +1,135 @@
+VERSION 5.7 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+MACRO diffpair_p_w2_l0p26
+  CLASS BLOCK ;
+  ORIGIN 0 0 ;
+  FOREIGN diffpair_p_w2_l0p26 0 0 ;
+  SIZE 14.450 BY 6.060 ;
+  PIN GA
+    DIRECTION INOUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met1 ;
+        RECT 5.190 4.270 9.260 4.560 ;
+    END
+  END GA
+  PIN GB
+    DIRECTION INOUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met1 ;
+        RECT 6.270 1.500 8.180 1.790 ;
+    END
+  END GB
+  PIN DA
+    DIRECTION INOUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met2 ;
+        RECT 1.525 2.080 12.925 2.620 ;
+    END
+  END DA
+  PIN S
+    DIRECTION INOUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met2 ;
+        RECT 1.525 2.760 12.925 3.300 ;
+    END
+  END S
+  PIN DB
+    DIRECTION INOUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met2 ;
+        RECT 1.525 3.440 12.925 3.980 ;
+    END
+  END DB
+  PIN NW
+    DIRECTION INOUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met1 ;
+        RECT 0.180 0.180 14.270 0.680 ;
+      LAYER met1 ;
+        RECT 0.180 5.380 14.270 5.880 ;
+      LAYER met1 ;
+        RECT 0.180 0.680 0.680 5.380 ;
+      LAYER met1 ;
+        RECT 13.770 0.680 14.270 5.380 ;
+    END
+  END NW
+  OBS
+    LAYER li1 ;
+      RECT 6.250 1.480 6.580 1.810 ;
+      RECT 6.790 1.480 7.120 1.810 ;
+      RECT 7.330 1.480 7.660 1.810 ;
+      RECT 7.870 1.480 8.200 1.810 ;
+      RECT 1.660 2.070 1.990 3.990 ;
+      RECT 2.200 2.070 2.530 3.990 ;
+      RECT 2.740 2.070 3.070 3.990 ;
+      RECT 3.280 2.070 3.610 3.990 ;
+      RECT 3.820 2.070 4.150 3.990 ;
+      RECT 4.360 2.070 4.690 3.990 ;
+      RECT 4.900 2.070 5.230 3.990 ;
+      RECT 5.440 2.070 5.770 3.990 ;
+      RECT 5.980 2.070 6.310 3.990 ;
+      RECT 6.520 2.070 6.850 3.990 ;
+      RECT 7.060 2.070 7.390 3.990 ;
+      RECT 7.600 2.070 7.930 3.990 ;
+      RECT 8.140 2.070 8.470 3.990 ;
+      RECT 8.680 2.070 9.010 3.990 ;
+      RECT 9.220 2.070 9.550 3.990 ;
+      RECT 9.760 2.070 10.090 3.990 ;
+      RECT 10.300 2.070 10.630 3.990 ;
+      RECT 10.840 2.070 11.170 3.990 ;
+      RECT 11.380 2.070 11.710 3.990 ;
+      RECT 11.920 2.070 12.250 3.990 ;
+      RECT 12.460 2.070 12.790 3.990 ;
+      RECT 5.170 4.250 5.500 4.580 ;
+      RECT 5.710 4.250 6.040 4.580 ;
+      RECT 8.410 4.250 8.740 4.580 ;
+      RECT 8.950 4.250 9.280 4.580 ;
+      RECT 0.180 0.680 0.680 5.380 ;
+      RECT 1.930 4.250 2.260 5.380 ;
+      RECT 2.470 4.250 2.800 5.380 ;
+      RECT 3.010 4.250 3.340 5.380 ;
+      RECT 3.550 4.250 3.880 5.380 ;
+      RECT 4.090 4.250 4.420 5.380 ;
+      RECT 4.630 4.250 4.960 5.380 ;
+      RECT 9.490 4.250 9.820 5.380 ;
+      RECT 10.030 4.250 10.360 5.380 ;
+      RECT 10.570 4.250 10.900 5.380 ;
+      RECT 11.110 4.250 11.440 5.380 ;
+      RECT 11.650 4.250 11.980 5.380 ;
+      RECT 12.190 4.250 12.520 5.380 ;
+      RECT 0.180 5.380 13.770 5.880 ;
+      RECT 13.770 0.680 14.270 5.880 ;
+      RECT 0.180 0.180 14.270 0.680 ;
+    LAYER met1 ;
+      RECT 1.680 2.030 1.970 4.030 ;
+      RECT 2.220 2.030 2.510 4.030 ;
+      RECT 2.760 2.030 3.050 4.030 ;
+      RECT 3.300 2.030 3.590 4.030 ;
+      RECT 3.840 2.030 4.130 4.030 ;
+      RECT 4.380 2.030 4.670 4.030 ;
+      RECT 4.920 2.030 5.210 4.030 ;
+      RECT 5.460 2.030 5.750 4.030 ;
+      RECT 6.000 2.030 6.290 4.030 ;
+      RECT 6.540 2.030 6.830 4.030 ;
+      RECT 7.080 2.030 7.370 4.030 ;
+      RECT 7.620 2.030 7.910 4.030 ;
+      RECT 8.160 2.030 8.450 4.030 ;
+      RECT 8.700 2.030 8.990 4.030 ;
+      RECT 9.240 2.030 9.530 4.030 ;
+      RECT 9.780 2.030 10.070 4.030 ;
+      RECT 10.320 2.030 10.610 4.030 ;
+      RECT 10.860 2.030 11.150 4.030 ;
+      RECT 11.400 2.030 11.690 4.030 ;
+      RECT 11.940 2.030 12.230 4.030 ;
+      RECT 12.480 2.030 12.770 4.030 ;
+  END
+END diffpair_p_w2_l0p26
+
+END LIBRARY

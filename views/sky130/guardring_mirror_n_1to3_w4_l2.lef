@@ -1,0 +1,135 @@
+VERSION 5.7 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+MACRO guardring_mirror_n_1to3_w4_l2
+  CLASS BLOCK ;
+  ORIGIN 0 0 ;
+  FOREIGN guardring_mirror_n_1to3_w4_l2 0 0 ;
+  SIZE 39.880 BY 12.365 ;
+  PIN SUB
+    DIRECTION INOUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met1 ;
+        RECT 1.560 1.560 38.320 2.060 ;
+      LAYER met1 ;
+        RECT 1.560 10.305 38.320 10.805 ;
+      LAYER met1 ;
+        RECT 1.560 2.060 2.060 10.305 ;
+      LAYER met1 ;
+        RECT 37.820 2.060 38.320 10.305 ;
+      LAYER met1 ;
+        RECT 2.060 2.835 2.335 9.535 ;
+      LAYER met1 ;
+        RECT 2.335 2.335 37.545 2.835 ;
+      LAYER met1 ;
+        RECT 2.335 9.535 37.545 10.035 ;
+      LAYER met1 ;
+        RECT 2.335 2.835 2.835 9.535 ;
+      LAYER met1 ;
+        RECT 37.045 2.835 37.545 9.535 ;
+    END
+  END SUB
+  PIN VDD
+    DIRECTION INOUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met1 ;
+        RECT 0.180 0.180 39.700 0.680 ;
+      LAYER met1 ;
+        RECT 0.180 11.685 39.700 12.185 ;
+      LAYER met1 ;
+        RECT 0.180 0.680 0.680 11.685 ;
+      LAYER met1 ;
+        RECT 39.200 0.680 39.700 11.685 ;
+    END
+  END VDD
+  PIN G
+    DIRECTION INOUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met2 ;
+        RECT 3.680 6.925 36.200 8.130 ;
+      LAYER met1 ;
+        RECT 11.815 8.425 28.065 8.715 ;
+    END
+  END G
+  PIN D1
+    DIRECTION INOUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met2 ;
+        RECT 3.680 4.235 36.200 5.440 ;
+    END
+  END D1
+  PIN S
+    DIRECTION INOUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met2 ;
+        RECT 3.680 5.580 36.200 6.785 ;
+    END
+  END S
+  OBS
+    LAYER li1 ;
+      RECT 3.815 4.225 4.145 8.145 ;
+      RECT 6.095 4.225 6.425 8.145 ;
+      RECT 8.375 4.225 8.705 8.145 ;
+      RECT 10.655 4.225 10.985 8.145 ;
+      RECT 12.935 4.225 13.265 8.145 ;
+      RECT 15.215 4.225 15.545 8.145 ;
+      RECT 17.495 4.225 17.825 8.145 ;
+      RECT 19.775 4.225 20.105 8.145 ;
+      RECT 22.055 4.225 22.385 8.145 ;
+      RECT 24.335 4.225 24.665 8.145 ;
+      RECT 26.615 4.225 26.945 8.145 ;
+      RECT 28.895 4.225 29.225 8.145 ;
+      RECT 31.175 4.225 31.505 8.145 ;
+      RECT 33.455 4.225 33.785 8.145 ;
+      RECT 35.735 4.225 36.065 8.145 ;
+      RECT 11.795 8.405 12.125 8.735 ;
+      RECT 14.075 8.405 14.405 8.735 ;
+      RECT 16.355 8.405 16.685 8.735 ;
+      RECT 18.635 8.405 18.965 8.735 ;
+      RECT 20.915 8.405 21.245 8.735 ;
+      RECT 23.195 8.405 23.525 8.735 ;
+      RECT 25.475 8.405 25.805 8.735 ;
+      RECT 27.755 8.405 28.085 8.735 ;
+      RECT 2.335 2.835 2.835 9.535 ;
+      RECT 4.955 8.405 5.285 9.535 ;
+      RECT 7.235 8.405 7.565 9.535 ;
+      RECT 9.515 8.405 9.845 9.535 ;
+      RECT 30.035 8.405 30.365 9.535 ;
+      RECT 32.315 8.405 32.645 9.535 ;
+      RECT 34.595 8.405 34.925 9.535 ;
+      RECT 2.335 9.535 37.045 10.035 ;
+      RECT 37.045 2.835 37.545 10.035 ;
+      RECT 2.335 2.335 37.545 2.835 ;
+      RECT 1.560 2.060 2.060 10.305 ;
+      RECT 1.560 10.305 37.820 10.805 ;
+      RECT 37.820 2.060 38.320 10.805 ;
+      RECT 1.560 1.560 38.320 2.060 ;
+      RECT 0.180 0.680 0.680 11.685 ;
+      RECT 0.180 11.685 39.200 12.185 ;
+      RECT 39.200 0.680 39.700 12.185 ;
+      RECT 0.180 0.180 39.700 0.680 ;
+    LAYER met1 ;
+      RECT 3.835 4.185 4.125 8.185 ;
+      RECT 6.115 4.185 6.405 8.185 ;
+      RECT 8.395 4.185 8.685 8.185 ;
+      RECT 10.675 4.185 10.965 8.185 ;
+      RECT 12.955 4.185 13.245 8.185 ;
+      RECT 15.235 4.185 15.525 8.185 ;
+      RECT 17.515 4.185 17.805 8.185 ;
+      RECT 22.075 4.185 22.365 8.185 ;
+      RECT 24.355 4.185 24.645 8.185 ;
+      RECT 26.635 4.185 26.925 8.185 ;
+      RECT 28.915 4.185 29.205 8.185 ;
+      RECT 31.195 4.185 31.485 8.185 ;
+      RECT 33.475 4.185 33.765 8.185 ;
+      RECT 35.755 4.185 36.045 8.185 ;
+      RECT 19.795 4.185 20.085 8.425 ;
+  END
+END guardring_mirror_n_1to3_w4_l2
+
+END LIBRARY

@@ -1,0 +1,19 @@
+.subckt DIFFPAIR_N_W1p55_L0p5_ABBA_D6 DA DB GA GB S SUB
+xm0 S SUB S SUB sky130_fd_pr__nfet_01v8 w=1.55 l=0.5
+xm1 S SUB S SUB sky130_fd_pr__nfet_01v8 w=1.55 l=0.5
+xm2 S SUB S SUB sky130_fd_pr__nfet_01v8 w=1.55 l=0.5
+xm3 S GA DA SUB sky130_fd_pr__nfet_01v8 w=1.55 l=0.5
+xm4 DA GA S SUB sky130_fd_pr__nfet_01v8 w=1.55 l=0.5
+xm5 S GB DB SUB sky130_fd_pr__nfet_01v8 w=1.55 l=0.5
+xm6 DB GB S SUB sky130_fd_pr__nfet_01v8 w=1.55 l=0.5
+xm7 S GB DB SUB sky130_fd_pr__nfet_01v8 w=1.55 l=0.5
+xm8 DB GB S SUB sky130_fd_pr__nfet_01v8 w=1.55 l=0.5
+xm9 S GA DA SUB sky130_fd_pr__nfet_01v8 w=1.55 l=0.5
+xm10 DA GA S SUB sky130_fd_pr__nfet_01v8 w=1.55 l=0.5
+xm11 S SUB S SUB sky130_fd_pr__nfet_01v8 w=1.55 l=0.5
+xm12 S SUB S SUB sky130_fd_pr__nfet_01v8 w=1.55 l=0.5
+xm13 S SUB S SUB sky130_fd_pr__nfet_01v8 w=1.55 l=0.5
+.ends DIFFPAIR_N_W1p55_L0p5_ABBA_D6
+.subckt guardring_n_w1p55_l0p5 DA DB GA GB S SUB VDD
+x1 DA DB GA GB S SUB DIFFPAIR_N_W1p55_L0p5_ABBA_D6
+.ends guardring_n_w1p55_l0p5

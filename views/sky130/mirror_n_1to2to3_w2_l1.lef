@@ -1,0 +1,123 @@
+VERSION 5.7 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+MACRO mirror_n_1to2to3_w2_l1
+  CLASS BLOCK ;
+  ORIGIN 0 0 ;
+  FOREIGN mirror_n_1to2to3_w2_l1 0 0 ;
+  SIZE 26.580 BY 5.950 ;
+  PIN G
+    DIRECTION INOUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met2 ;
+        RECT 1.470 3.555 25.110 3.925 ;
+      LAYER met1 ;
+        RECT 6.105 4.215 20.475 4.505 ;
+    END
+  END G
+  PIN D2
+    DIRECTION INOUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met2 ;
+        RECT 1.470 2.025 25.110 2.395 ;
+    END
+  END D2
+  PIN S
+    DIRECTION INOUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met2 ;
+        RECT 1.470 2.535 25.110 2.905 ;
+    END
+  END S
+  PIN D1
+    DIRECTION INOUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met2 ;
+        RECT 1.470 3.045 25.110 3.415 ;
+    END
+  END D1
+  PIN SUB
+    DIRECTION INOUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met1 ;
+        RECT 0.125 0.125 26.455 0.625 ;
+      LAYER met1 ;
+        RECT 0.125 5.325 26.455 5.825 ;
+      LAYER met1 ;
+        RECT 0.125 0.625 0.625 5.325 ;
+      LAYER met1 ;
+        RECT 25.955 0.625 26.455 5.325 ;
+    END
+  END SUB
+  OBS
+    LAYER li1 ;
+      RECT 1.605 2.015 1.935 3.935 ;
+      RECT 2.885 2.015 3.215 3.935 ;
+      RECT 4.165 2.015 4.495 3.935 ;
+      RECT 5.445 2.015 5.775 3.935 ;
+      RECT 6.725 2.015 7.055 3.935 ;
+      RECT 8.005 2.015 8.335 3.935 ;
+      RECT 9.285 2.015 9.615 3.935 ;
+      RECT 10.565 2.015 10.895 3.935 ;
+      RECT 11.845 2.015 12.175 3.935 ;
+      RECT 13.125 2.015 13.455 3.935 ;
+      RECT 14.405 2.015 14.735 3.935 ;
+      RECT 15.685 2.015 16.015 3.935 ;
+      RECT 16.965 2.015 17.295 3.935 ;
+      RECT 18.245 2.015 18.575 3.935 ;
+      RECT 19.525 2.015 19.855 3.935 ;
+      RECT 20.805 2.015 21.135 3.935 ;
+      RECT 22.085 2.015 22.415 3.935 ;
+      RECT 23.365 2.015 23.695 3.935 ;
+      RECT 24.645 2.015 24.975 3.935 ;
+      RECT 6.085 4.195 6.415 4.525 ;
+      RECT 7.365 4.195 7.695 4.525 ;
+      RECT 8.645 4.195 8.975 4.525 ;
+      RECT 9.925 4.195 10.255 4.525 ;
+      RECT 11.205 4.195 11.535 4.525 ;
+      RECT 12.485 4.195 12.815 4.525 ;
+      RECT 13.765 4.195 14.095 4.525 ;
+      RECT 15.045 4.195 15.375 4.525 ;
+      RECT 16.325 4.195 16.655 4.525 ;
+      RECT 17.605 4.195 17.935 4.525 ;
+      RECT 18.885 4.195 19.215 4.525 ;
+      RECT 20.165 4.195 20.495 4.525 ;
+      RECT 0.125 0.625 0.625 5.325 ;
+      RECT 2.245 4.195 2.575 5.325 ;
+      RECT 3.525 4.195 3.855 5.325 ;
+      RECT 4.805 4.195 5.135 5.325 ;
+      RECT 21.445 4.195 21.775 5.325 ;
+      RECT 22.725 4.195 23.055 5.325 ;
+      RECT 24.005 4.195 24.335 5.325 ;
+      RECT 0.125 5.325 25.955 5.825 ;
+      RECT 25.955 0.625 26.455 5.825 ;
+      RECT 0.125 0.125 26.455 0.625 ;
+    LAYER met1 ;
+      RECT 1.625 1.975 1.915 3.975 ;
+      RECT 2.905 1.975 3.195 3.975 ;
+      RECT 4.185 1.975 4.475 3.975 ;
+      RECT 5.465 1.975 5.755 3.975 ;
+      RECT 6.745 1.975 7.035 3.975 ;
+      RECT 8.025 1.975 8.315 3.975 ;
+      RECT 9.305 1.975 9.595 3.975 ;
+      RECT 10.585 1.975 10.875 3.975 ;
+      RECT 11.865 1.975 12.155 3.975 ;
+      RECT 14.425 1.975 14.715 3.975 ;
+      RECT 15.705 1.975 15.995 3.975 ;
+      RECT 16.985 1.975 17.275 3.975 ;
+      RECT 18.265 1.975 18.555 3.975 ;
+      RECT 19.545 1.975 19.835 3.975 ;
+      RECT 20.825 1.975 21.115 3.975 ;
+      RECT 22.105 1.975 22.395 3.975 ;
+      RECT 23.385 1.975 23.675 3.975 ;
+      RECT 24.665 1.975 24.955 3.975 ;
+      RECT 13.145 1.975 13.435 4.215 ;
+  END
+END mirror_n_1to2to3_w2_l1
+
+END LIBRARY

@@ -1,0 +1,23 @@
+.subckt MIRROR_N_1to2to3_W2_L1_D6 G D1 D2 S SUB
+xm0 D2 SUB D2 SUB sky130_fd_pr__nfet_01v8 w=2 l=1
+xm1 D2 SUB D2 SUB sky130_fd_pr__nfet_01v8 w=2 l=1
+xm2 D2 SUB D2 SUB sky130_fd_pr__nfet_01v8 w=2 l=1
+xm3 D2 G S SUB sky130_fd_pr__nfet_01v8 w=2 l=1
+xm4 S G D1 SUB sky130_fd_pr__nfet_01v8 w=2 l=1
+xm5 D1 G S SUB sky130_fd_pr__nfet_01v8 w=2 l=1
+xm6 S G D2 SUB sky130_fd_pr__nfet_01v8 w=2 l=1
+xm7 D2 G S SUB sky130_fd_pr__nfet_01v8 w=2 l=1
+xm8 S G G SUB sky130_fd_pr__nfet_01v8 w=2 l=1
+xm9 G G S SUB sky130_fd_pr__nfet_01v8 w=2 l=1
+xm10 S G D2 SUB sky130_fd_pr__nfet_01v8 w=2 l=1
+xm11 D2 G S SUB sky130_fd_pr__nfet_01v8 w=2 l=1
+xm12 S G D1 SUB sky130_fd_pr__nfet_01v8 w=2 l=1
+xm13 D1 G S SUB sky130_fd_pr__nfet_01v8 w=2 l=1
+xm14 S G D2 SUB sky130_fd_pr__nfet_01v8 w=2 l=1
+xm15 D2 SUB D2 SUB sky130_fd_pr__nfet_01v8 w=2 l=1
+xm16 D2 SUB D2 SUB sky130_fd_pr__nfet_01v8 w=2 l=1
+xm17 D2 SUB D2 SUB sky130_fd_pr__nfet_01v8 w=2 l=1
+.ends MIRROR_N_1to2to3_W2_L1_D6
+.subckt mirror_n_1to2to3_w2_l1 G D1 D2 S SUB
+x1 G D1 D2 S SUB MIRROR_N_1to2to3_W2_L1_D6
+.ends mirror_n_1to2to3_w2_l1

@@ -1,0 +1,103 @@
+VERSION 5.7 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+MACRO mirror_n_1to3_w4_l2
+  CLASS BLOCK ;
+  ORIGIN 0 0 ;
+  FOREIGN mirror_n_1to3_w4_l2 0 0 ;
+  SIZE 35.460 BY 7.950 ;
+  PIN G
+    DIRECTION INOUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met2 ;
+        RECT 1.470 4.715 33.990 5.920 ;
+      LAYER met1 ;
+        RECT 9.605 6.215 25.855 6.505 ;
+    END
+  END G
+  PIN D1
+    DIRECTION INOUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met2 ;
+        RECT 1.470 2.025 33.990 3.230 ;
+    END
+  END D1
+  PIN S
+    DIRECTION INOUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met2 ;
+        RECT 1.470 3.370 33.990 4.575 ;
+    END
+  END S
+  PIN SUB
+    DIRECTION INOUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met1 ;
+        RECT 0.125 0.125 35.335 0.625 ;
+      LAYER met1 ;
+        RECT 0.125 7.325 35.335 7.825 ;
+      LAYER met1 ;
+        RECT 0.125 0.625 0.625 7.325 ;
+      LAYER met1 ;
+        RECT 34.835 0.625 35.335 7.325 ;
+    END
+  END SUB
+  OBS
+    LAYER li1 ;
+      RECT 1.605 2.015 1.935 5.935 ;
+      RECT 3.885 2.015 4.215 5.935 ;
+      RECT 6.165 2.015 6.495 5.935 ;
+      RECT 8.445 2.015 8.775 5.935 ;
+      RECT 10.725 2.015 11.055 5.935 ;
+      RECT 13.005 2.015 13.335 5.935 ;
+      RECT 15.285 2.015 15.615 5.935 ;
+      RECT 17.565 2.015 17.895 5.935 ;
+      RECT 19.845 2.015 20.175 5.935 ;
+      RECT 22.125 2.015 22.455 5.935 ;
+      RECT 24.405 2.015 24.735 5.935 ;
+      RECT 26.685 2.015 27.015 5.935 ;
+      RECT 28.965 2.015 29.295 5.935 ;
+      RECT 31.245 2.015 31.575 5.935 ;
+      RECT 33.525 2.015 33.855 5.935 ;
+      RECT 9.585 6.195 9.915 6.525 ;
+      RECT 11.865 6.195 12.195 6.525 ;
+      RECT 14.145 6.195 14.475 6.525 ;
+      RECT 16.425 6.195 16.755 6.525 ;
+      RECT 18.705 6.195 19.035 6.525 ;
+      RECT 20.985 6.195 21.315 6.525 ;
+      RECT 23.265 6.195 23.595 6.525 ;
+      RECT 25.545 6.195 25.875 6.525 ;
+      RECT 0.125 0.625 0.625 7.325 ;
+      RECT 2.745 6.195 3.075 7.325 ;
+      RECT 5.025 6.195 5.355 7.325 ;
+      RECT 7.305 6.195 7.635 7.325 ;
+      RECT 27.825 6.195 28.155 7.325 ;
+      RECT 30.105 6.195 30.435 7.325 ;
+      RECT 32.385 6.195 32.715 7.325 ;
+      RECT 0.125 7.325 34.835 7.825 ;
+      RECT 34.835 0.625 35.335 7.825 ;
+      RECT 0.125 0.125 35.335 0.625 ;
+    LAYER met1 ;
+      RECT 1.625 1.975 1.915 5.975 ;
+      RECT 3.905 1.975 4.195 5.975 ;
+      RECT 6.185 1.975 6.475 5.975 ;
+      RECT 8.465 1.975 8.755 5.975 ;
+      RECT 10.745 1.975 11.035 5.975 ;
+      RECT 13.025 1.975 13.315 5.975 ;
+      RECT 15.305 1.975 15.595 5.975 ;
+      RECT 19.865 1.975 20.155 5.975 ;
+      RECT 22.145 1.975 22.435 5.975 ;
+      RECT 24.425 1.975 24.715 5.975 ;
+      RECT 26.705 1.975 26.995 5.975 ;
+      RECT 28.985 1.975 29.275 5.975 ;
+      RECT 31.265 1.975 31.555 5.975 ;
+      RECT 33.545 1.975 33.835 5.975 ;
+      RECT 17.585 1.975 17.875 6.215 ;
+  END
+END mirror_n_1to3_w4_l2
+
+END LIBRARY

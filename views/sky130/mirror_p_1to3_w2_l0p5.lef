@@ -1,0 +1,121 @@
+VERSION 5.7 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+MACRO mirror_p_1to3_w2_l0p5
+  CLASS BLOCK ;
+  ORIGIN 0 0 ;
+  FOREIGN mirror_p_1to3_w2_l0p5 0 0 ;
+  SIZE 19.250 BY 6.060 ;
+  PIN G
+    DIRECTION INOUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met2 ;
+        RECT 1.525 3.440 17.725 3.980 ;
+      LAYER met1 ;
+        RECT 6.750 4.270 12.500 4.560 ;
+    END
+  END G
+  PIN D1
+    DIRECTION INOUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met2 ;
+        RECT 1.525 2.080 17.725 2.620 ;
+    END
+  END D1
+  PIN S
+    DIRECTION INOUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met2 ;
+        RECT 1.525 2.760 17.725 3.300 ;
+    END
+  END S
+  PIN NW
+    DIRECTION INOUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met1 ;
+        RECT 0.180 0.180 19.070 0.680 ;
+      LAYER met1 ;
+        RECT 0.180 5.380 19.070 5.880 ;
+      LAYER met1 ;
+        RECT 0.180 0.680 0.680 5.380 ;
+      LAYER met1 ;
+        RECT 18.570 0.680 19.070 5.380 ;
+    END
+  END NW
+  OBS
+    LAYER li1 ;
+      RECT 1.660 2.070 1.990 3.990 ;
+      RECT 2.440 2.070 2.770 3.990 ;
+      RECT 3.220 2.070 3.550 3.990 ;
+      RECT 4.000 2.070 4.330 3.990 ;
+      RECT 4.780 2.070 5.110 3.990 ;
+      RECT 5.560 2.070 5.890 3.990 ;
+      RECT 6.340 2.070 6.670 3.990 ;
+      RECT 7.120 2.070 7.450 3.990 ;
+      RECT 7.900 2.070 8.230 3.990 ;
+      RECT 8.680 2.070 9.010 3.990 ;
+      RECT 9.460 2.070 9.790 3.990 ;
+      RECT 10.240 2.070 10.570 3.990 ;
+      RECT 11.020 2.070 11.350 3.990 ;
+      RECT 11.800 2.070 12.130 3.990 ;
+      RECT 12.580 2.070 12.910 3.990 ;
+      RECT 13.360 2.070 13.690 3.990 ;
+      RECT 14.140 2.070 14.470 3.990 ;
+      RECT 14.920 2.070 15.250 3.990 ;
+      RECT 15.700 2.070 16.030 3.990 ;
+      RECT 16.480 2.070 16.810 3.990 ;
+      RECT 17.260 2.070 17.590 3.990 ;
+      RECT 6.730 4.250 7.060 4.580 ;
+      RECT 7.510 4.250 7.840 4.580 ;
+      RECT 8.290 4.250 8.620 4.580 ;
+      RECT 9.070 4.250 9.400 4.580 ;
+      RECT 9.850 4.250 10.180 4.580 ;
+      RECT 10.630 4.250 10.960 4.580 ;
+      RECT 11.410 4.250 11.740 4.580 ;
+      RECT 12.190 4.250 12.520 4.580 ;
+      RECT 0.180 0.680 0.680 5.380 ;
+      RECT 2.050 4.250 2.380 5.380 ;
+      RECT 2.830 4.250 3.160 5.380 ;
+      RECT 3.610 4.250 3.940 5.380 ;
+      RECT 4.390 4.250 4.720 5.380 ;
+      RECT 5.170 4.250 5.500 5.380 ;
+      RECT 5.950 4.250 6.280 5.380 ;
+      RECT 12.970 4.250 13.300 5.380 ;
+      RECT 13.750 4.250 14.080 5.380 ;
+      RECT 14.530 4.250 14.860 5.380 ;
+      RECT 15.310 4.250 15.640 5.380 ;
+      RECT 16.090 4.250 16.420 5.380 ;
+      RECT 16.870 4.250 17.200 5.380 ;
+      RECT 0.180 5.380 18.570 5.880 ;
+      RECT 18.570 0.680 19.070 5.880 ;
+      RECT 0.180 0.180 19.070 0.680 ;
+    LAYER met1 ;
+      RECT 1.680 2.030 1.970 4.030 ;
+      RECT 2.460 2.030 2.750 4.030 ;
+      RECT 3.240 2.030 3.530 4.030 ;
+      RECT 4.020 2.030 4.310 4.030 ;
+      RECT 4.800 2.030 5.090 4.030 ;
+      RECT 5.580 2.030 5.870 4.030 ;
+      RECT 6.360 2.030 6.650 4.030 ;
+      RECT 7.140 2.030 7.430 4.030 ;
+      RECT 7.920 2.030 8.210 4.030 ;
+      RECT 8.700 2.030 8.990 4.030 ;
+      RECT 10.260 2.030 10.550 4.030 ;
+      RECT 11.040 2.030 11.330 4.030 ;
+      RECT 11.820 2.030 12.110 4.030 ;
+      RECT 12.600 2.030 12.890 4.030 ;
+      RECT 13.380 2.030 13.670 4.030 ;
+      RECT 14.160 2.030 14.450 4.030 ;
+      RECT 14.940 2.030 15.230 4.030 ;
+      RECT 15.720 2.030 16.010 4.030 ;
+      RECT 16.500 2.030 16.790 4.030 ;
+      RECT 17.280 2.030 17.570 4.030 ;
+      RECT 9.480 2.030 9.770 4.270 ;
+  END
+END mirror_p_1to3_w2_l0p5
+
+END LIBRARY
