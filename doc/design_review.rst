@@ -198,12 +198,10 @@ Review of the first signed-off cells
 
 After the first five SKY130 cells passed, their layouts were read back with
 klayout.db and Magic and simulated with the drawn SA and SB, and the ring and
-dummy check was run on 67 mutated layouts (seed 7130). Findings 13 to 15 are
-mended in the primitives below. Findings 16 to 20 (ring corner contacts, odd
-mirror ratios, rings that do not follow the well, patterns that are not common
-centroid, and the check's blind spots) are not mended yet. Findings 21 and 22
-come from the later review of the change for layout-dependent effects and
-bear on the same repair.
+dummy check was run on 67 mutated layouts (seed 7130). Findings 13 to 19 are
+mended in the primitives below. Finding 20 (the blind spots of the ring and
+dummy check) is not mended yet. Findings 21 and 22 come from the later review
+of the change for layout-dependent effects and bear on the same repair.
 
 .. list-table::
    :header-rows: 1
@@ -251,6 +249,54 @@ bear on the same repair.
      - Rows pair_drain_balance and pair_p_drain_balance (at most 5% of the
        mean) in ``signoff run signoff/sky130.toml``, -0.29% and -0.63% at
        worst.
+   * - 16
+     - Ring corner contacts broke licon.2 at 30 of 1000 inner heights (2.21
+       or 2.215 um plus a multiple of 0.34 um), where the centred side
+       contacts came within 0.165 um of a corner contact. ``navap prim
+       diffpair --kit sky130 --w 1.55 --l 0.5`` failed both decks.
+     - high
+     - The top and bottom sides hold the corner contacts, and the side
+       contacts keep one contact space clear of them.
+     - ``test_corner_contacts_at_failing_heights`` and
+       ``test_corner_contacts_every_height`` (700 heights at three ring
+       widths), and the cells ``diffpair_n_w1p55_l0p5`` and
+       ``guardring_n_w1p55_l0p5``, which pass drc in the signoff run of
+       commit e6c5bc5.
+   * - 17
+     - Odd mirror ratios fell back silently to a row that is not common
+       centroid. 1:3 was drawn O1 O1 R O1 by unit, with centres 3.04 um
+       apart, and passed lvs and the ring check.
+     - medium
+     - The row is built by finger. Where two groups are odd, the larger
+       gives one finger to each row end, so 1:3 is O1 O1 O1 R R O1 O1 O1.
+       Three odd groups are refused.
+     - ``test_odd_ratio_by_finger`` (1:3, 3:1, 1:1, 3:5, 1:2:3),
+       ``test_odd_ratio_refused``, and the cells ``mirror_n_1to3_w4_l2``,
+       ``mirror_n_3to5_w2_l1`` and ``mirror_n_1to1_w1p55_l0p5`` in the
+       signoff run of commit e6c5bc5.
+   * - 18
+     - A PMOS primitive got a p-tap further ring, whose net had no label,
+       and deep n-well under it joined NW to the n-well ring, which failed
+       nwell.2a and lvs.
+     - medium
+     - The further ring follows the well. Around PMOS it is an n-tap ring
+       in the primitive's n-well, joined to the primitive's own ring by a
+       met1 strap, and deep n-well is refused. ``navap prim guardring
+       --around`` picks the kind from the contents and refuses a
+       contradicting ``--kind`` or ``--dnw``.
+     - ``test_ring_follows_the_well``, ``test_pmos_with_deep_nwell_refused``
+       and the command-line tests in ``tests/test_ringed.py``, and the cells
+       ``guardring_p_w4_l1`` and ``guardring_p_w1p55_l0p5`` in the signoff
+       run of commit e6c5bc5.
+   * - 19
+     - ABAB and AABB were accepted. In ABAB both B fingers pointed the same
+       way.
+     - medium
+     - ``DiffPair`` refuses a row whose devices do not share one centre by
+       finger or do not have as many fingers with the drain on the left as
+       on the right, and names which.
+     - ``test_pattern_not_centroid_refused``, ``test_drain_direction_refused``
+       (both orders) and ``test_pattern_centroid_accepted``.
    * - 21
      - A dummy in shared diffusion cannot have every terminal on the ring
        net, because its inner terminal is the neighbour's node.

@@ -7,9 +7,10 @@ its own drain, with the source outside, so neighbouring units share a source
 and every drain column lies between two fingers of its own device. A pattern
 such as ABBA names the order of the units, so the pair ABBA has eight fingers
 (A A B B B B A A). The diffusion runs through the dummy fingers at both row
-ends. A dummy takes the node of its neighbour on both sides, which is the
-source in every pattern, and its gate is tied to the ring net, so it is off.
-An NMOS row has a p-tap ring (net SUB), and a PMOS row an n-tap ring in its
+ends. A dummy takes the node of its neighbour on both sides and its gate is
+tied to the ring net, so it is off. The neighbour's node is the source, except
+in a mirror whose odd ratio puts a drain at the row ends (see Patterns). An
+NMOS row has a p-tap ring (net SUB), and a PMOS row an n-tap ring in its
 n-well (net NW).
 
 The gate nets run on met1 above and below the row. Every source and drain
@@ -25,6 +26,63 @@ the gate line.
 
 The dummy count defaults to 6 for NMOS and 12 for PMOS, half at each end,
 and the generated cell name ends in it (``DIFFPAIR_N_W4_L1_ABBA_D6``).
+
+Patterns
+--------
+
+Every row is common centroid by finger, and each device has as many fingers
+with its drain on the left as on the right, so a gradient across the row and
+the stress of the two diffusion edges shift every device alike.
+``DiffPair`` refuses any other pattern and names the reason. ABAB, AABB and
+ABBAAB are refused because their centres differ, while ABBA, BAAB, ABBABAAB
+and ABABBABA are accepted.
+
+``Mirror --interdigitate`` builds its row from units as long as at most one
+group has an odd unit count. The odd group then takes the middle. Where two
+groups are odd, the larger one (by name on a tie) gives one finger to each
+row end, so its drain lies at both ends and a half unit sits next to each
+group of dummies. The other odd group takes the middle. By finger:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ratio
+     - Fingers
+   * - 1:2
+     - O1 O1 R R O1 O1
+   * - 1:1
+     - O1 R R O1
+   * - 1:3
+     - O1 O1 O1 R R O1 O1 O1
+   * - 3:5
+     - O1 O1 O1 R R O1 O1 R R O1 O1 R R O1 O1 O1
+   * - 1:2:3
+     - O2 O1 O1 O2 O2 R R O2 O2 O1 O1 O2
+
+A ratio with three odd groups (1:1:1, 1:3:5) cannot be built this way and is
+refused. Without ``--interdigitate`` the groups are placed side by side, as
+asked.
+
+Rings
+-----
+
+A ring's contacts are placed side by side. The top and bottom sides hold the
+corner contacts, and the contacts of the left and right sides keep one
+contact space (licon.2, 0.17 um) clear of them. Before this, the side
+contacts were centred on the side alone, and at inner heights of 2.21 or
+2.215 um plus a multiple of 0.34 um they came within 0.165 um of a corner
+contact (``navap prim diffpair --kit sky130 --w 1.55 --l 0.5`` failed both
+decks).
+
+``Ringed`` draws a further ring around a primitive, of the primitive's own
+kind. An NMOS primitive gets a p-tap ring, which may sit in deep n-well with
+an n-tap ring over the deep n-well edge. A PMOS primitive gets an n-tap ring
+in one n-well with the row, and deep n-well under it is refused, because it
+would join the primitive's n-well to the n-well ring. A met1 strap on the
+left joins the further ring to the primitive's own ring, so both reach the
+labelled pin of the body net. ``navap prim guardring --around`` chooses the
+kind in the same way, from whether all the diffusion of the cell lies in
+n-well, and refuses a ``--kind`` or ``--dnw`` that contradicts it.
 
 Cells
 -----
@@ -60,6 +118,109 @@ Cells
 All four pass drc, lvs, pex and lef in ``signoff run signoff/sky130.toml``.
 In ``guardring_pair`` the n-well overlaps the deep n-well edge by 0.4 um
 outside (nwell.5a) and 1.03 um inside (nwell.6).
+
+Sizes
+-----
+
+``make build`` also writes every generator at the sizes below
+(``navap.build.sizes``), and each is a cell of ``signoff/sky130.toml``, so
+drc, lvs, pex and lef run on all of them. They have no bench rows. A pair or
+mirror row takes w from 1.34 um, where its three 0.32 um met2 tracks fit over
+the diffusion, and l from 0.26 um, where the gate contacts of neighbouring
+fingers keep poly.2. A resistor unit holds at least 100 um2 of body in
+strips of at most 250 um. The areas are those that signoff reported in the
+run of commit e6c5bc5, where all 26 passed drc, lvs, pex and lef.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Generator and size
+     - Area, um2
+   * - ``diffpair_n_w1p55_l0p5``
+     - ``DiffPair``, NMOS ABBA, 1.55 um by 0.5 um
+     - 79.53
+   * - ``diffpair_n_w1p4_l0p26``
+     - ``DiffPair``, NMOS ABBA, 1.4 um by 0.26 um
+     - 59.385
+   * - ``diffpair_n_w2_l0p3_f16``
+     - ``DiffPair``, NMOS ABBABAAB, 2 um by 0.3 um
+     - 96.985
+   * - ``diffpair_n_w8_l2``
+     - ``DiffPair``, NMOS ABBA, 8 um by 2 um
+     - 423.75
+   * - ``diffpair_n_w10_l4``
+     - ``DiffPair``, NMOS ABBA, 10 um by 4 um
+     - 885.27
+   * - ``diffpair_p_w1p55_l0p5``
+     - ``DiffPair``, PMOS ABBA, 1.55 um by 0.5 um
+     - 107.99
+   * - ``diffpair_p_w2_l0p26``
+     - ``DiffPair``, PMOS ABBA, 2 um by 0.26 um
+     - 87.567
+   * - ``diffpair_p_w6_l4``
+     - ``DiffPair``, PMOS ABBA, 6 um by 4 um
+     - 897.86
+   * - ``diffpair_p_w10_l2``
+     - ``DiffPair``, PMOS ABBA, 10 um by 2 um
+     - 692.46
+   * - ``mirror_n_1to1_w1p55_l0p5``
+     - ``Mirror``, NMOS 1:1, 1.55 um by 0.5 um
+     - 62.37
+   * - ``mirror_n_1to3_w4_l2``
+     - ``Mirror``, NMOS 1:3, 4 um by 2 um
+     - 281.91
+   * - ``mirror_n_3to5_w2_l1``
+     - ``Mirror``, NMOS 3:5, 2 um by 1 um
+     - 188.62
+   * - ``mirror_n_1to4_w6_l0p5``
+     - ``Mirror``, NMOS 1:4, 6 um by 0.5 um
+     - 159.4
+   * - ``mirror_n_1to2to3_w2_l1``
+     - ``Mirror``, NMOS 1:2:3, 2 um by 1 um
+     - 158.15
+   * - ``mirror_p_1to2_w4_l2``
+     - ``Mirror``, PMOS 1:2, 4 um by 2 um
+     - 360.2
+   * - ``mirror_p_1to3_w2_l0p5``
+     - ``Mirror``, PMOS 1:3, 2 um by 0.5 um
+     - 116.66
+   * - ``guardring_n_w1p55_l0p5``
+     - ``Ringed(DiffPair)``, NMOS 1.55 um by 0.5 um, deep n-well
+     - 187.15
+   * - ``guardring_n_w4_l1``
+     - ``Ringed(DiffPair)``, NMOS 4 um by 1 um
+     - 218.43
+   * - ``guardring_p_w4_l1``
+     - ``Ringed(DiffPair)``, PMOS 4 um by 1 um
+     - 295.79
+   * - ``guardring_p_w1p55_l0p5``
+     - ``Ringed(DiffPair)``, PMOS 1.55 um by 0.5 um
+     - 148.79
+   * - ``guardring_mirror_n_1to3_w4_l2``
+     - ``Ringed(Mirror)``, NMOS 1:3, 4 um by 2 um, deep n-well
+     - 493.12
+   * - ``rarray_500_a4_b2``
+     - ``ResArray``, 500 Ohm units, A:4s, B:2s, 5 strips
+     - 4160.9
+   * - ``rarray_2k_a2_b2``
+     - ``ResArray``, 2000 Ohm units, A:2s, B:2s, 5 strips
+     - 7352
+   * - ``rarray_10k_a3_b2``
+     - ``ResArray``, 10000 Ohm units, A:3s, B:2s, 5 strips
+     - 33622
+   * - ``rarray_5k_a2_b2_c4``
+     - ``ResArray``, 5000 Ohm units, A:2s, B:2s, C:4s, 5 strips
+     - 25737
+   * - ``rarray_20k_r1_8_r2_4_s3``
+     - ``ResArray``, 20000 Ohm units, R1:8s, R2:4s, 3 strips
+     - 47963
+
+Findings 16 to 18 of the review of the first signed-off cells are covered
+here (``doc/design_review.rst``): ``diffpair_n_w1p55_l0p5`` and ``guardring_n_w1p55_l0p5`` have the
+ring height that failed licon.2, ``mirror_n_1to3_w4_l2`` and
+``mirror_n_3to5_w2_l1`` the odd ratios, and ``guardring_p_w4_l1`` and
+``guardring_p_w1p55_l0p5`` a PMOS pair in its further ring.
 
 Diffusion-edge stress
 ---------------------

@@ -2,7 +2,7 @@
 
 navap draws matched analog layout primitives (common-centroid pairs, interdigitated mirrors, unit-resistor and MiM arrays, guard rings) with klayout.db from kit rules, and assembles analog blocks from them on SKY130 and IHP SG13G2. Each primitive is a dataclass that writes its SPICE subcircuit, GDS and LEF from one description. The first block is a quadrature phase shifter: a VCII+ first-order all-pass filter and a continuous-time comparator.
 
-So far the SKY130 cells `rarray` (the R1/R2 resistor array), `diffpair_abba`, `diffpair_abba_p`, `mirror_1to2` and `guardring_pair` (the pair inside a deep n-well ring) are drawn and pass drc, lvs, pex and lef. The VCII+ (`vcii`) exists as a schematic, written by `navap.blocks.Vcii` from one topology and a sizing table per kit (SKY130 only so far), and its own rows are held by signoff on the schematic (`doc/vcii.rst`). Everything still open is listed in `signoff/pending`.
+So far the SKY130 cells `rarray` (the R1/R2 resistor array), `diffpair_abba`, `diffpair_abba_p`, `mirror_1to2` and `guardring_pair` (the pair inside a deep n-well ring) are drawn and pass drc, lvs, pex and lef, and so does every generator at 26 further sizes (`doc/matched.rst`, Sizes). The VCII+ (`vcii`) exists as a schematic, written by `navap.blocks.Vcii` from one topology and a sizing table per kit (SKY130 only so far), and its own rows are held by signoff on the schematic (`doc/vcii.rst`). Everything still open is listed in `signoff/pending`.
 
 ## Set-up
 
@@ -32,7 +32,7 @@ navap prim mirror --kit sky130 --ratio 1:2 --l 2 --interdigitate --out build/pri
 navap prim guardring --kit sky130 --around build/prims/diffpair_n_w4_l1_abba_d6.gds --dnw --out build/prims
 ```
 
-A group is `NAME:COUNTs`, a series chain of COUNT units. Values take SI suffixes (`1.25k`, `2meg`). Bad input is reported on stderr with exit status 1, and no file is written.
+A pair pattern and an interdigitated mirror ratio must give a common centroid row, or they are refused with the reason (`doc/matched.rst`, Patterns). The ring around a cell follows its well, an n-tap ring in the n-well of a PMOS cell, where `--dnw` is refused. A group is `NAME:COUNTs`, a series chain of COUNT units. Values take SI suffixes (`1.25k`, `2meg`). Bad input is reported on stderr with exit status 1, and no file is written.
 
 ## Python
 
