@@ -446,3 +446,59 @@ from those runs, with both VCIIs of one sizing and an ideal IREF.
 
 The reviewer did not check AGND moving by 50 mV, the supply at 1.62 or
 1.98 V, or the figure table of the note against the bench.
+
+Review of the repair for sizes, patterns and rings
+--------------------------------------------------
+
+The repair of findings 16 to 19 (ring corner contacts, patterns refused or
+built by finger, rings that follow the well, every generator at several
+sizes) was given to one reviewer who had no part in it. The reviewer built 12
+further cells (mirrors at 1:5, 5:7 and 2:3:5, PMOS pairs and mirrors, and
+``Ringed`` cells of both polarities) and ran signoff's drc, lvs, pex and lef
+and the ring check on them, drew 9 command-line rings over their contents
+through drc and lvs, swept p-tap and deep n-well rings through drc at seven
+widths and ten heights, and tried 867 mirror ratios and twelve pair patterns
+in Python. All of these passed except the cases below. The reviewer ran no
+simulation and not the IHP kit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - \#
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R1
+     - A cell with two PMOS rows in n-wells of their own, on bodies NW and
+       NWB, got an n-tap ring whose n-well was one box over both, which
+       failed lvs with NW shorted to NWB. ``--kind ptap`` was refused.
+     - medium
+     - The ring shares the n-well only when all the diffusion lies in one
+       n-well. Otherwise it is a p-tap ring.
+     - ``test_two_pmos_wells_get_a_ptap_ring``
+   * - R2
+     - ``Ringed(DiffPair(kit, ring=False))`` stopped with a KeyError. A row
+       drawn without its own ring also has untied dummy gates, and a PMOS
+       row has no n-well, so a ring around it failed drc and lvs.
+     - low
+     - ``DiffPair`` and ``Mirror`` refuse ``ring=False``, and ``Ringed``
+       refuses anything but a transistor row, which also covers
+       ``Ringed(ResArray)`` (an AttributeError before).
+     - ``test_row_without_ring_refused``, ``test_ringed_takes_a_transistor_row``
+   * - R3
+     - ``--around`` with ``--dnw`` on a cell that already sits in deep
+       n-well was refused for having n-well, which is not the reason.
+     - low
+     - Deep n-well in the contents is looked for first and named.
+     - ``test_deep_nwell_contents_refused_with_reason``
+   * - R4
+     - A ``GuardRing`` of kind ntap with a well ring of its own broke
+       nwell.1 at ring widths of 0.41 and 0.45 um and nwell.2a in holes
+       below about 1.6 um. The command line no longer draws this ring.
+     - low
+     - Such a ring is refused below 0.48 um width (nwell.1 with difftap.10
+       on both sides) and below a 1.63 um inner size (nwell.2a in the hole).
+       A PMOS row's own ring now shares its n-well, as the row drew it.
+     - ``test_own_well_ring_limits`` (just below and at each limit)

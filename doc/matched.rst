@@ -81,8 +81,12 @@ in one n-well with the row, and deep n-well under it is refused, because it
 would join the primitive's n-well to the n-well ring. A met1 strap on the
 left joins the further ring to the primitive's own ring, so both reach the
 labelled pin of the body net. ``navap prim guardring --around`` chooses the
-kind in the same way, from whether all the diffusion of the cell lies in
-n-well, and refuses a ``--kind`` or ``--dnw`` that contradicts it.
+kind in the same way. It draws an n-tap ring in the cell's n-well only when
+all the diffusion lies in one n-well, because a well over two would join their
+nets, and a p-tap ring otherwise. It refuses a ``--kind`` that contradicts
+this, and ``--dnw`` over any n-well or deep n-well. A row is always drawn
+with its own ring, since that ring ties the dummy gates and, for PMOS, holds
+the n-well.
 
 Cells
 -----

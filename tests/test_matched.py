@@ -228,9 +228,8 @@ def test_pair_in_deep_nwell(kit, tmp_path):
     assert (top.dbbox().left, top.dbbox().bottom) == (0, 0)
 
 
-@pytest.mark.parametrize("ring", [True, False])
-def test_every_mcon_under_met1(kit, tmp_path, ring):
-    DiffPair(kit, ring=ring).write(gds=tmp_path / "p.gds")
+def test_every_mcon_under_met1(kit, tmp_path):
+    DiffPair(kit).write(gds=tmp_path / "p.gds")
     layout = db.Layout()
     layout.read(str(tmp_path / "p.gds"))
     top = layout.top_cell()

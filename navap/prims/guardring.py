@@ -38,8 +38,24 @@ class GuardRing:
                              "the least that holds a contact")
         if self.dnw:
             self._check_dnw()
+        if self.kind == "ntap" and not self.shared_well:
+            self._check_well()
         if not self.name.upper().startswith("GUARDRING"):
             self.name = f"GUARDRING_{self.name}"
+
+    def _check_well(self):
+        """An n-tap ring in a well ring of its own: the well and its hole must keep nwell.1 and nwell.2a."""
+        kit = self.kit
+        enclosure = kit.rule("nwell_tap_enclosure")
+        least = kit.snap(kit.rule("nwell_width") - 2 * enclosure)
+        if self.width_um < least - 1e-9:
+            raise NavapError(f"an n-tap ring of {self.width_um} um has a well narrower than "
+                             f"{kit.rule_name('nwell_width')} ({kit.rule('nwell_width')} um); draw it at least {least} um wide")
+        x1, y1, x2, y2 = self.inner
+        hole = min(x2 - x1, y2 - y1) - 2 * enclosure
+        if hole < kit.rule("nwell_space") - 1e-9:
+            raise NavapError(f"the well of an n-tap ring around {x2 - x1:.3f} x {y2 - y1:.3f} um leaves a hole of "
+                             f"{hole:.3f} um, below {kit.rule_name('nwell_space')} ({kit.rule('nwell_space')} um)")
 
     def _check_dnw(self):
         kit = self.kit
@@ -225,10 +241,13 @@ def around(kit, gds_path, kind=None, width_um=0.5, net=None, dnw=False, well_net
     if len(tops) != 1:
         raise NavapError(f"{path} must hold exactly one top cell, not {len(tops)}")
     top = tops[0]
+    shapes = _regions(kit, layout, top)
+    if dnw and not shapes("dnwell").is_empty():
+        raise NavapError(f"{top.name} already sits in deep n-well, so --dnw is refused")
     well = well_of(kit, layout, top)
-    follows = "ntap" if well == "all" else "ptap"
+    follows = "ntap" if well == "one" else "ptap"
     if kind is not None and kind != follows:
-        where = "all lies in n-well" if well == "all" else "does not all lie in n-well"
+        where = "lies in one n-well" if well == "one" else "does not lie in one n-well"
         raise NavapError(f"the diffusion of {top.name} {where}, so its ring is {follows}, not {kind}")
     if dnw and well != "none":
         raise NavapError(f"{top.name} has n-well; a deep n-well under it would join that well to the n-well "
@@ -237,16 +256,26 @@ def around(kit, gds_path, kind=None, width_um=0.5, net=None, dnw=False, well_net
     return around_cell(kit, layout, top, follows, width_um, net, dnw, well_net, shared_well=follows == "ntap")
 
 
-def well_of(kit, layout, top):
-    """'all' when every diffusion and tap of the cell lies in n-well, 'none' when it has no n-well, else 'some'."""
+def _regions(kit, layout, top):
     def region(name):
         index = layout.find_layer(*kit.layer(name))
         return db.Region() if index is None else db.Region(top.begin_shapes_rec(index)).merged()
+    return region
+
+
+def well_of(kit, layout, top):
+    """'one' when all diffusion and tap of the cell lies in one n-well, 'none' when it has no n-well, else 'mixed'.
+
+    A ring shares the n-well only in the first case; over two wells it would join their nets.
+    """
+    region = _regions(kit, layout, top)
     nwell = region("nwell")
     if nwell.is_empty():
         return "none"
     active = region("diff") + region("tap")
-    return "all" if (active - nwell).is_empty() and not active.is_empty() else "some"
+    if nwell.count() == 1 and not active.is_empty() and (active - nwell).is_empty():
+        return "one"
+    return "mixed"
 
 
 def around_cell(kit, layout, top, kind="ptap", width_um=0.5, net="SUB", dnw=False, well_net="VDD",
@@ -285,8 +314,10 @@ class Ringed:
     """
 
     def __init__(self, primitive, top="", dnw=False, well_net="VDD"):
+        if getattr(primitive, "row", None) is None:
+            raise NavapError("Ringed draws a further ring around a DiffPair or Mirror with its own ring")
         self.primitive = primitive
-        self.pmos = getattr(primitive, "polarity", "nmos") == "pmos"
+        self.pmos = primitive.polarity == "pmos"
         if dnw and self.pmos:
             raise NavapError(f"{primitive.name} is PMOS in its own n-well; a deep n-well under it would join "
                              f"that well to the n-well ring, so --dnw is refused")

@@ -102,6 +102,9 @@ class _Matched:
             self.dummies = DUMMIES[self.polarity]
 
     def _place(self, assigned, gate, tracks=None):
+        if not self.ring:
+            raise NavapError("a row without its own ring leaves its dummy gates untied, and a PMOS row without "
+                             "n-well, so it is not drawn")
         active = [Finger(device, gate[device], left, right) for device, left, right in assigned]
         left = _dummies(self.dummies, self.body, active[0].left)
         right = _dummies(self.dummies, self.body, active[-1].right)

@@ -262,12 +262,9 @@ class MosRow:
                      extent[2] + RING_CLEARANCE + 0.6, extent[3] + RING_CLEARANCE + 0.4)
             inner = tuple(kit.nearest(v) for v in inner)
             kind = "ptap" if self.polarity == "nmos" else "ntap"
-            ring = GuardRing(kit, inner, kind=kind, width_um=RING_WIDTH, net=self.body)
+            ring = GuardRing(kit, inner, kind=kind, width_um=RING_WIDTH, net=self.body,
+                             shared_well=self.polarity == "pmos")
             pins[self.body] = ring.draw(drawing, cell)
-            if self.polarity == "pmos":
-                grow = kit.rule("nwell_tap_enclosure")
-                ox1, oy1, ox2, oy2 = ring.outer
-                drawing.box("nwell", ox1 - grow, oy1 - grow, ox2 + grow, oy2 + grow, cell)
             for centre in dummy_gates:
                 drawing.box("li", centre - cont / 2 - li, head_y_top - li, centre + cont / 2 + li, inner[3] + RING_WIDTH / 2, cell)
         return pins
