@@ -233,7 +233,7 @@ def around(kit, gds_path, kind=None, width_um=0.5, net=None, dnw=False, well_net
     """Ring that clears every drawn layer of the top cell of a GDS file.
 
     The ring follows the well of the contents: an n-tap ring in their n-well when all their diffusion
-    lies in n-well, a p-tap ring otherwise; `kind` may only confirm that choice.
+    lies in one n-well, a p-tap ring otherwise; `kind` may only confirm that choice.
     """
     path = Path(gds_path)
     layout = read_gds(path)
@@ -241,10 +241,10 @@ def around(kit, gds_path, kind=None, width_um=0.5, net=None, dnw=False, well_net
     if len(tops) != 1:
         raise NavapError(f"{path} must hold exactly one top cell, not {len(tops)}")
     top = tops[0]
-    shapes = _regions(kit, layout, top)
-    if dnw and not shapes("dnwell").is_empty():
+    region = _regions(kit, layout, top)
+    if dnw and not region("dnwell").is_empty():
         raise NavapError(f"{top.name} already sits in deep n-well, so --dnw is refused")
-    well = well_of(kit, layout, top)
+    well = well_of(region)
     follows = "ntap" if well == "one" else "ptap"
     if kind is not None and kind != follows:
         where = "lies in one n-well" if well == "one" else "does not lie in one n-well"
@@ -263,12 +263,11 @@ def _regions(kit, layout, top):
     return region
 
 
-def well_of(kit, layout, top):
-    """'one' when all diffusion and tap of the cell lies in one n-well, 'none' when it has no n-well, else 'mixed'.
+def well_of(region):
+    """'one' when all diffusion and tap lies in one n-well, 'none' when there is no n-well, else 'mixed'.
 
     A ring shares the n-well only in the first case; over two wells it would join their nets.
     """
-    region = _regions(kit, layout, top)
     nwell = region("nwell")
     if nwell.is_empty():
         return "none"
