@@ -98,7 +98,7 @@ def parser():
     guardring = prim.add_parser("guardring", help="tap ring around the top cell of a GDS file")
     guardring.add_argument("--kit", required=True)
     guardring.add_argument("--around", required=True, metavar="FILE.gds")
-    guardring.add_argument("--kind", choices=KINDS, help="follows the well of the contents: ntap when all lies in n-well")
+    guardring.add_argument("--kind", choices=KINDS, help="follows the well of the contents: ntap when all lies in one n-well")
     guardring.add_argument("--width", type=float, default=0.5, help="ring width in um")
     guardring.add_argument("--net", help="ring net (default NW for ntap, SUB for ptap)")
     guardring.add_argument("--dnw", action="store_true", help="deep n-well under the ring, with its n-well ring")
