@@ -297,17 +297,69 @@ back into their own diffusion, and ``pair_offset_corners`` catches it at
 Ring and dummy check
 --------------------
 
-``make check-rings`` runs ``navap.checks.rings`` on every built GDS. For each
-cell whose name starts with ``DIFFPAIR_``, ``MIRROR_``, ``RESARRAY_`` or
-``CAPARRAY_``, it looks for one tap polygon whose hole holds every device
-shape, and for a dummy at both ends of every row whose gate (or resistor
-head) connects to the ring through licon, li, mcon, met1 and via1. The fault
+``make check-rings`` runs ``navap.checks.rings`` on every built GDS. It
+checks every cell whose name starts with ``DIFFPAIR_``, ``MIRROR_``,
+``RESARRAY_`` or ``CAPARRAY_`` against the rules below. Connectivity is
+extracted flat from the file's top cell with klayout.db, so the labels of a
+wrapping cell count, while the ring and the dummies must be drawn in the
+primitive cell itself.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Rule
+   * - Ring
+     - Every device shape lies in a hole of a tap polygon. The tap is first
+       opened at the tap width (difftap.1, 0.15 um), and shapes that meet
+       only at a point are kept apart, so a sliver or a corner contact does
+       not close a ring. One polygon may hold several rows, one in each hole.
+   * - Ring layers
+     - li and met1 close over the ring in the same way, and no point of the
+       ring lies more than 1 um from a licon or an mcon.
+   * - Implant and well
+     - A p-tap ring lies under psdm alone and outside n-well, an n-tap ring
+       under nsdm alone and inside n-well. n+ devices need a p-tap ring and
+       p+ devices an n-tap ring. p+ diffusion must lie in n-well and n+
+       diffusion outside it.
+   * - Ring net
+     - The ring's net carries exactly one label. A second label means that a
+       signal is joined to the ring, and the dummies are then not judged.
+   * - MOS dummies
+     - A gate is poly that overlaps diffusion, and poly that only touches it
+       fails. Each row end starts with a dummy whose gate is on the ring net.
+       Every end dummy is as long as the active fingers, spans the same part
+       of the row, shares a diffusion island with an active finger, and has
+       source and drain on one net that is the ring or a terminal of an
+       active finger.
+   * - Array dummies
+     - The end units of a row have every resistor head, or the MiM top
+       plate, on the ring net, and are as large as the active units.
+   * - Names
+     - A cell outside every primitive that draws gates, polyres or capm
+       fails, and so does a cell whose name starts like a kind in another
+       case or spelling (``Mirror_1to2``, ``DIFFPAIR-N``) unless it wraps a
+       primitive.
+
+The cases of ``tests/cases/rings`` are made by ``make_cases.py`` beside
+them, with seed 7130, from the cells that ``make build`` writes. Each is a
+built cell and a short list of edits with the verdict and reason that the
+check must give, and it carries a digest of its cell, so a change of a
+generator makes the test ask for the cases to be made again. The 18 broken
+cases are the blind spots of finding 20 of the design review (corners that
+meet at a point, a gap bridged by a 0.005 um sliver, a ring without li, a
+side without mcon and met1, no or the wrong implant, a PMOS row without
+n-well, an unlabelled ring, a dummy gate joined to a signal, a floating dummy
+terminal, short, narrow and moved dummies, poly that only touches the
+diffusion, dummies cut off from the row's diffusion, ``CMIRROR_1to2`` beside a
+good cell, and a name that only looks like a kind). The two correct cases are
+two rows whose rings share the middle tap bar and the dummies in shared
+diffusion as built. The check before this change, run on the same 20 cases,
+passed 17 of the broken ones, stopped with an error on the renamed cell and
+failed the shared bar. The check now gives every case its expected verdict
+and reason (``test_case`` in ``tests/test_rings.py``). The fault
 ``ring_deleted`` removes the tap ring of the resistor array, and the check
-reports ``no tap ring`` on it. A gap of 1.5 um cut into the top side of the
-``rarray`` ring, as the array was drawn before its tracks were widened, was
-reported at 100.000, 26.585 to 101.500, 27.085 um, and
-the tap shapes read back with klayout.db showed no tap in that box and tap on
-both sides of it. The layout was not opened in the KLayout viewer.
+reports ``no tap ring`` on it.
 
 Matching
 --------

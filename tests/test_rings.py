@@ -4,9 +4,14 @@ from types import MappingProxyType
 import klayout.db as db
 import pytest
 
-from navap.checks.rings import CheckError, check_file, main
+from navap.checks.rings import (CheckError, Shapes, check_file, dummy_size, lookalike, main, merged, ring_layers,
+                                 touch_points)
 from navap.kits import load
+from navap.layout import Drawing
+from navap.prims.guardring import GuardRing
+from navap.prims.matched import DiffPair
 from navap.prims.resarray import ResArray
+from tests.ringcases import apply, base_cell, fingerprint, load_cases
 
 GROUPS = "R1:4s,R2:2s"
 
@@ -89,44 +94,89 @@ def test_device_outside_ring_fails(kit, array, tmp_path, capsys):
     assert "device outside the ring (10.000, 30.000 to 12.000, 31.000 um)" in lines[0]
 
 
-# SYNTHETIC MOS CELL
+# TRANSISTOR ROW
 
-def diffpair(kit, path, tie_right=True):
-    layout = db.Layout()
-    layout.dbu = kit.dbu_um
-    cell = layout.create_cell("DIFFPAIR_TEST")
-
-    def box(name, x1, y1, x2, y2):
-        cell.shapes(layout.layer(*kit.layer(name))).insert(db.DBox(x1, y1, x2, y2))
-
-    ring = db.Region(db.Box(0, 0, 12000, 7000)) - db.Region(db.Box(500, 500, 11500, 6500))
-    cell.shapes(layout.layer(*kit.layer("tap"))).insert(ring)
-    cell.shapes(layout.layer(*kit.layer("li"))).insert(ring)
-    box("licon", 5.0, 0.165, 5.17, 0.335)
-
-    box("diff", 2.0, 2.0, 10.0, 4.0)
-    stripes = [2.5 + n for n in range(8)]
-    for x in stripes:
-        box("poly", x, 1.5, x + 0.15, 4.5)
-    for x in (stripes[0], stripes[-1]) if tie_right else (stripes[0],):
-        box("poly", x - 0.1, 1.0, x + 0.25, 1.5)
-        box("licon", x - 0.01, 1.165, x + 0.16, 1.335)
-        box("li", x - 0.1, 0.3, x + 0.25, 1.4)
-    layout.write(str(path))
+@pytest.fixture(scope="module")
+def pair(kit, tmp_path_factory):
+    path = tmp_path_factory.mktemp("pair") / "pair.gds"
+    DiffPair(kit, w_um=4.0, l_um=1.0, fingers=8, pattern="ABBA").write(gds=path, top="pair")
     return path
 
 
-def test_tied_mos_cell_passes(kit, tmp_path, capsys):
-    status, lines, err = run(capsys, diffpair(kit, tmp_path / "pair.gds"))
+def test_tied_mos_cell_passes(pair, capsys):
+    status, lines, err = run(capsys, pair)
     assert status == 0, err
-    assert lines == ["PASS DIFFPAIR_TEST"]
+    assert lines == ["PASS DIFFPAIR_N_W4_L1_ABBA_D6"]
 
 
-def test_untied_mos_end_fails(kit, tmp_path, capsys):
-    status, lines, _ = run(capsys, diffpair(kit, tmp_path / "pair.gds", tie_right=False))
+@pytest.mark.parametrize("end", ["left", "right"])
+def test_untied_mos_end_fails(kit, pair, tmp_path, capsys, end):
+    layout = db.Layout()
+    layout.read(str(pair))
+    cell = layout.cell("DIFFPAIR_N_W4_L1_ABBA_D6")
+    li = cell.shapes(layout.layer(*kit.layer("li")))
+    poly = db.Region(cell.shapes(layout.layer(*kit.layer("poly")))).bbox()
+
+    # the straps that tie one end's dummy gates up to the ring
+    def at_end(box):
+        return box.left < poly.left + 3500 if end == "left" else box.right > poly.right - 3500
+
+    straps = [shape for shape in li.each()
+              if shape.is_box() and at_end(shape.box) and shape.box.height() > 1000
+              and shape.box.width() < 500 and shape.box.top > poly.top]
+    assert len(straps) == 3
+    for shape in straps:
+        li.erase(shape)
+    layout.write(str(tmp_path / "untied.gds"))
+
+    status, lines, _ = run(capsys, tmp_path / "untied.gds")
     assert status == 1
-    assert lines == ["FAIL DIFFPAIR_TEST: row 1 has no tied dummy at the right end "
-                     "(shape at 9.500, 1.500 to 9.650, 4.500 um)"]
+    assert lines[0].startswith(f"FAIL DIFFPAIR_N_W4_L1_ABBA_D6: row 1 has no tied dummy at the {end} end")
+
+
+def edited(kit, source, target, cell_name, change):
+    layout = db.Layout()
+    layout.read(str(source))
+    change(layout, layout.cell(cell_name), lambda name: layout.layer(*kit.layer(name)))
+    layout.write(str(target))
+    return target
+
+
+@pytest.mark.parametrize("width, verdict", [(0.15, "PASS"), (0.145, "FAIL")])
+def test_ring_side_at_least_tap_width(kit, pair, tmp_path, capsys, width, verdict):
+    # a 0.5 um stretch of the right side narrowed to the tap width rule, and just below it
+    def narrow(layout, cell, index):
+        tap = cell.shapes(index("tap"))
+        region = db.Region(tap)
+        box = region.bbox()
+        keep = int(round(width / layout.dbu))
+        middle = box.center().y
+        tap.clear()
+        tap.insert(region - db.Region(db.Box(box.right - 500 + keep, middle - 250, box.right, middle + 250)))
+
+    path = edited(kit, pair, tmp_path / "narrow.gds", "DIFFPAIR_N_W4_L1_ABBA_D6", narrow)
+    _, lines, _ = run(capsys, path)
+    assert lines[0].startswith(f"{verdict} DIFFPAIR_N_W4_L1_ABBA_D6")
+    if verdict == "FAIL":
+        assert "tap ring is open" in lines[0]
+
+
+@pytest.mark.parametrize("corner", ["lower left", "upper right"])
+def test_stray_tap_beside_open_ring(kit, pair, tmp_path, capsys, corner):
+    # a tap island before or after the ring in shape order must not become the ring net
+    def open_with_island(layout, cell, index):
+        tap = cell.shapes(index("tap"))
+        region = db.Region(tap)
+        box = region.bbox()
+        tap.clear()
+        tap.insert(region - db.Region(db.Box(box.left, box.bottom + 3000, box.left + 500, box.bottom + 3500)))
+        x, y = (box.left - 3000, box.bottom - 3000) if corner == "lower left" else (box.right + 2000, box.top + 2000)
+        tap.insert(db.Box(x, y, x + 1000, y + 1000))
+
+    path = edited(kit, pair, tmp_path / "island.gds", "DIFFPAIR_N_W4_L1_ABBA_D6", open_with_island)
+    _, lines, _ = run(capsys, path)
+    assert lines[0].startswith("FAIL DIFFPAIR_N_W4_L1_ABBA_D6: tap ring is open (gap at")
+    assert "no tied dummy" not in lines[0]
 
 
 # INPUTS THAT CANNOT BE CHECKED
@@ -181,20 +231,16 @@ def test_capacitor_needs_capm(kit, tmp_path, capsys):
 def test_capacitor_row_tied_through_met4(kit, tmp_path, ties, line):
     layers = dict(kit.layers, capm=(89, 44), via3=(70, 44), met4=(71, 20))
     extended = dataclasses.replace(kit, layers=MappingProxyType(layers))
-    layout = db.Layout()
-    layout.dbu = kit.dbu_um
-    cell = layout.create_cell("CAPARRAY_TEST")
+    drawing = Drawing(extended, "CAPARRAY_TEST")
+    layout = drawing.layout
+    box = drawing.box
 
-    def box(name, x1, y1, x2, y2):
-        cell.shapes(layout.layer(*extended.layer(name))).insert(db.DBox(x1, y1, x2, y2))
-
-    ring = db.Region(db.Box(0, 0, 20000, 10000)) - db.Region(db.Box(500, 500, 19500, 9500))
-    cell.shapes(layout.layer(*kit.layer("tap"))).insert(ring)
-    cell.shapes(layout.layer(*kit.layer("li"))).insert(ring)
-    box("licon", 5.0, 0.165, 5.17, 0.335)
-    for name in ("mcon", "via1", "via2", "via3"):
+    pieces = GuardRing(extended, (0.5, 0.5, 19.5, 9.5), kind="ptap", width_um=0.5, net="SUB").draw(drawing)
+    x1, y1, x2, y2 = pieces[2][1]
+    drawing.label("met1_label", "SUB", (x1 + x2) / 2, (y1 + y2) / 2)
+    for name in ("via1", "via2", "via3"):
         box(name, 5.0, 0.165, 5.2, 0.365)
-    for name in ("met1", "met2", "met3"):
+    for name in ("met2", "met3"):
         box(name, 4.9, 0.05, 5.3, 0.45)
     for left in (2.0, 8.0, 14.0):
         box("met3", left - 0.5, 2.5, left + 4.5, 7.5)
@@ -207,3 +253,111 @@ def test_capacitor_row_tied_through_met4(kit, tmp_path, ties, line):
 
     findings = check_file(extended, path)
     assert [finding.line() for finding in findings] == [line]
+
+
+# CASES MADE FROM THE BUILT CELLS
+
+# cases that the check still gets wrong, by name, with the reason
+MISSES = {}
+
+
+@pytest.fixture(scope="module")
+def bases(tmp_path_factory):
+    return tmp_path_factory.mktemp("bases")
+
+
+@pytest.mark.parametrize("case", [
+    pytest.param(case, id=case["name"],
+                 marks=[pytest.mark.xfail(strict=True, reason=MISSES[case["name"]])] if case["name"] in MISSES else [])
+    for case in load_cases()])
+def test_case(kit, bases, tmp_path, case):
+    layout = db.Layout()
+    layout.read(str(base_cell(kit, case["base"], bases)))
+    assert fingerprint(layout) == case["digest"], \
+        f"{case['base']} is no longer the cell the case was made from; run tests/cases/rings/make_cases.py"
+    apply(kit, layout, case["edit"], bases)
+    path = tmp_path / f"{case['name']}.gds"
+    layout.write(str(path))
+
+    lines = {finding.cell: finding.line() for finding in check_file(kit, path)}
+    assert sorted(lines) == sorted(expected["cell"] for expected in case["expect"]), lines
+    for expected in case["expect"]:
+        line = lines[expected["cell"]]
+        assert line.startswith(f"{expected['verdict']} {expected['cell']}"), line
+        assert expected["reason"] in line, line
+
+
+def test_cases_cover_the_review():
+    names = {case["name"] for case in load_cases()}
+    assert names >= {"ring_corner_point", "ring_sliver", "ring_no_li", "ring_side_no_mcon_met1", "ring_no_implant",
+                     "ring_nsdm_on_ptap", "ring_psdm_on_ntap", "pmos_no_nwell", "ring_unlabelled",
+                     "dummy_gate_on_signal", "dummy_sd_floating", "dummy_short", "dummy_narrow", "dummy_off_row",
+                     "poly_touching_diffusion", "dummy_own_diffusion", "unknown_name", "lookalike_name",
+                     "shared_bar", "shared_diffusion_dummy"}
+
+
+# PARTS OF THE CHECK
+
+@pytest.mark.parametrize("gap, failed", [(2.0, False), (2.01, True)])
+def test_contact_reach(kit, gap, failed):
+    # licons 0.17 um square along a 20 x 10 um ring, one stretch between two of them `gap` long
+    layout = db.Layout()
+    layout.dbu = kit.dbu_um
+    cell = layout.create_cell("RING")
+    outer, inner = db.Box(0, 0, 20000, 10000), db.Box(500, 500, 19500, 9500)
+    ring = db.Region(outer) - db.Region(inner)
+    for name in ("tap", "li", "met1", "psdm"):
+        cell.shapes(layout.layer(*kit.layer(name))).insert(ring)
+    for name in ("licon", "mcon"):
+        cuts = cell.shapes(layout.layer(*kit.layer(name)))
+        for x in range(165, 19835, 500):
+            for y in (165, 9665):
+                cuts.insert(db.Box(x, y, x + 170, y + 170))
+        for y in range(665, 9335, 500):
+            for x in (165, 19665):
+                cuts.insert(db.Box(x, y, x + 170, y + 170))
+    licon = cell.shapes(layout.layer(*kit.layer("licon")))
+    for shape in [s for s in licon.each() if s.box.bottom == 165 and 5000 <= s.box.left <= 9000]:
+        licon.erase(shape)
+    licon.insert(db.Box(4830, 165, 5000, 335))
+    licon.insert(db.Box(5000 + int(round(gap * 1000)), 165, 5170 + int(round(gap * 1000)), 335))
+
+    shapes = Shapes(kit, layout, cell)
+    polygon = next(iter(merged(ring).each()))
+    reasons = ring_layers(kit, shapes, polygon, db.Region(db.Box(5000, 3000, 6000, 4000)))
+    assert any(reason.startswith("no licon along the tap ring") for reason in reasons) == failed
+    assert not any("mcon" in reason or "close" in reason for reason in reasons)
+
+
+@pytest.mark.parametrize("box, reason", [
+    (db.Box(0, 0, 1000, 4000), None),
+    (db.Box(0, 0, 995, 4000), "is 0.995 um long against 1.000 um"),
+    (db.Box(0, 0, 1005, 4000), "is 1.005 um long against 1.000 um"),
+    (db.Box(0, 600, 1000, 4000), "spans y 0.600 to 4.000 um against 0.000 to 4.000 um"),
+    (db.Box(0, -600, 1000, 3400), "spans y -0.600 to 3.400 um against 0.000 to 4.000 um"),
+])
+def test_dummy_size(box, reason):
+    reasons = dummy_size("the dummy", box, db.Box(5000, 0, 6000, 4000), 0.001)
+    assert reasons == ([] if reason is None else [f"the dummy {reason} of the active fingers"])
+
+
+def test_touch_points():
+    ring = db.Region(db.Box(0, 0, 5000, 5000)) - db.Region(db.Box(500, 500, 4500, 4500))
+    assert touch_points(merged(ring)) == []
+    kissing = merged(ring - db.Region(db.Box(0, 0, 500, 500)))
+    assert touch_points(kissing) == [db.Point(500, 500)]
+
+
+@pytest.mark.parametrize("name, near", [
+    ("MIRROR_N_1to2", None), ("CMIRROR_1to2", None), ("Mirror_1to2", "MIRROR_"), ("DIFFPAIR-A", "DIFFPAIR_"),
+    ("resarray_r1", "RESARRAY_"), ("CAPARRAYx", "CAPARRAY_"), ("rarray", None),
+])
+def test_lookalike(name, near):
+    assert lookalike(name) == near
+
+
+def test_kit_without_implant_fails(kit, array):
+    layers = {name: value for name, value in kit.layers.items() if name != "nsdm"}
+    partial = dataclasses.replace(kit, layers=MappingProxyType(layers))
+    with pytest.raises(CheckError, match="no layer 'nsdm'"):
+        check_file(partial, array)
