@@ -9,14 +9,15 @@ So far the SKY130 cells `rarray` (the R1/R2 resistor array), `diffpair_abba`, `d
 Python 3.11 or newer, with the kits under `$PDK_ROOT` and ngspice, Magic and Netgen on `PATH`.
 
 ```sh
-python3 -m venv .venv && .venv/bin/pip install -e '.[test]'
-make build PYTHON=.venv/bin/python     # every SKY130 view into build/sky130/
-make check PYTHON=.venv/bin/python     # the tests, as .ci/run calls them
+make build     # every SKY130 view into build/sky130/
+make check     # the tests, as .ci/run calls them
 ```
+
+The first of them makes a venv in `.venv` with `python3 -m venv` and installs navap into it, with the packages pinned in `pyproject.toml` from PyPI. Later runs reuse the venv and reinstall only when `pyproject.toml` has changed, and `make clean` removes `build/` but keeps the venv. `PYTHON3` picks the interpreter for the venv (`make check PYTHON3=python3.12`). With `PYTHON` set, the targets run on that interpreter and no venv is made.
 
 `make build` also extracts the pairs and the mirror with Magic and writes `build/sky130/lod/CELL.spice`, in which each transistor carries the SA and SB of its drawn diffusion (`navap.extract`). Magic writes neither, and the kit models need both for diffusion-edge stress, so signoff simulates these cells on that netlist (`extracted` in `signoff/sky130.toml`).
 
-`make signoff KIT=sky130` builds and then runs `signoff run signoff/sky130.toml`. `make check-rings KIT=sky130` runs the ring and dummy check (`navap.checks.rings`) on every built GDS. `.ci/run` installs what it needs, runs the tests, builds, runs signoff on every kit's configuration and prints `signoff/pending`.
+`make signoff KIT=sky130` builds and then runs `signoff run signoff/sky130.toml`, with the venv's `bin` first on `PATH`. `make check-rings KIT=sky130` runs the ring and dummy check (`navap.checks.rings`) on every built GDS. `.ci/run` installs the system packages it needs, removes `build/` and `.venv`, runs `make check` and `make build`, runs signoff on every kit's configuration and prints `signoff/pending`.
 
 ## Sign-off
 
@@ -32,7 +33,7 @@ navap prim mirror --kit sky130 --ratio 1:2 --l 2 --interdigitate --out build/pri
 navap prim guardring --kit sky130 --around build/prims/diffpair_n_w4_l1_abba_d6.gds --dnw --out build/prims
 ```
 
-A pair pattern and an interdigitated mirror ratio must give a common centroid row, or they are refused with the reason (`doc/matched.rst`, Patterns). The ring around a cell follows its well, an n-tap ring in the n-well of a PMOS cell, where `--dnw` is refused. A group is `NAME:COUNTs`, a series chain of COUNT units. Values take SI suffixes (`1.25k`, `2meg`). Bad input is reported on stderr with exit status 1, and no file is written.
+`python -m navap` is the same command as `navap`. A pair pattern and an interdigitated mirror ratio must give a common centroid row, or they are refused with the reason (`doc/matched.rst`, Patterns). The ring around a cell follows its well, an n-tap ring in the n-well of a PMOS cell, where `--dnw` is refused. A group is `NAME:COUNTs`, a series chain of COUNT units. Values take SI suffixes (`1.25k`, `2meg`). Bad input is reported on stderr with exit status 1, and no file is written.
 
 ## Python
 
