@@ -257,19 +257,12 @@ def test_capacitor_row_tied_through_met4(kit, tmp_path, ties, line):
 
 # CASES MADE FROM THE BUILT CELLS
 
-# cases that the check still gets wrong, by name, with the reason
-MISSES = {}
-
-
 @pytest.fixture(scope="module")
 def bases(tmp_path_factory):
     return tmp_path_factory.mktemp("bases")
 
 
-@pytest.mark.parametrize("case", [
-    pytest.param(case, id=case["name"],
-                 marks=[pytest.mark.xfail(strict=True, reason=MISSES[case["name"]])] if case["name"] in MISSES else [])
-    for case in load_cases()])
+@pytest.mark.parametrize("case", load_cases(), ids=lambda case: case["name"])
 def test_case(kit, bases, tmp_path, case):
     layout = db.Layout()
     layout.read(str(base_cell(kit, case["base"], bases)))

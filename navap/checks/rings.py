@@ -279,8 +279,8 @@ class Context:
         return self.l2n.probe_net(self.layers[layer], inside_point(polygon))
 
 
-def article(word):
-    return f"an {word}" if word[0] in "aeino" else f"a {word}"
+def article(kind):
+    return f"an {kind}" if kind.startswith("n-") else f"a {kind}"
 
 
 def net_id(net):
@@ -561,8 +561,33 @@ def end_runs(row, is_dummy):
     return left, right
 
 
-def mos_dummies(shapes, context, elements, ring_nets):
+def row_ends(shapes, elements, is_dummy, extent, judge):
+    """Reasons from the dummies at both ends of every row.
+
+    `extent` gives the box that a dummy shares with the active units, and `judge(name, element, actives)`
+    any further reasons for one end dummy.
+    """
     reasons = []
+    for number, row in enumerate(rows(elements), start=1):
+        actives = [e for e in row if not is_dummy(e)]
+        left, right = end_runs(row, is_dummy)
+        for end, run, element in (("left", left, row[0]), ("right", right, row[-1])):
+            if not run:
+                reasons.append(f"row {number} has no tied dummy at the {end} end "
+                               f"(shape at {shapes.um(element.bbox())})")
+        if not actives:
+            continue
+        reference = extent(actives[0])
+        for end, run in (("left", left), ("right", right)):
+            for element in run:
+                box = extent(element)
+                name = f"the dummy at the {end} end of row {number} (at {shapes.um(box)})"
+                reasons += dummy_size(name, box, reference, shapes.layout.dbu)
+                reasons += judge(name, element, actives)
+    return reasons
+
+
+def mos_dummies(shapes, context, elements, ring_nets):
     diff = shapes["diff"]
     sides = merged(diff - shapes["poly"])
     gate_of = {id(e): merged(db.Region(e) & diff) for e in elements}
@@ -573,31 +598,20 @@ def mos_dummies(shapes, context, elements, ring_nets):
             for piece in sides.interacting(gate_of[id(element)]).each():
                 active_terminals.add(net_id(context.net("sd", piece)))
 
-    for number, row in enumerate(rows(elements), start=1):
-        actives = [e for e in row if not dummy[id(e)]]
-        left, right = end_runs(row, lambda e: dummy[id(e)])
-        for end, run, element in (("left", left, row[0]), ("right", right, row[-1])):
-            if not run:
-                reasons.append(f"row {number} has no tied dummy at the {end} end "
-                               f"(shape at {shapes.um(element.bbox())})")
-        if not actives:
-            continue
-        reference = gate_of[id(actives[0])].bbox()
-        for end, run in (("left", left), ("right", right)):
-            for element in run:
-                gate = gate_of[id(element)]
-                box = gate.bbox()
-                name = f"the dummy at the {end} end of row {number} (gate at {shapes.um(box)})"
-                reasons += dummy_size(name, box, reference, shapes.layout.dbu)
-                island = diff.interacting(gate)
-                if not any(not island.interacting(gate_of[id(a)]).is_empty() for a in actives):
-                    reasons.append(f"{name} does not share the diffusion of its row")
-                nets = [net_id(context.net("sd", piece)) for piece in sides.interacting(gate).each()]
-                if any(n not in active_terminals and n not in ring_nets for n in nets):
-                    reasons.append(f"{name} has a source or drain tied to nothing")
-                elif len(set(nets)) > 1:
-                    reasons.append(f"{name} has its source and drain on different nets")
-    return reasons
+    def judge(name, element, actives):
+        reasons = []
+        gate = gate_of[id(element)]
+        island = diff.interacting(gate)
+        if all(island.interacting(gate_of[id(a)]).is_empty() for a in actives):
+            reasons.append(f"{name} does not share the diffusion of its row")
+        nets = [net_id(context.net("sd", piece)) for piece in sides.interacting(gate).each()]
+        if any(n not in active_terminals and n not in ring_nets for n in nets):
+            reasons.append(f"{name} has a source or drain tied to nothing")
+        elif len(set(nets)) > 1:
+            reasons.append(f"{name} has its source and drain on different nets")
+        return reasons
+
+    return row_ends(shapes, elements, lambda e: dummy[id(e)], lambda e: gate_of[id(e)].bbox(), judge)
 
 
 def dummy_size(name, box, reference, dbu):
@@ -617,7 +631,6 @@ def dummy_size(name, box, reference, dbu):
 
 def array_dummies(kind, shapes, context, elements, ring_nets):
     """End units of resistor and capacitor rows, every terminal on the ring net."""
-    reasons = []
     if kind == "RESARRAY_":
         heads = merged(shapes["poly"] - shapes["polyres"])
         body = shapes["polyres"]
@@ -626,31 +639,16 @@ def array_dummies(kind, shapes, context, elements, ring_nets):
             pieces = list(heads.interacting(db.Region(element)).each())
             return bool(pieces) and all(net_id(context.net("poly", p)) in ring_nets for p in pieces)
 
-        def size(element):
+        def extent(element):
             return merged(db.Region(element) & body).bbox()
     else:
         def tied(element):
             return net_id(context.net("capm", element)) in ring_nets
 
-        def size(element):
+        def extent(element):
             return element.bbox()
 
-    for number, row in enumerate(rows(elements), start=1):
-        left, right = end_runs(row, tied)
-        actives = [e for e in row if e not in left and e not in right]
-        for end, run, element in (("left", left, row[0]), ("right", right, row[-1])):
-            if not run:
-                reasons.append(f"row {number} has no tied dummy at the {end} end "
-                               f"(shape at {shapes.um(element.bbox())})")
-        if not actives:
-            continue
-        reference = size(actives[0])
-        for end, run in (("left", left), ("right", right)):
-            for element in run:
-                box = size(element)
-                name = f"the dummy at the {end} end of row {number} (at {shapes.um(box)})"
-                reasons += dummy_size(name, box, reference, shapes.layout.dbu)
-    return reasons
+    return row_ends(shapes, elements, tied, extent, lambda name, element, actives: [])
 
 
 # COMMAND LINE

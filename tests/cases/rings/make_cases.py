@@ -132,6 +132,12 @@ def make(kit, folder, rng):
         return pick(lambda b: b.mos and (polarity is None or b.polarity == polarity)
                     and not (plain and isinstance(b.object, Ringed)))
 
+    def end_dummy():
+        """A MOS cell, one of its row ends and the outermost dummy there."""
+        chosen = mos()
+        end = rng.choice(["left", "right"])
+        return chosen, end, chosen.dummies(end)[0]
+
     cases = []
 
     def case(name, about, chosen, edits, expect):
@@ -211,9 +217,7 @@ def make(kit, folder, rng):
          fails(chosen, "reaches no labelled net"))
 
     # DUMMIES
-    chosen = mos()
-    end = rng.choice(["left", "right"])
-    index = chosen.dummies(end)[0]
+    chosen, end, index = end_dummy()
     head = chosen.head(index)
     enclosure = kit.rule("met1_mcon_enclosure")
     tracks = [box for box in chosen.shapes("met1")
@@ -227,9 +231,7 @@ def make(kit, folder, rng):
          [{"op": "add", "layer": "mcon", "box": list(head)}, {"op": "add", "layer": "met1", "box": list(bridge)}],
          fails(chosen, "the ring net joins the labels"))
 
-    chosen = mos()
-    end = rng.choice(["left", "right"])
-    index = chosen.dummies(end)[0]
+    chosen, end, index = end_dummy()
     x1, _, x2, _ = chosen.stripes[index]
     d1, dy1, d2, dy2 = chosen.diff
     column = (round(d1 - 0.01, 3), dy1, x1, dy2) if end == "left" else (x2, dy1, round(d2 + 0.01, 3), dy2)
@@ -238,9 +240,7 @@ def make(kit, folder, rng):
          [{"op": "cut", "layers": ["licon"], "box": list(column)}],
          fails(chosen, "has a source or drain tied to nothing"))
 
-    chosen = mos()
-    end = rng.choice(["left", "right"])
-    index = chosen.dummies(end)[0]
+    chosen, end, index = end_dummy()
     x1, _, x2, _ = chosen.stripes[index]
     d1, dy1, d2, dy2 = chosen.diff
     trim = max(0.05, snap(0.25 * (x2 - x1)))
@@ -249,9 +249,7 @@ def make(kit, folder, rng):
          [{"op": "cut", "layers": ["poly"], "box": list(cut)}],
          fails(chosen, "long against"))
 
-    chosen = mos()
-    end = rng.choice(["left", "right"])
-    index = chosen.dummies(end)[0]
+    chosen, end, index = end_dummy()
     x1, _, x2, _ = chosen.stripes[index]
     d1, dy1, d2, dy2 = chosen.diff
     trim = snap(0.25 * (dy2 - dy1))
@@ -260,9 +258,7 @@ def make(kit, folder, rng):
          [{"op": "cut", "layers": ["diff"], "box": [x1, round(dy2 - trim, 3), x2, round(dy2 + 0.01, 3)]}],
          fails(chosen, "spans y"))
 
-    chosen = mos()
-    end = rng.choice(["left", "right"])
-    index = chosen.dummies(end)[0]
+    chosen, end, index = end_dummy()
     gx1, gy1, gx2, gy2 = chosen.gates[index]
     head = chosen.head(index)
     area = (round(min(gx1, head[0] - 0.08) - 0.001, 3), round(chosen.diff[1] - 1.0, 3),
@@ -271,9 +267,7 @@ def make(kit, folder, rng):
          [{"op": "move", "layers": ["poly", "licon", "li"], "box": list(area), "dy": 0.6}],
          fails(chosen, "spans y"))
 
-    chosen = mos()
-    end = rng.choice(["left", "right"])
-    index = chosen.dummies(end)[0]
+    chosen, end, index = end_dummy()
     x1, _, x2, _ = chosen.stripes[index]
     d1, dy1, d2, dy2 = chosen.diff
     cut = (round(d1 - 0.01, 3), round(dy1 - 0.01, 3), x2, round(dy2 + 0.01, 3)) if end == "left" else \
