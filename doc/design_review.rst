@@ -199,8 +199,8 @@ Review of the first signed-off cells
 After the first five SKY130 cells passed, their layouts were read back with
 klayout.db and Magic and simulated with the drawn SA and SB, and the ring and
 dummy check was run on 67 mutated layouts (seed 7130). Findings 13 to 19 are
-mended in the primitives below. Finding 20 (the blind spots of the ring and
-dummy check) is not mended yet. Findings 21 and 22 come from the later review
+mended in the primitives below, and finding 20 in the ring and dummy check.
+Findings 21 and 22 come from the later review
 of the change for layout-dependent effects and bear on the same repair.
 
 .. list-table::
@@ -297,6 +297,20 @@ of the change for layout-dependent effects and bear on the same repair.
        on the right, and names which.
      - ``test_pattern_not_centroid_refused``, ``test_drain_direction_refused``
        (both orders) and ``test_pattern_centroid_accepted``.
+   * - 20
+     - The ring and dummy check passed 19 of 67 broken layouts (corners that
+       meet at a point, a ring without li, met1 or implant, a deleted n-well,
+       an unlabelled ring, dummies that are floating, short, narrow, moved or
+       only touching the diffusion, an unknown cell name) and failed a
+       correct ring with a shared bar.
+     - high
+     - The tap is opened at the tap width with corner points kept apart, the
+       ring is checked on li, met1, contacts, implant and well, its net must
+       carry one label, every end dummy is judged on size, row, diffusion
+       and terminals, and cells that hide devices fail (``doc/matched.rst``,
+       Ring and dummy check).
+     - ``test_case`` on the 20 cases of ``tests/cases/rings``; every built
+       cell in ``make check-rings``.
    * - 21
      - A dummy in shared diffusion cannot have every terminal on the ring
        net, because its inner terminal is the neighbour's node.
