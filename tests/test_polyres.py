@@ -222,6 +222,19 @@ def assignments(text):
     return text[:marks[0].start()].split(), values
 
 
+def block(statements, opens, closing, what):
+    """Opening statement and the statements up to `closing` of the one block whose words `opens` accepts."""
+    starts = [k for k, statement in enumerate(statements) if opens(statement.lower().split())]
+    if len(starts) != 1:
+        raise CardError(f"no single {what} in the kit card")
+    inside = []
+    for statement in statements[starts[0] + 1:]:
+        if statement.lower().startswith(closing):
+            return statements[starts[0]], inside
+        inside.append(statement)
+    raise CardError(f"{what} has no {closing}")
+
+
 def card_parameters(statements):
     expressions = {}
     for statement in statements:
@@ -241,16 +254,7 @@ def card_parameters(statements):
 def corner_scope(library, corner):
     """Global parameters of one corner section of the combined library, with its included parameter files."""
     statements = spice_statements(library.read_text())
-    opening = [k for k, statement in enumerate(statements) if statement.lower().split() == [".lib", corner]]
-    if len(opening) != 1:
-        raise CardError(f"no single .lib {corner} section in {library.name}")
-    section = []
-    for statement in statements[opening[0] + 1:]:
-        if statement.lower().startswith(".endl"):
-            break
-        section.append(statement)
-    else:
-        raise CardError(f".lib {corner} has no .endl in {library.name}")
+    _, section = block(statements, lambda words: words == [".lib", corner], ".endl", f".lib {corner}")
 
     includes = [statement.split(None, 1)[1].strip("'\" ") for statement in section
                 if statement.lower().startswith(".include")]
@@ -271,21 +275,11 @@ def corner_scope(library, corner):
 
 def resistor_card(models_text, globals_scope, subckt, w_um, l_um):
     """Zero-bias body and head values of one strip and their model TC, all from the kit's subcircuit."""
-    statements = spice_statements(models_text)
-    opening = [k for k, statement in enumerate(statements)
-               if statement.lower().split()[:2] == [".subckt", subckt]]
-    if len(opening) != 1:
-        raise CardError(f"no single .subckt {subckt}")
-    body = []
-    for statement in statements[opening[0] + 1:]:
-        if statement.lower().startswith(".ends"):
-            break
-        body.append(statement)
-    else:
-        raise CardError(f".subckt {subckt} has no .ends")
+    opening, body = block(spice_statements(models_text), lambda words: words[:2] == [".subckt", subckt], ".ends",
+                          f".subckt {subckt}")
 
     # subcircuit scope
-    _, header = assignments(statements[opening[0]])
+    _, header = assignments(opening)
     local = dict(header, w=repr(w_um), l=repr(l_um))
     local.update(card_parameters(body))
     scope = Scope(local, globals_scope)

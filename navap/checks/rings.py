@@ -293,15 +293,13 @@ def labels(net):
 
 # ONE CELL
 
-def check_cell(kit, layout, cell, trans=None, context=None):
+def check_cell(kit, layout, cell, trans, context):
     """Reasons why one placement of a primitive cell fails; none when it passes."""
     kind = kind_of(cell.name)
     missing = [name for name in KIND_LAYERS[kind] if name not in kit.layers]
     if missing:
         return [f"kit {kit.name} has no layer {', '.join(repr(n) for n in missing)}, which {kind} cells need"]
     shapes = Shapes(kit, layout, cell, trans)
-    if context is None:
-        context = Context(kit, layout, cell)
     reasons = []
 
     # DEVICES
