@@ -3,7 +3,7 @@ import sys
 from pathlib import Path
 
 from navap import kits
-from navap.blocks import Vcii
+from navap.blocks import Allpass, Vcii
 from navap.errors import NavapError
 from navap.extract import annotate
 from navap.prims.guardring import Ringed
@@ -76,7 +76,15 @@ def sizes(kit):
 
 def blocks(kit):
     """Blocks whose layout is not drawn yet, by cell name; only their SPICE view is written."""
-    return {"vcii": Vcii(kit)}
+    allpass = Allpass(kit)
+    return {
+        "vcii": Vcii(kit),
+        "carray": allpass.cells["carray"],
+        "allpass": allpass,
+        # strips drawn to the card's value at the crossing, for signoff's corner runs that drop the TC
+        "allpass_hot": Allpass(kit, name="allpass_hot", temp_c=125.0, res_corner="low"),
+        "allpass_cold": Allpass(kit, name="allpass_cold", temp_c=-40.0, res_corner="high"),
+    }
 
 
 def build(kit_name, out):
@@ -90,7 +98,7 @@ def build(kit_name, out):
                      rc=LOD_CELLS[name] == "rc")
             print(f"wrote {out / 'lod' / name}.spice")
     for name, block in blocks(kit).items():
-        block.write(spice=out / f"{name}.spice")
+        block.write(spice=out / f"{name}.spice", top=name)
         print(f"wrote {out / name}.spice")
 
 

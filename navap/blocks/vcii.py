@@ -63,11 +63,17 @@ class Vcii:
     kit: object
     name: str = "vcii"
     sizes: dict | None = None
+    outputs: int = 2       # X copies: 2 for VCII1 of the all-pass, 1 for VCII2
 
     def __post_init__(self):
         self.table = _checked(self.kit.name, self.sizes) if self.sizes is not None else sizing(self.kit.name)
         if not self.name.isidentifier():
             raise NavapError(f"the cell name must be a plain identifier, not '{self.name}'")
+        if self.outputs not in (1, 2):
+            raise NavapError(f"a VCII has one or two X outputs, not {self.outputs!r}")
+
+    def ports(self):
+        return tuple(port for port in PORTS if port != "X2" or self.outputs == 2)
 
     @property
     def agnd_v(self):
@@ -122,7 +128,7 @@ class Vcii:
         mos("mcrep", "nmos", "VSS", "vb", "VSS", "VSS", *size["replica_cap"])
 
         # X OUTPUTS
-        for port in ("X1", "X2"):
+        for port in ("X1", "X2")[:self.outputs]:
             tag = port.lower()
             mos(f"mc{tag}", "nmos", port, "ncas", f"d{tag}", "VSS", *size["mirror_cascode"])
             mos(f"mn{tag}", "nmos", f"d{tag}", "G", "VSS", "VSS", *size["mirror"])
@@ -155,11 +161,12 @@ class Vcii:
 
     def spice(self):
         core = f"{self.name}_core"
-        lines = [f".subckt {core} {' '.join(PORTS + LOOP_PORTS)}"]
+        ports = self.ports()
+        lines = [f".subckt {core} {' '.join(ports + LOOP_PORTS)}"]
         lines += [self._line(device) for device in self.devices()]
         lines += [f".ends {core}", "",
-                  f".subckt {self.name} {' '.join(PORTS)}",
-                  f"x1 {' '.join(PORTS)} A A Z {core}",
+                  f".subckt {self.name} {' '.join(ports)}",
+                  f"x1 {' '.join(ports)} A A Z {core}",
                   f".ends {self.name}"]
         return "\n".join(lines) + "\n"
 

@@ -1,5 +1,5 @@
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from importlib import resources
 from types import MappingProxyType
 from typing import Mapping
@@ -22,6 +22,7 @@ class Kit:
     devices: Mapping[str, str]
     resistor: Mapping[str, object]
     corners: Mapping[str, Mapping[str, object]]
+    capacitor: Mapping[str, object] = field(default_factory=lambda: MappingProxyType({}))
     magicrc: str = ""                 # under $PDK_ROOT/process; empty when Magic does not extract this kit
 
     def layer(self, name):
@@ -78,6 +79,7 @@ def load(name):
             devices=MappingProxyType(dict(data["devices"])),
             resistor=_freeze(data.get("resistor", {})),
             corners=_freeze(data.get("corners", {})),
+            capacitor=_freeze(data.get("capacitor", {})),
             magicrc=str(data.get("magicrc", "")),
         )
     except (tomllib.TOMLDecodeError, KeyError, TypeError, ValueError, IndexError) as err:
