@@ -120,7 +120,9 @@ echo "load200_fo_hz = $fo_2"
 * THD AT FO
 * cases 0 to 3 at 20 uA, 4 to 7 at 40 uA; odd cases transimpedance, cases 2, 3, 6 and 7 with 2 pF.
 * Two and a half periods from the operating point, and harmonics 1 to 9 of the last period from
-* direct sums on a uniform grid of 128 points a period.
+* direct sums on a uniform grid of 128 points a period. The grid's phase is counted from its own
+* step, and the period's mean is taken off first, because a step printed to six digits leaks a DC
+* level into the harmonics.
 let period = 1/636.6k
 let step = period/128
 let stop = 2.5*period
@@ -150,13 +152,14 @@ foreach case 0 1 2 3 4 5 6 7
     let y = i(vsense)
   end
   linearize y
-  let tp = time*636.6k
+  let tp = time/time[1]/128
   let w = tp gt 1.5001
-  let h1 = mean(w*y*sin(2*pi*tp))^2 + mean(w*y*cos(2*pi*tp))^2
+  let yac = w*(y - mean(w*y)/mean(w))
+  let h1 = mean(yac*sin(2*pi*tp))^2 + mean(yac*cos(2*pi*tp))^2
   let hsum = 0
   let k = 2
   while k lt 10
-    let hsum = hsum + mean(w*y*sin(2*pi*k*tp))^2 + mean(w*y*cos(2*pi*k*tp))^2
+    let hsum = hsum + mean(yac*sin(2*pi*k*tp))^2 + mean(yac*cos(2*pi*k*tp))^2
     let k = k + 1
   end
   let thd = 100*sqrt(hsum/h1)

@@ -46,6 +46,8 @@ class Allpass:
     def __post_init__(self):
         if not self.name.isidentifier():
             raise NavapError(f"the cell name must be a plain identifier, not '{self.name}'")
+        if self.temp_c is not None and (isinstance(self.temp_c, bool) or not isinstance(self.temp_c, (int, float))):
+            raise NavapError(f"the drawn temperature must be a number in C, not {self.temp_c!r}")
         scale = 1.0 if self.temp_c is None else temperature_scale(self.kit, self.temp_c, self.res_corner)
         suffix = "" if self.temp_c is None else self.name.removeprefix("allpass")
         kit = self.kit
@@ -57,6 +59,10 @@ class Allpass:
             "carray": CapArray(kit, CAP_UNIT_F, f"C:{C_UNITS},CC:{CC_UNITS}"),
         }
         self.rarray, self.r3 = f"rarray{suffix}", f"r3{suffix}"
+        inner = {name.lower() for name in self.cells} | {"vcii_core", "vcii_1x_core"}
+        inner |= {cell.name.lower() for cell in self.cells.values()}
+        if self.name.lower() in inner:
+            raise NavapError(f"the cell name '{self.name}' is taken by a cell inside the all-pass")
 
     def devices(self):
         """The bias splitter: IREF's 10 uA copied once into each VCII's IREF."""

@@ -69,7 +69,7 @@ class Vcii:
         self.table = _checked(self.kit.name, self.sizes) if self.sizes is not None else sizing(self.kit.name)
         if not self.name.isidentifier():
             raise NavapError(f"the cell name must be a plain identifier, not '{self.name}'")
-        if self.outputs not in (1, 2):
+        if type(self.outputs) is not int or self.outputs not in (1, 2):
             raise NavapError(f"a VCII has one or two X outputs, not {self.outputs!r}")
 
     def ports(self):

@@ -27,6 +27,10 @@ def parse_groups(text):
         if name.upper() in ("SUB", "DUMMY"):
             raise NavapError(f"group name {name} is reserved")
         groups.append((name, count))
+    pins = [f"{name}{plate}".upper() for name, _ in groups for plate in ("T", "B")] + ["SUB"]
+    clash = sorted({pin for pin in pins if pins.count(pin) > 1})
+    if clash:
+        raise NavapError(f"group names give the pin {clash[0]} twice; rename the group")
     total = sum(count for _, count in groups)
     if total > MAX_UNITS:
         raise NavapError(f"{total} units are more than the {MAX_UNITS} that one array holds")
