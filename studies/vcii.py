@@ -2,7 +2,6 @@ import math
 import os
 import re
 import shutil
-import subprocess
 import sys
 import tempfile
 import time
@@ -16,6 +15,7 @@ sys.path.insert(0, str(ROOT))
 
 from navap import kits  # noqa: E402
 from navap.blocks.vcii import Vcii, sizing  # noqa: E402
+from studies.runs import StudyError, simulate, table  # noqa: E402
 
 BENCH = ROOT / "benches" / "vcii.sp"
 RESULTS = ROOT / "studies" / "vcii_results.txt"
@@ -72,14 +72,9 @@ fourier 100k v(x1) v(z)
 .end
 """
 
-ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such command|"
-                   r"unable to open|undefined parameter|too (few|many) parameters|could not find", re.I)
 VALUE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)")
 FOURIER = re.compile(r"Fourier analysis for (\S+?):\s*\n\s*No\. Harmonics:[^\n]*?THD:\s*(\S+)\s*%")
 
-
-class StudyError(RuntimeError):
-    pass
 
 
 # DECKS
@@ -116,20 +111,6 @@ def assemble(deck, corner, cell):
 
 
 # RUNS
-def simulate(folder, deck):
-    folder.mkdir(parents=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
-    (folder / "deck.sp").write_text(deck)
-    try:
-        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=300,
-                              env={**os.environ, "OMP_NUM_THREADS": "1"})
-    except subprocess.TimeoutExpired:
-        raise StudyError(f"ngspice timed out in {folder}") from None
-    (folder / "run.log").write_text(done.stdout + done.stderr)
-    bad = [line.strip() for line in (done.stdout + done.stderr).splitlines() if ERROR.search(line)]
-    if done.returncode or bad:
-        raise StudyError(f"ngspice failed in {folder}: {bad[:3] or [f'exit code {done.returncode}']}")
-    return done.stdout
 
 
 def bias_point(work, corner, mirror_units):
@@ -171,12 +152,6 @@ def thd_point(work, corner, amplitude, agnd):
 
 
 # REPORT
-def table(heads, rows):
-    cells = [[str(head) for head in heads]] + [[str(cell) for cell in row] for row in rows]
-    widths = [max(len(row[column]) for row in cells) for column in range(len(heads))]
-    lines = ["  ".join(cell.rjust(width) for cell, width in zip(row, widths)) for row in cells]
-    lines.insert(1, "  ".join("-" * width for width in widths))
-    return lines
 
 
 def block_ua(supply_ua):

@@ -92,3 +92,40 @@ def test_transimpedance_ideal():
     values = {"alpha1": 1, "alpha2": 1, "beta1": 1, "beta2": 1, "eta1": 1, "r_z1": 0, "r_y2": 0, "r_z2": 0,
               "r_x1": sympy.oo, "r_x2": sympy.oo, "R2": transfer.R1 / 2}
     assert sympy.simplify(transfer.transimpedance(values) - transfer.R3 * transfer.ideal()) == 0
+
+
+def test_cc_by_hand():
+    # ideal conveyors and R2 = R1/2: Cc moves the zero to 1/(R1 (C - Cc)) and leaves the pole
+    values = {"alpha1": 1, "beta1": 1, "beta2": 1, "eta1": 1, "r_z1": 0, "r_y2": 0, "r_x1": sympy.oo,
+              "R2": transfer.R1 / 2, "Cc": transfer.Cc}
+    s, r1, c, cc = transfer.s, transfer.R1, transfer.C, transfer.Cc
+    assert sympy.simplify(transfer.current_mode(values) - (1 - s * r1 * (c - cc)) / (1 + s * r1 * c)) == 0
+
+    # 5 kOhm, 50 pF and 7 pF at fo: (1 - 0.86j) / (1 + 1j) = 0.07 - 0.93j
+    gain = transfer.response({**bench(), "Cc": 7e-12}, [FO_HZ])[0]
+    assert gain == pytest.approx(0.07 - 0.93j, abs=1e-12)
+
+
+def test_cc_nonideal_by_hand():
+    # Z1 sees r_z1 + R2 / (1 + s Cc R2) + r_y2 on its way into Y2
+    values = {**bench(Parameters(alpha=0.995, beta=1.01, eta=1.01, r_z=10, r_x1=1e6), Parameters(beta=1.01, r_y=5)),
+              "Cc": 7e-12}
+    r1_parallel = 5e3 * 1e6 / (5e3 + 1e6)
+    hz = numpy.array([10e3, FO_HZ, 10e6])
+    s = 2j * math.pi * hz
+    branch = 10 + 5 + 2.5e3 / (1 + s * 7e-12 * 2.5e3)
+    expected = -1.01 + 0.995 * 1.01 * 1.01 * r1_parallel / ((1 + s * 50e-12 * r1_parallel) * branch)
+    assert transfer.response(values, hz) == pytest.approx(expected, rel=1e-9)
+
+    # 0.06882 - 0.93374j at fo, -85.78 degrees
+    assert expected[1] == pytest.approx(0.06882 - 0.93374j, abs=1e-5)
+
+    # an absent Cc is 0
+    assert transfer.response(bench(), hz) == pytest.approx(transfer.response({**bench(), "Cc": 0.0}, hz), rel=1e-12)
+
+
+def test_cc_bad_input():
+    with pytest.raises(NavapError, match="Cc of -1e-12 F is negative"):
+        transfer.current_mode({"Cc": -1e-12})
+    with pytest.raises(NavapError, match="without Cc"):
+        transfer.crossing_hz({**bench(), "Cc": 7e-12})

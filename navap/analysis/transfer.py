@@ -9,6 +9,7 @@ from navap.errors import NavapError
 # CIRCUIT SYMBOLS
 s = sympy.Symbol("s")
 C, R1, R2, R3, RL = sympy.symbols("C R1 R2 R3 RL", positive=True)
+Cc = sympy.Symbol("Cc", nonnegative=True)
 alpha1, alpha2, beta1, beta2, eta1 = sympy.symbols("alpha1 alpha2 beta1 beta2 eta1")
 r_x1, r_x2 = sympy.symbols("r_x1 r_x2", positive=True)
 r_y2, r_z1, r_z2 = sympy.symbols("r_y2 r_z1 r_z2", nonnegative=True)
@@ -16,9 +17,9 @@ r_y2, r_z1, r_z2 = sympy.symbols("r_y2 r_z1 r_z2", nonnegative=True)
 GAINS = ("alpha1", "alpha2", "beta1", "beta2", "eta1")
 SERIES = ("r_y2", "r_z1", "r_z2")
 SYMBOLS = {symbol.name: symbol
-           for symbol in (C, R1, R2, R3, RL, alpha1, alpha2, beta1, beta2, eta1, r_x1, r_x2, r_y2, r_z1, r_z2)}
+           for symbol in (C, Cc, R1, R2, R3, RL, alpha1, alpha2, beta1, beta2, eta1, r_x1, r_x2, r_y2, r_z1, r_z2)}
 KEYS = set(SYMBOLS) | {f"{name}_pole_hz" for name in GAINS} | {f"{name}_henry" for name in SERIES}
-UNITS = {"pole": "Hz", "henry": "H", "series": "Ohm", "parallel": "Ohm", "part": "Ohm", "gain": ""}
+UNITS = {"pole": "Hz", "henry": "H", "series": "Ohm", "parallel": "Ohm", "part": "Ohm", "across": "F", "gain": ""}
 
 
 # INPUT CHECKS
@@ -27,6 +28,8 @@ def _kind(name):
         return "pole"
     if name.endswith("_henry"):
         return "henry"
+    if name == "Cc":
+        return "across"
     if name.startswith("r_x"):
         return "parallel"
     if name.startswith("r_"):
@@ -50,7 +53,7 @@ def _check(name, value):
     unit = "F" if name == "C" else UNITS[kind]
     if math.isnan(number) or (math.isinf(number) and not (kind == "parallel" and number > 0)):
         raise NavapError(f"{name} must be finite, not {number}")
-    if kind in ("series", "henry") and number < 0:
+    if kind in ("series", "henry", "across") and number < 0:
         raise NavapError(f"{name} of {number:g} {unit} is negative")
     if kind in ("pole", "parallel", "part") and number <= 0:
         raise NavapError(f"{name} must be above 0 {unit}, not {number:g}")
@@ -106,8 +109,8 @@ class Parameters:
 def _substitutions(values):
     _validate(values)
 
-    # an output without RL is left open
-    subs = {RL: sympy.oo}
+    # an output without RL is left open, and R2 has no Cc across it unless one is given
+    subs = {RL: sympy.oo, Cc: sympy.Integer(0)}
     for name, symbol in SYMBOLS.items():
         if name in values:
             subs[symbol] = sympy.sympify(values[name])
@@ -130,11 +133,11 @@ def _solve(values, output):
     i_in, i_y2, i_ap = sympy.symbols("i_in i_y2 i_ap")
     v_x1, v_z1, v_y2, v_iout, v_out = sympy.symbols("v_x1 v_z1 v_y2 v_iout v_out")
 
-    # VCII1 X1 node, Z1 through R2 into Y2
+    # VCII1 X1 node, Z1 through R2 parallel Cc into Y2
     equations = [
         beta1 * i_in + v_x1 * (1 / R1 + 1 / r_x1 + s * C),
         v_z1 - alpha1 * v_x1 + r_z1 * i_y2,
-        v_z1 - v_y2 - R2 * i_y2,
+        (v_z1 - v_y2) * (1 + s * Cc * R2) - R2 * i_y2,
         v_y2 - r_y2 * i_y2,
     ]
     unknowns = [v_x1, v_z1, v_y2, i_y2]
@@ -163,7 +166,8 @@ def ideal():
 
 
 def current_mode(values=None):
-    """i_AP / i_in with IOUT held at AGND. A circuit value that is not given stays a symbol."""
+    """i_AP / i_in with IOUT held at AGND. A circuit value that is not given stays a symbol, except Cc,
+    which is 0 unless given."""
     return _solve(values, "current")
 
 
@@ -192,6 +196,8 @@ def crossing_hz(values):
     dynamic = sorted(name for name, value in values.items() if name.endswith(("_pole_hz", "_henry")) and value)
     if dynamic:
         raise NavapError(f"the crossing formula holds for constant parameters, not with {', '.join(dynamic)}")
+    if values.get("Cc"):
+        raise NavapError("the crossing formula holds without Cc across R2")
 
     needed = ("C", "R1", "R2", "alpha1", "beta1", "beta2", "eta1", "r_x1", "r_y2", "r_z1")
     missing = [name for name in needed if name not in values]
