@@ -9,8 +9,10 @@ findings were merged into the twelve below. The architecture carries every fix
 of that review. A second review read the plan and the specification and
 simulated nothing. It added two cases. Neither review was repeated here.
 
-The all-pass and the comparator are not built yet, so most of the covering
-runs below do not exist yet and are marked "not run yet".
+The all-pass is built as a schematic on SKY130 and measured at every corner
+in ``signoff run signoff/sky130.toml`` of 2026-12-25 (``doc/allpass.rst``,
+"the all-pass run" below). Its layout, SG13G2 and the comparator are not built
+yet, so the covering runs that need them are marked "not run yet".
 
 First review
 ------------
@@ -33,7 +35,8 @@ First review
      - An fo budget of 4.1% at the worst corner. The three poles are placed
        at 100 MHz or more at typical, or a capacitor across R2 cancels the
        typical lag.
-     - allpass bench, fo_track at all seven corners (not run yet). The
+     - Row fo_track in the all-pass run: within 5% at 7 of 8 corners,
+       -6.01% at ff_hot (pending, from the VCII as sized). The
        vcii rows vcii_beta_bw, vcii_alpha_bw and vcii_eta_bw hold the path
        bandwidths at every corner on the schematic (signoff run, SKY130).
    * - 2
@@ -45,7 +48,7 @@ First review
      - The VCII study shows bandwidth and power together at the worst
        corners before layout. Class-AB output stages are the first
        candidate.
-     - power at all corners (not run yet). The VCII study
+     - Row power in the all-pass run, 1.145 mW at worst (ff_hot). The VCII study
        (``studies/vcii.py``, ``doc/vcii.rst``) gives bandwidth against
        supply current at four corners. The block estimate is 1.26 mW, inside
        the limit and over the 1.0 mW goal.
@@ -57,7 +60,8 @@ First review
      - high
      - Every bias is mirrored from the IREF pin, which is fed by the chip's
        reference.
-     - power and thd_20ua at all corners (not run yet).
+     - Rows power and thd_20ua at all corners in the all-pass run: power
+       met, thd_20ua missed at 5 of 8 corners (pending, VCII2's shunt bias).
    * - 4
      - With AGND at VDD/2 on SKY130, X1 swings from 0.80 to 1.00 V at
        20 uA. An NMOS pair needs 0.90 V at ss_cold and a PMOS pair works
@@ -66,8 +70,9 @@ First review
      - AGND is placed from the headroom table, at about 1.1 V on SKY130 and
        0.65 V on SG13G2. The VCII design moved SKY130 to 0.6 V with a PMOS
        input pair in the Z buffer (see the review of the VCII below).
-     - thd_20ua at ss_cold (not run yet). Stretch row thd_40ua (not run
-       yet). The AGND sweep of the VCII study.
+     - Row thd_20ua in the all-pass run, 0.23% at ss_cold. Stretch row
+       thd_40ua, 2.81% at ss_cold (missed). The AGND sweep of the VCII
+       study.
    * - 5
      - A 1.25 kOhm res_xhigh_po unit in ``rarray`` is shorter than one
        square. One strip at W = 5.73 um gives 0.75%, and 0.65% on the
@@ -76,7 +81,8 @@ First review
      - high
      - Each unit is drawn as parallel strips with at least 100 um2 of body.
      - rarray bench, rows rarray_ratio_corners and rarray_ratio_3sigma in
-       the SKY130 signoff configuration. gain_lf_mismatch not run yet.
+       the SKY130 signoff configuration. gain_lf_mismatch in the all-pass
+       run, 0.19 dB at 3 sigma.
    * - 6
      - The plan's gain sigma of 1.9% is 0.494 dB at 3 sigma. A sigma taken
        from 40 samples scatters by about 11%, so 43% of seed sets fail
@@ -85,7 +91,8 @@ First review
      - medium
      - A design sigma of 1.5%, split over the R1/R2 ratio, beta1, beta2,
        eta1 and alpha1. The formula is corrected.
-     - gain_lf_mismatch (not run yet). A Monte Carlo run with a new seed at
+     - Row gain_lf_mismatch in the all-pass run, 0.19 dB at 3 sigma over
+       40 samples. A Monte Carlo run with a new seed at
        each review, kept as a score (not run yet).
    * - 7
      - x2_short_z could not fail gain_min. With IOUT held at AGND, Z1
@@ -96,7 +103,9 @@ First review
      - The allpass bench always prints fo_hz, which is 0 when the phase
        does not cross in band. The fault aims at fo_typ and is planted once
        by hand on each kit before its entry is committed.
-     - x2_short_z in the faults check on both kits (not run yet).
+     - x2_short_z, caught by fo_typ in the faults check of the all-pass
+       run (SKY130, schematic); planted once at tt, fo_hz = 0. SG13G2 not
+       run yet.
    * - 8
      - x_mirror could pass both gain rows. One device of the push-pull X1
        copy scaled to 1.2 gives an X gain of 1.1, which is -0.91 dB and
@@ -104,7 +113,9 @@ First review
      - medium
      - Every device of the X1 copy of VCII1 is scaled to 1.2 (6 fingers
        against 5), which gives +2.9 dB at 10 kHz.
-     - x_mirror in the faults check on both kits (not run yet).
+     - x_mirror, caught by gain_max in the faults check of the all-pass
+       run (SKY130, schematic); planted once at tt, +2.60 dB. SG13G2 not
+       run yet.
    * - 9
      - IOUT was a 1 kOhm output. With R3 tied to AGND inside ``allpass``, a
        following section with 200 Ohm input takes 1k/1.2k of the current
@@ -112,7 +123,8 @@ First review
      - medium
      - The far end of R3 is brought out on pin R3N. It is left open for
        current-mode use and strapped to AGND for the transimpedance output.
-     - allpass bench, case with 200 Ohm on IOUT (not run yet).
+     - allpass bench, case with 200 Ohm on IOUT, in the all-pass run: the
+       gain at 10 kHz moves by 0.008 dB or less and fo by 0.1% or less.
    * - 10
      - With constant alpha, beta and eta the sympy model misses the loop
        lags. At 1 MHz with 40 MHz poles it is off by 0.38 dB and 3.1
@@ -120,8 +132,10 @@ First review
      - medium
      - Frequency-dependent parameters (single-pole fits, R + sL) in both the
        sympy and the Verilog-A model.
-     - Comparison of the transfer model with ngspice, 10 kHz to 10 MHz
-       (not run yet).
+     - ``studies/transfer.py`` at tt, 10 kHz to 10 MHz: within 0.0028 dB
+       and 0.009 degrees with every term per frequency, 0.0945 dB and 0.35
+       degrees with single-pole and R + sL fits at 1 MHz
+       (``studies/transfer_results.txt``).
    * - 11
      - A comparator offset of 10 mV, the comp_offset limit, moves each edge
        by 30 degrees against 20 mV peak at VOUT. The offset of the Z2
@@ -173,10 +187,11 @@ revises the fo budget in the architecture, section Non-ideal model.
        transistors. The VCII pole and lag-cancellation targets are set from
        it, and that crossing is run in the VCII schematic step before
        layout.
-     - Row allpass_fo_track_hot_low_rc at the corner ss_hot_lowrc of the
-       SKY130 configuration (pending, the all-pass is not built yet). The
-       missing body TC is the listed miss test_body_tc_in_ngspice, so the
-       hot fo budget must also be computed from the model card.
+     - Row allpass_fo_track_hot_low_rc at ss_hot_lowrc in the all-pass
+       run, -4.50%. The crossing with the card's TC is held on the variant
+       ``allpass_hot`` (row allpass_hot_fo_track): -7.63%, missed and
+       pending, because no one Cc holds it and the cold crossing
+       (``doc/allpass.rst``, Crossings).
    * - S2
      - No bench puts the source's 2 pF on IIN. Driven by a current source,
        the Y loop has two integrations, and 2 pF lowers its natural
@@ -188,8 +203,8 @@ revises the fo budget in the architecture, section Non-ideal model.
        report the worse case. A current-step run at every corner fails on
        sustained or slowly decaying ringing. The vcii bench measures the Y
        loop phase margin with 2 pF on Y.
-     - Row allpass_iin_2pf_settle (pending, the all-pass is not built
-       yet). Row vcii_y_loop_pm holds the Y loop of the vcii schematic to
+     - Row allpass_iin_2pf_settle in the all-pass run, 0.0008% at worst
+       (ss_hot). Row vcii_y_loop_pm holds the Y loop of the vcii schematic to
        60 degrees with 2 pF on Y at every corner (signoff run, SKY130,
        lowest 60.2 degrees at ss_cold).
 
