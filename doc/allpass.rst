@@ -275,7 +275,7 @@ Gains are of i(IOUT)/i(IIN).
      - 0.07
 
 With 200 Ohm on IOUT the gain at 10 kHz moves by 0.008 dB or less and fo by
-0.1% or less at every corner (load200 figures of the same runs).
+0.11% or less at every corner (load200 figures of the same runs).
 
 The 40 mismatch samples at tt give a gain at 10 kHz of -0.381 dB mean with a
 sigma of 0.065 dB, so mean minus and plus 3 sigma are -0.574 and -0.187 dB.
@@ -449,7 +449,8 @@ above. A negative margin is a miss.
 
 THD, the gain at ff_hot and fo_track at ff_hot miss for the reasons that the
 VCII page lists under Open points: VCII2's shunt bias at the Y current peak
-and r_y + r_z. The gain at ss_cold misses near 10 MHz.
+and r_y + r_z. The gain at ss_cold misses at 10 MHz, the top of the sweep,
+with 0 pF on IIN (-0.79 dB at 1 MHz, from a rerun of that corner's deck).
 
 Faults
 ------

@@ -124,7 +124,7 @@ First review
      - The far end of R3 is brought out on pin R3N. It is left open for
        current-mode use and strapped to AGND for the transimpedance output.
      - allpass bench, case with 200 Ohm on IOUT, in the all-pass run: the
-       gain at 10 kHz moves by 0.008 dB or less and fo by 0.1% or less.
+       gain at 10 kHz moves by 0.008 dB or less and fo by 0.11% or less.
    * - 10
      - With constant alpha, beta and eta the sympy model misses the loop
        lags. At 1 MHz with 40 MHz poles it is off by 0.38 dB and 3.1
