@@ -22,7 +22,7 @@ def test_groups_read():
 
 
 @pytest.mark.parametrize("text", ["", "R1", "R1:4", "R1:4x", "R1:s", "1R:4s", "R1:4s,", "R1:4s;R2:2s",
-                                  "R1:-2s", "R1:2.5s", "R1:4s,R1:2s", "R1:0s", "SUB:2s", None])
+                                  "R1:-2s", "R1:2.5s", "R1:4s,R1:2s", "R1:4s,r1:2s", "R1:0s", "SUB:2s", None])
 def test_groups_garbled(text):
     with pytest.raises(NavapError):
         parse_groups(text)

@@ -1,40 +1,21 @@
 import math
-import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from navap.errors import NavapError
+from navap.prims.groups import parse_groups as read_groups
 from navap.views import write_views
 
-GROUP = re.compile(r"^([A-Za-z][A-Za-z0-9_]*):([0-9]+)$")
 MAX_UNITS = 400
 
 
 def parse_groups(text):
     """'C:50,CC:7' -> [('C', 50), ('CC', 7)]."""
-    if not isinstance(text, str) or not text.strip():
-        raise NavapError("groups must be given as NAME:COUNT, for example C:50,CC:7")
-    groups = []
-    for item in text.split(","):
-        match = GROUP.match(item.strip())
-        if not match:
-            raise NavapError(f"cannot read group '{item.strip()}': write NAME:COUNT, for example C:50")
-        name, count = match.group(1), int(match.group(2))
-        if count < 1:
-            raise NavapError(f"group {name} has no units")
-        if name.upper() in (g.upper() for g, _ in groups):
-            raise NavapError(f"group {name} is listed twice")
-        if name.upper() in ("SUB", "DUMMY"):
-            raise NavapError(f"group name {name} is reserved")
-        groups.append((name, count))
-    pins = [f"{name}{plate}".upper() for name, _ in groups for plate in ("T", "B")] + ["SUB"]
-    clash = sorted({pin for pin in pins if pins.count(pin) > 1})
-    if clash:
-        raise NavapError(f"group names give the pin {clash[0]} twice; rename the group")
-    total = sum(count for _, count in groups)
+    found = read_groups(text, "", ("T", "B"), "C:50,CC:7")
+    total = sum(count for _, count in found)
     if total > MAX_UNITS:
         raise NavapError(f"{total} units are more than the {MAX_UNITS} that one array holds")
-    return groups
+    return found
 
 
 @dataclass

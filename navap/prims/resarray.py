@@ -1,15 +1,14 @@
 import math
-import re
 from collections import namedtuple
 from dataclasses import dataclass, field
 
 from navap.analysis.polyres import strip_length_um
 from navap.errors import NavapError
 from navap.layout import build_cell
+from navap.prims.groups import parse_groups as read_groups
 from navap.prims.guardring import GuardRing
 from navap.views import write_cell
 
-GROUP = re.compile(r"^([A-Za-z][A-Za-z0-9_]*):([0-9]+)s$")
 DUMMY = "dummy"
 MIN_BODY_UM2 = 100.0        # body area of one unit, for the R1/R2 ratio budget
 MAX_STRIP_UM = 250.0
@@ -28,22 +27,7 @@ Route = namedtuple("Route", "net group x1 x2 xs offset width")
 
 def parse_groups(text):
     """'R1:4s,R2:2s' -> [('R1', 4), ('R2', 2)]."""
-    if not isinstance(text, str) or not text.strip():
-        raise NavapError("groups must be given as NAME:COUNTs, for example R1:4s,R2:2s")
-    groups = []
-    for item in text.split(","):
-        match = GROUP.match(item.strip())
-        if not match:
-            raise NavapError(f"cannot read group '{item.strip()}': write NAME:COUNTs, for example R1:4s")
-        name, count = match.group(1), int(match.group(2))
-        if count < 1:
-            raise NavapError(f"group {name} has no units")
-        if name in (g for g, _ in groups):
-            raise NavapError(f"group {name} is listed twice")
-        if name.upper() in ("SUB", DUMMY.upper()):
-            raise NavapError(f"group name {name} is reserved")
-        groups.append((name, count))
-    return groups
+    return read_groups(text, "s", ("P", "N"), "R1:4s,R2:2s")
 
 
 def centroid_pattern(groups):
