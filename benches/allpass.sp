@@ -1,7 +1,7 @@
 * allpass: all-pass filter figures in current mode and transimpedance, with 0 and 2 pF on IIN
 
 .param supply = {vdd}
-.param agnd = {vdd/3}
+.param agnd = 1.05
 .param iref = 10u
 .param fo = 636.6k
 .param cin = 0
@@ -31,7 +31,34 @@ vr1 rr1 agnd dc 0 ac 1
 xcref cc agnd agnd agnd 0 carray
 vc cc agnd dc 0 ac 1
 
-.options noopiter num_threads=1
+* LOOPS IN THE BLOCK
+* A second all-pass from the two cores on a supply of its own, each fed 10 uA, with VCII2's Y loop
+* opened at its mirror gates and VCII1's Z loop at its inverting input, so each loop sees the load of
+* the block: Y2 sees R2 and Cc towards Z1, and Z1 drives them.
+.param vy2 = 0 iy2 = 0 vz1 = 0 iz1 = 0
+xl1 liin lx1 liout lz1 agnd lref1 lvdd 0 la1 la1 lzn1 vcii_core
+xl2 ly2 liout lvout agnd lref2 lvdd 0 la2 lg2 lvout vcii_1x_core
+vlvdd lvdd 0 {supply}
+xlr lx1 agnd lz1 ly2 0 rarray
+xlc lx1 agnd ly2 lz1 0 carray
+ilref1 lref1 0 {iref}
+ilref2 lref2 0 {iref}
+iliin 0 liin 0
+vlout liout agnd 0
+vly2 lg2 la2 dc 0 ac {vy2}
+ily2 0 la2 dc 0 ac {iy2}
+vlz1 lzn1 lz1 dc 0 ac {vz1}
+ilz1 0 lz1 dc 0 ac {iz1}
+
+* Gear integration: with the trapezoidal rule one 40 uA run stepped into the voltage range where the
+* res_xhigh_po strips of R2 turn negative, and ended with Y2 at -18 V.
+.options noopiter num_threads=1 method=gear
+.csparam mismatch_run = {MC_MM_SWITCH}
+
+* The operating point starts with the ports at AGND. From a cold start, gmin stepping once settled
+* where a res_xhigh_po strip of R2 held about 100 V, beyond which the kit's voltage term makes its
+* resistance negative. Inner nets are left out, because a planted fault may remove them.
+.nodeset v(iin)={agnd} v(iout)={agnd} v(vout)={agnd}
 
 .control
 set noaskquit
@@ -117,68 +144,60 @@ echo "load200_gain_min_db = $gmin_2"
 echo "load200_gain_max_db = $gmax_2"
 echo "load200_fo_hz = $fo_2"
 
-* THD AT FO
-* cases 0 to 3 at 20 uA, 4 to 7 at 40 uA; odd cases transimpedance, cases 2, 3, 6 and 7 with 2 pF.
-* Two and a half periods from the operating point, and harmonics 1 to 9 of the last period from
-* direct sums on a uniform grid of 128 points a period. The grid's phase is counted from its own
-* step, and the period's mean is taken off first, because a step printed to six digits leaks a DC
-* level into the harmonics.
-let period = 1/636.6k
-let step = period/128
-let stop = 2.5*period
-set tstep = "$&step"
-set tstop = "$&stop"
-let thds = vector(8)
-foreach case 0 1 2 3 4 5 6 7
-  alterparam iamp = 20u
-  alterparam cin = 0
-  alterparam rsense = 1m
-  alterparam rstrap = 1t
-  if $case gt 3
-    alterparam iamp = 40u
-  end
-  if $case eq 2 or $case eq 3 or $case eq 6 or $case eq 7
-    alterparam cin = 2p
-  end
-  if $case eq 1 or $case eq 3 or $case eq 5 or $case eq 7
-    alterparam rsense = 1t
-    alterparam rstrap = 1m
-  end
+* LOOPS IN THE BLOCK
+* double injection as in benches/vcii.sp, one voltage and one current run for each loop
+if mismatch_run eq 0
+  alterparam vy2 = 1
   reset
-  tran $tstep $tstop 0 $tstep
-  if $case eq 1 or $case eq 3 or $case eq 5 or $case eq 7
-    let y = v(vout) - v(agnd)
-  else
-    let y = i(vsense)
-  end
-  linearize y
-  let tp = time/time[1]/128
-  let w = tp gt 1.5001
-  let yac = w*(y - mean(w*y)/mean(w))
-  let h1 = mean(yac*sin(2*pi*tp))^2 + mean(yac*cos(2*pi*tp))^2
-  let hsum = 0
-  let k = 2
-  while k lt 10
-    let hsum = hsum + mean(yac*sin(2*pi*k*tp))^2 + mean(yac*cos(2*pi*k*tp))^2
-    let k = k + 1
-  end
-  let thd = 100*sqrt(hsum/h1)
-  set thd_$case = "$&thd"
+  ac dec 40 100k 2g
+  set ploty = $curplot
+  alterparam vy2 = 0
+  alterparam iy2 = 1
+  reset
+  ac dec 40 100k 2g
+  let tv = -{$ploty}.v(la2)/{$ploty}.v(lg2)
+  let iload = -i(vly2)
+  let ti = (1-iload)/iload
+  let loop = (tv*ti-1)/(tv+ti+2)
+  let loopdb = db(loop)
+  let loopph = 180/pi*cph(loop)
+  meas ac y2_ugf when loopdb=0 fall=1
+  meas ac y2_phase find loopph at=y2_ugf
+  let pm = 180+y2_phase
+  echo "y2_loop_pm_deg = $&pm"
+  alterparam iy2 = 0
+  alterparam vz1 = 1
+  reset
+  ac dec 40 100k 2g
+  set plotz = $curplot
+  alterparam vz1 = 0
+  alterparam iz1 = 1
+  reset
+  ac dec 40 100k 2g
+  let tv = -{$plotz}.v(lz1)/{$plotz}.v(lzn1)
+  let iload = -i(vlz1)
+  let ti = (1-iload)/iload
+  let loop = (tv*ti-1)/(tv+ti+2)
+  let loopdb = db(loop)
+  let loopph = 180/pi*cph(loop)
+  meas ac z1_ugf when loopdb=0 fall=1
+  meas ac z1_phase find loopph at=z1_ugf
+  let pm = 180+z1_phase
+  echo "z1_loop_pm_deg = $&pm"
+  alterparam iz1 = 0
 end
-let thds = vector(4)
-let thds[0] = $thd_0
-let thds[1] = $thd_1
-let thds[2] = $thd_2
-let thds[3] = $thd_3
-let worst = vecmax(thds)
-echo "thd20_pct = $&worst"
-let thds[0] = $thd_4
-let thds[1] = $thd_5
-let thds[2] = $thd_6
-let thds[3] = $thd_7
-let worst = vecmax(thds)
-echo "thd40_pct = $&worst"
 
+* A mismatch sample feeds only gain_lf_mismatch, so it skips the transients
+set thd_amps = ( 20 40 )
+if mismatch_run ne 0
+  set thd_amps = ( )
+end
+.endc
+
+.include $ROOT/benches/allpass_thd.inc
+
+.control
+if mismatch_run eq 0
 * CURRENT STEP
 * 10 uA into IIN at 20 ns in transimpedance, with 0 and 2 pF on IIN. The filter's own answer,
 * 1 - 2 exp(-t/(R1 C)), is still 0.5% to 2% of the step at 1.5 us, so the ringing is the peak
@@ -204,6 +223,7 @@ let ring = 100*vecmax(late*abs(v(vout) - {$plot0}.v(vout)))/abs($vstep)
 let tail = 100*vecmax(late*abs(v(vout) - v(vout)[999]))/abs($vstep)
 echo "iin2pf_ring_pct = $&ring"
 echo "iin2pf_tail_pct = $&tail"
+end
 .endc
 
 .end

@@ -1,7 +1,7 @@
 * crossing: fo tracking of the variants drawn for 125 C and -40 C, with 0 and 2 pF on IIN
 
 .param supply = {vdd}
-.param agnd = {vdd/3}
+.param agnd = 1.05
 .param iref = 10u
 .param cin = 0
 
@@ -29,6 +29,11 @@ xcref cc agnd agnd agnd 0 carray
 vc cc agnd dc 0 ac 1
 
 .options noopiter num_threads=1
+
+* The operating point starts with the ports at AGND. From a cold start, gmin stepping once settled
+* where a res_xhigh_po strip of R2 held about 100 V, beyond which the kit's voltage term makes its
+* resistance negative. Inner nets are left out, because a planted fault may remove them.
+.nodeset v(iin_hot)={agnd} v(vout_hot)={agnd} v(iin_cold)={agnd} v(vout_cold)={agnd}
 
 .control
 set noaskquit

@@ -1,7 +1,7 @@
 * vcii: VCII+ terminal figures, path bandwidths and loop phase margins
 
 .param supply = {vdd}
-.param agnd = {vdd/3}
+.param agnd = 1.05
 .param iref = 10u
 .param cy = 2p
 .param rload = 2.5k

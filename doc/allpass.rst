@@ -32,7 +32,7 @@ Ports
    * - VOUT
      - voltage output, Z of VCII2, follows IOUT
    * - AGND
-     - analog ground, 0.6 V
+     - analog ground, 1.05 V
    * - IREF
      - 10 uA drawn out of the cell, copied once into each VCII
    * - VDD, VSS
@@ -52,7 +52,7 @@ Cells
      - VCII1, two X copies (``doc/vcii.rst``)
    * - xvcii2
      - ``vcii_1x``
-     - VCII2, the same circuit with one X copy
+     - VCII2, the same circuit with one X copy and 400 um2 of gate capacitance on its mirror gates (80 um2 in VCII1), because its Y sees Cc towards Z1
    * - xr12
      - ``rarray``
      - R1 = 4 and R2 = 2 units of 1.25 kOhm res_xhigh_po, interleaved in common centroid (``doc/rarray.rst``)
@@ -61,7 +61,7 @@ Cells
      - R3 = 1 kOhm, one unit of the same material
    * - xc
      - ``carray``
-     - C = 50 and Cc = 7 units of 1 pF cap_mim_m3_1 (``CapArray``, SPICE view only); C from X1 to AGND, Cc across R2 with its bottom plate on Z1
+     - C = 50 and Cc = 5 units of 1 pF cap_mim_m3_1 (``CapArray``, SPICE view only); C from X1 to AGND, Cc across R2 with its bottom plate on Z1
    * - xmpin ... xmnref2
      - kit MOS
      - IREF splitter: one PMOS diode and copy, one NMOS diode and two copies into iref1 and iref2
@@ -108,9 +108,22 @@ Benches
 -------
 
 ``benches/allpass.sp`` is one deck for every row of the block. It runs from
-the operating point with one thread and ``noopiter``. Without ``noopiter``,
-mismatch sample 21 stopped on the first Newton step with an out-of-range power
-in the res_xhigh_po body expression, which voids the run.
+the operating point with one thread, ``noopiter`` and Gear integration. Three
+measures keep ngspice away from the voltage range in which the kit's voltage
+term turns a res_xhigh_po strip's resistance negative, because a run that
+steps there settles on that branch:
+
+- ``noopiter``. Without it, mismatch sample 21 of an earlier sizing stopped on
+  the first Newton step with an out-of-range power in the body expression.
+- ``.nodeset`` of IIN, IOUT and VOUT at AGND. Without it, the operating point
+  at tt_cold came out with strips of R2 at about 117 V and a supply power of
+  -829 mW. Inner nets are left out, because the fault x2_short_z removes Z1.
+- Gear integration. With the trapezoidal rule one 40 uA case at tt ended
+  with Y2 at -18 V.
+
+A mismatch sample feeds only gain_lf_mismatch, so the deck reads
+``MC_MM_SWITCH`` (``.csparam``) and skips the transients and the loop runs in
+a sample. This takes a sample from about 70 s to 7 s.
 
 .. list-table::
    :header-rows: 1
@@ -129,8 +142,10 @@ in the res_xhigh_po body expression, which voids the run.
      - gain at 10 kHz, the one further from 0 dB of 0 and 2 pF
    * - load200_*
      - the same with 200 Ohm between IOUT and the 0 V source, printed and held by no row
+   * - y2_loop_pm_deg, z1_loop_pm_deg
+     - phase margins of VCII2's Y loop and VCII1's Z loop in a second all-pass built from the two cores, opened as in ``benches/vcii.sp`` (double injection at the mirror gates and at the Z amplifier's inverting input)
    * - thd20_pct, thd40_pct
-     - 20 and 40 uA peak at 636.6 kHz, 2.5 periods from the operating point; harmonics 1 to 9 of the last period by direct sums on 128 points a period with the period's mean removed; the largest of current mode and transimpedance at 0 and 2 pF
+     - 20 and 40 uA peak at 636.6 kHz, 2.5 periods from the operating point; harmonics 1 to 9 of the last period by direct sums on 128 points a period with the period's mean removed; the largest of current mode and transimpedance at 0 and 2 pF (``benches/allpass_thd.inc``)
    * - iin2pf_ring_pct
      - 10 uA step into IIN in transimpedance with 0 and 2 pF; peak difference of VOUT between the two runs from 1.5 to 2 us, in % of the step
    * - iin2pf_tail_pct
@@ -145,6 +160,11 @@ The THD sums are compared with a hand value in ``tests/test_allpass_bench.py``
 ``benches/crossing.sp`` holds ``allpass_hot`` and ``allpass_cold`` in one deck
 with their own R1 and ``carray``, and prints hot_fo_track_pct and
 cold_fo_track_pct, each the worse of 0 and 2 pF on IIN.
+
+``benches/allpass_thd.sp`` runs the same THD block at 20 uA only, for the
+rows that move AGND or the supply. It takes AGND from the row's ``at``
+setting and sets none of its own, because a ``.param`` in the deck comes after
+signoff's and would override it.
 
 Figures per corner
 ------------------

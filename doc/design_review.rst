@@ -531,3 +531,79 @@ simulation and not the IHP kit.
        on both sides) and below a 1.63 um inner size (nwell.2a in the hole).
        A PMOS row's own ring now shares its n-well, as the row drew it.
      - ``test_own_well_ring_limits`` (just below and at each limit)
+
+Review of the VCII redesign
+---------------------------
+
+The VCII+ was redesigned for AGND at 1.05 V (``doc/vcii.rst``): a
+low-threshold PMOS follower held by a servo, 39/2.7 um NMOS copies, an
+NMOS-input folded-cascode Z buffer with its Miller capacitor on the mirror
+cascode's source, and each unit as its own instance. The change was given to
+one reviewer who had no part in it, with the netlists, the benches, the limits
+and the statement of the circuit. The reviewer ran ``signoff sim`` and own
+decks on the schematic over the corners, with AGND at 1.0 and 1.1 V, the
+supply at 1.62 and 1.98 V, start-up ramps, overloads and both loops of each
+VCII+ inside the block, and stopped at five faults. The reviewer ran no
+Monte Carlo, no noise and no supply or AGND steps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - \#
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - W1
+     - ``signoff sim ... allpass --corner tt_cold``: fo_track -100% and
+       power -829 mW. The operating point put strips of R2 at about 117 V,
+       where the kit's voltage term makes their resistance negative.
+     - high
+     - ``.nodeset`` of IIN, IOUT and VOUT at AGND in the all-pass decks. A
+       first nodeset on Z1 and Y2 voided every run of the fault x2_short_z,
+       which removes Z1, so only ports are set.
+     - fo_track and power at tt_cold, and the fault x2_short_z, in the
+       signoff run of ``doc/allpass.rst``
+   * - W2
+     - VCII2's Y loop inside the block, where Y2 sees Cc (5 pF) towards Z1,
+       has 45.6 to 52 degrees (ss_cold lowest), and VCII1's Z loop 59.9
+       degrees at ff_cold. The vcii bench holds only 2 pF on Y and 2.5 kOhm
+       on Z.
+     - medium
+     - None yet. Seven VCII2 sizings (more gate capacitance, more follower
+       current, a larger Miller capacitor, Cc of 6 pF) each broke the hot
+       crossing's fo or THD or the other loop (``doc/allpass.rst``, Loops in
+       the block). The case is kept as two rows that miss.
+     - allpass_y2_loop_pm and allpass_z1_loop_pm (missed, listed)
+   * - W3
+     - ``vcii`` at ff 125 C with VDD 1.62 V and AGND 1.1 V at once: the
+       servo output sits 0.11 V below the supply, its loop gain falls from
+       36 to 6.6 dB, and r_y + r_z is 32.5 Ohm against 15 Ohm.
+     - medium
+     - None yet. Neither move alone misses, and no row moves both. A
+       low-threshold NMOS level shifter would lower the servo output by
+       about 0.2 V. Named in the closing note of the change.
+     - not covered
+   * - W4
+     - The X outputs carry -2.4 to -3.2 uA of DC current at every corner,
+       and IOUT -1.1 to -2.3 uA in the block, because the PMOS sources run at
+       0.27 V and their reference diode at 1.11 V. With R3 that is 1.2 to
+       2.0 mV at VOUT against 20 mV of signal.
+     - medium
+     - None yet. No row of the all-pass holds the DC current. It counts
+       into the edge error of the shifter, which is not built.
+     - not covered
+   * - W5
+     - THD at 40 uA is 1.5 to 20% (stretch row). The Z buffer clips at X1
+       +145 mV into 2.5 kOhm, and VCII2's shunt and X copy cut off.
+     - medium
+     - None. The stretch row needs class-AB stages in VCII1's Z output and
+       VCII2's Y stage, which the power row cannot carry at class A.
+     - thd_40ua (stretch, missed)
+
+The reviewer's passing cases were every vcii row at the 8 corners, with AGND
+at 1.0 and 1.1 V and at 1.62 and 1.98 V at tt, ss -40 C and ff 125 C;
+start-up with slow and fast supply ramps, IREF late or slow, and AGND before
+or after VDD; steps of 40 to 200 uA into IIN with recovery within 1 us; and a
+flat gain from 10 Hz to 100 kHz.

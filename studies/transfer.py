@@ -18,7 +18,9 @@ ROOT = Path(__file__).resolve().parents[1]
 # Import navap from this tree ahead of any installed copy, so the study describes the checked-out model.
 sys.path.insert(0, str(ROOT))
 
+from navap import kits  # noqa: E402
 from navap.analysis import transfer  # noqa: E402
+from navap.blocks.vcii import Vcii  # noqa: E402
 from studies.runs import StudyError, simulate, table  # noqa: E402
 
 NETLIST = ROOT / "build" / "sky130" / "allpass.spice"
@@ -28,7 +30,7 @@ WORKERS = 2
 
 # CONDITIONS
 VDD = 1.8
-AGND = 0.6
+AGND = Vcii(kits.load("sky130")).agnd_v
 IREF = 10e-6
 START_HZ = 10e3
 STOP_HZ = 10e6

@@ -23,7 +23,7 @@ def built(kit):
 
 def kit_devices(kit):
     """Kit model name and its node count."""
-    devices = {kit.devices["nmos"]: 4, kit.devices["pmos"]: 4, kit.devices["capacitor"]: 2}
+    devices = {kit.devices["nmos"]: 4, kit.devices["pmos"]: 4, kit.devices["pmos_lvt"]: 4, kit.devices["capacitor"]: 2}
     for width in kit.resistor["widths_um"]:
         devices[kit.resistor["subckt"].format(w=f"{width:.2f}".replace(".", "p"))] = 3
     return devices
@@ -118,12 +118,12 @@ def test_resistor_and_capacitor_units(built):
     rarray, r3, carray = block.cells["rarray"], block.cells["r3"], block.cells["carray"]
     assert (rarray.unit_ohm, rarray.group_list) == (1250.0, [("R1", 4), ("R2", 2)])
     assert (r3.unit_ohm, r3.group_list) == (1000.0, [("R3", 1)])
-    assert (carray.unit_f, carray.group_list) == (1e-12, [("C", 50), ("CC", 7)])
+    assert (carray.unit_f, carray.group_list) == (1e-12, [("C", 50), ("CC", 5)])
     assert built["carray"] is carray
 
     text = block.netlist()
     assert sum(line.startswith("xc_C_") for line in text.splitlines()) == 50
-    assert sum(line.startswith("xc_CC_") for line in text.splitlines()) == 7
+    assert sum(line.startswith("xc_CC_") for line in text.splitlines()) == 5
 
 
 @pytest.mark.parametrize("variant", ["allpass_hot", "allpass_cold"])

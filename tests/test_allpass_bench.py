@@ -6,13 +6,15 @@ import pytest
 
 from tests.spice import run_ngspice
 
-BENCH = Path(__file__).resolve().parents[1] / "benches/allpass.sp"
+BENCHES = Path(__file__).resolve().parents[1] / "benches"
+BENCH = BENCHES / "allpass.sp"
+THD = BENCHES / "allpass_thd.inc"
 
 
 def bench_lines(first, last):
-    """Lines of the bench's control section from the one starting with first to the one starting with
-    last, so the test runs the bench's own measurement."""
-    lines = [line.strip() for line in BENCH.read_text().splitlines()]
+    """Lines of the THD control block from the one starting with first to the one starting with last,
+    so the test runs the bench's own measurement."""
+    lines = [line.strip() for line in THD.read_text().splitlines()]
     start = next(i for i, line in enumerate(lines) if line.startswith(first))
     stop = next(i for i, line in enumerate(lines) if i > start and line.startswith(last))
     return "\n".join(lines[start:stop + 1])
@@ -69,5 +71,19 @@ def test_bench_lines_missing():
 def test_bench_prints_every_row_figure():
     text = BENCH.read_text()
     for figure in ("power_mw", "fo_hz", "fo_track_pct", "gain_max_db", "gain_min_db", "gain_lf_db",
-                   "thd20_pct", "thd40_pct", "iin2pf_ring_pct"):
+                   "iin2pf_ring_pct"):
         assert re.search(rf'^echo "{figure} = ', text, re.M), figure
+
+    # thd20_pct and thd40_pct come from the shared THD block, named after each amplitude
+    assert re.search(r'^ *set name = "thd\{\$amp\}_pct"$', THD.read_text(), re.M)
+    for deck, amplitudes in ((BENCH, "( 20 40 )"), (BENCHES / "allpass_thd.sp", "( 20 )")):
+        text = deck.read_text()
+        assert f"set thd_amps = {amplitudes}\n" in text
+        assert "\n.include $ROOT/benches/allpass_thd.inc\n" in text
+
+
+def test_thd_deck_takes_agnd_from_the_row():
+    # a level that the deck set itself would override the row's at setting
+    text = (BENCHES / "allpass_thd.sp").read_text()
+    assert "{agnd}" in text
+    assert not re.search(r"^\.param agnd\b", text, re.M)

@@ -29,8 +29,7 @@ def test_ports_and_loop_ties(kit):
 
 
 def test_only_kit_devices(kit):
-    models = {kit.devices["nmos"], kit.devices["pmos"], kit.devices["capacitor"],
-              kit.resistor["subckt"].format(w="0p69")}
+    models = {kit.devices["nmos"], kit.devices["pmos"], kit.devices["pmos_lvt"], kit.devices["capacitor"]}
     body = Vcii(kit).spice().split(".ends vcii_core")[0].splitlines()[1:]
     for line in body:
         fields = line.split()
@@ -52,7 +51,7 @@ def test_bias_units_scale_the_sources(kit):
     unit = devices["mpref"].w
     size = sizing("sky130")
     assert devices["mpx1"].w == pytest.approx(unit * size["mirror_units"])
-    assert devices["mpa"].w == pytest.approx(unit * (size["mirror_units"] + size["y_sink_units"]))
+    assert devices["mpy"].w == pytest.approx(unit * (size["mirror_units"] + size["follower_units"]))
     assert devices["mpzo"].w == pytest.approx(unit * size["z_source_units"])
 
 
@@ -62,9 +61,14 @@ def test_widths_on_grid(kit):
             assert abs(round(value / kit.grid_um) * kit.grid_um - value) < 1e-9, device
 
 
-def test_no_sink_drops_its_devices(kit):
-    names = {device.name for device in Vcii(kit, sizes=table(y_sink_units=0)).devices()}
-    assert "mnsink" not in names and "mcsink" not in names
+def test_follower_is_low_threshold_and_servoed(kit):
+    devices = {device.name: device for device in Vcii(kit).devices()}
+    follower = devices["mfollow"]
+    assert follower.kind == "pmos_lvt"
+    assert follower.nodes[:3] == ("A", "vb", "Y")
+    # Y on the output side of the servo pair, AGND on its diode side, so the servo inverts
+    assert devices["msy"].nodes[:2] == ("s1", "Y") and devices["msa"].nodes[:2] == ("s2", "AGND")
+    assert devices["mps2"].nodes[:2] == ("s2", "s2") and devices["mls"].nodes[1:3] == ("s1", "vb")
 
 
 # BAD INPUT
@@ -84,7 +88,8 @@ def test_kit_without_sizing():
     {"mirror": [13.0]},
     {"mirror_units": 0},
     {"mirror_units": 2.5},
-    {"y_sink_units": -1},
+    {"follower_units": -1},
+    {"follower_units": 0},
     {"agnd_v": 0.0},
     {"surplus": 1},
 ])
@@ -114,21 +119,27 @@ def test_spice_view(kit, tmp_path):
     assert all(port in text.splitlines()[0].split() for port in PORTS)
 
 
-def test_copies_are_whole_fingers(kit):
+def test_units_are_separate_instances(kit):
     devices = {device.name: device for device in Vcii(kit).devices()}
     size = sizing("sky130")
     unit = devices["mpref"]
     for name, units in (("mpx1", size["mirror_units"]), ("mpzo", size["z_source_units"]),
-                        ("mnsink", size["y_sink_units"]),
-                        ("mfollow", size["mirror_units"] + size["y_sink_units"])):
+                        ("mnf", size["follower_units"]),
+                        ("mpy", size["mirror_units"] + size["follower_units"])):
         assert devices[name].fingers == units
     assert devices["mpx1"].w / devices["mpx1"].fingers == pytest.approx(unit.w)
-    assert devices["mfollow"].w / devices["mfollow"].fingers == pytest.approx(devices["mrep"].w)
-    assert " nf=5" in Vcii(kit).spice()
+
+    # the models bin on the instance width, so every unit is its own instance of the unit width
+    text = Vcii(kit).spice()
+    assert " nf=" not in text
+    lines = [line for line in text.splitlines() if line.startswith("xmpx1_")]
+    assert len(lines) == size["mirror_units"]
+    assert all(f" w={unit.w:g} l={unit.l:g}" in line for line in lines)
 
 
-def test_bench_agnd_is_the_sized_level(kit):
-    # the deck sets AGND as a fraction of the supply, which must land on the level the sizing is for
-    bench = (Path(__file__).resolve().parents[1] / "benches/vcii.sp").read_text()
-    assert ".param agnd = {vdd/3}\n" in bench
-    assert Vcii(kit).agnd_v == pytest.approx(kit.supply_v / 3)
+@pytest.mark.parametrize("bench", ["vcii.sp", "allpass.sp", "crossing.sp"])
+def test_bench_agnd_is_the_sized_level(kit, bench):
+    text = (Path(__file__).resolve().parents[1] / "benches" / bench).read_text()
+    levels = re.findall(r"^\.param agnd = ([0-9.]+)$", text, re.M)
+    assert len(levels) == 1
+    assert float(levels[0]) == pytest.approx(Vcii(kit).agnd_v)

@@ -19,7 +19,7 @@ R3_GROUPS = "R3:1s"
 # C = 50 units of 1 pF; Cc across R2 sets the lead Cc/(2 C) that cancels the lag of the VCII paths
 CAP_UNIT_F = 1e-12
 C_UNITS = 50
-CC_UNITS = 7
+CC_UNITS = 5
 
 
 def temperature_scale(kit, temp_c, corner):

@@ -10,11 +10,11 @@ from navap.views import write_views
 PORTS = ("Y", "X1", "X2", "Z", "AGND", "IREF", "VDD", "VSS")
 LOOP_PORTS = ("A", "G", "ZN")      # mirror gate driver, mirror gates, Z amplifier inverting input
 PAIRS = ("pmos_source", "pmos_cascode", "nmos_bias", "nmos_cascode_bias", "pmos_cascode_bias", "mirror",
-         "mirror_cascode", "follower", "replica_cap", "damper_cap", "z_input", "z_fold_cascode", "z_load", "z_load_cascode",
-         "z_output", "z_miller")
-COUNTS = ("mirror_units", "y_sink_units", "z_tail_units", "z_fold_units", "z_source_units")
-LENGTHS = ("agnd_v", "damper_length")
-DAMPER_WIDTH = "0p69"
+         "mirror_cascode", "gate_cap", "follower", "sink_cascode", "servo_input", "servo_load",
+         "servo_cap", "shift", "z_input", "z_mirror", "z_mirror_cascode", "z_output", "z_miller")
+COUNTS = ("mirror_units", "follower_units", "servo_units", "shift_units", "z_tail_units", "z_fold_units",
+          "z_source_units")
+LENGTHS = ("agnd_v",)
 
 
 def sizing(kit_name):
@@ -48,7 +48,7 @@ def _checked(kit_name, table):
 @dataclass(frozen=True)
 class Device:
     name: str
-    kind: str              # nmos, pmos, resistor, capacitor
+    kind: str              # nmos, pmos, pmos_lvt, capacitor
     nodes: tuple
     w: float               # total width
     l: float
@@ -66,11 +66,11 @@ class Vcii:
     outputs: int = 2       # X copies: 2 for VCII1 of the all-pass, 1 for VCII2
 
     def __post_init__(self):
-        self.table = _checked(self.kit.name, self.sizes) if self.sizes is not None else sizing(self.kit.name)
         if not self.name.isidentifier():
             raise NavapError(f"the cell name must be a plain identifier, not '{self.name}'")
         if type(self.outputs) is not int or self.outputs not in (1, 2):
             raise NavapError(f"a VCII has one or two X outputs, not {self.outputs!r}")
+        self.table = _checked(self.kit.name, self.sizes) if self.sizes is not None else sizing(self.kit.name)
 
     def ports(self):
         return tuple(port for port in PORTS if port != "X2" or self.outputs == 2)
@@ -96,12 +96,16 @@ class Vcii:
             mos(f"mp{tag}", "pmos", f"p{tag}", "IREF", "VDD", "VDD", source_w, source_l, units)
             mos(f"mpc{tag}", "pmos", node, "pcas", f"p{tag}", "VDD", cascode_w, cascode_l, units)
 
+        def nmos_sink(tag, node, units):
+            mos(f"mc{tag}", "nmos", node, "ncas", f"d{tag}", "VSS", *size["sink_cascode"], units)
+            mos(f"mn{tag}", "nmos", f"d{tag}", "nb", "VSS", "VSS", bias_w, bias_l, units)
+
         # BIAS
         # The PMOS reference and the branch into nb carry no cascode: pcas is made from nb, so a
         # cascode there would let the bias rest at zero current.
         mos("mpref", "pmos", "IREF", "IREF", "VDD", "VDD", source_w, source_l)
         mos("mpnb", "pmos", "nb", "IREF", "VDD", "VDD", source_w, source_l)
-        mos("mcnb", "nmos", "nb", "ncas", "nbd", "VSS", *size["z_fold_cascode"])
+        mos("mcnb", "nmos", "nb", "ncas", "nbd", "VSS", *size["sink_cascode"])
         mos("mnnb", "nmos", "nbd", "nb", "VSS", "VSS", bias_w, bias_l)
         mos("mpncas", "pmos", "ncas", "IREF", "VDD", "VDD", source_w, source_l)
         mos("mnncas", "nmos", "ncas", "ncas", "VSS", "VSS", *size["nmos_cascode_bias"])
@@ -109,23 +113,29 @@ class Vcii:
         mos("mppcas", "pmos", "pcas", "pcas", "VDD", "VDD", *size["pmos_cascode_bias"])
 
         # Y STAGE
+        # Flipped voltage follower: the low-threshold PMOS follower has its source on Y and carries a
+        # fixed current into its sink; a current into Y lifts its drain A, which drives the gates G of
+        # the shunt device and of the X copies.
         mirror_units = size["mirror_units"]
-        sink_units = size["y_sink_units"]
-        pmos_source("a", "A", mirror_units + sink_units)
-        mos("mfollow", "nmos", "A", "vb", "Y", "VSS", *size["follower"], mirror_units + sink_units)
+        follower_units = size["follower_units"]
+        pmos_source("y", "Y", mirror_units + follower_units)
+        mos("mfollow", "pmos_lvt", "A", "vb", "Y", "VDD", *size["follower"], follower_units)
+        nmos_sink("f", "A", follower_units)
         mos("mcy", "nmos", "Y", "ncas", "dy", "VSS", *size["mirror_cascode"])
         mos("mny", "nmos", "dy", "G", "VSS", "VSS", *size["mirror"])
-        if sink_units:
-            mos("mcsink", "nmos", "Y", "ncas", "dsink", "VSS", *size["z_fold_cascode"], sink_units)
-            mos("mnsink", "nmos", "dsink", "nb", "VSS", "VSS", bias_w, bias_l, sink_units)
-        devices.append(Device("rdamp", "resistor", ("Y", "ydamp", "VSS"), 0.69, size["damper_length"]))
-        mos("mcdamp", "pmos", "VDD", "ydamp", "VDD", "VDD", *size["damper_cap"])
+        mos("mcg", "nmos", "VSS", "G", "VSS", "VSS", *size["gate_cap"])
 
-        # FOLLOWER REPLICA
-        # one finger of the follower at one unit of current sets vb one follower VGS above AGND
-        mos("mprep", "pmos", "vb", "IREF", "VDD", "VDD", source_w, source_l)
-        mos("mrep", "nmos", "vb", "vb", "AGND", "VSS", *size["follower"])
-        mos("mcrep", "nmos", "VSS", "vb", "VSS", "VSS", *size["replica_cap"])
+        # SERVO
+        # holds Y at AGND through the follower gate: an NMOS pair with a PMOS mirror, a capacitor that
+        # sets its slow pole, and an NMOS source follower that shifts its output down to vb
+        mos("mnst", "nmos", "st", "nb", "VSS", "VSS", bias_w, bias_l, size["servo_units"])
+        mos("msy", "nmos", "s1", "Y", "st", "VSS", *size["servo_input"])
+        mos("msa", "nmos", "s2", "AGND", "st", "VSS", *size["servo_input"])
+        mos("mps2", "pmos", "s2", "s2", "VDD", "VDD", *size["servo_load"])
+        mos("mps1", "pmos", "s1", "s2", "VDD", "VDD", *size["servo_load"])
+        mos("mcs", "nmos", "VSS", "s1", "VSS", "VSS", *size["servo_cap"])
+        mos("mls", "nmos", "VDD", "s1", "vb", "VSS", *size["shift"], size["shift_units"])
+        mos("mnls", "nmos", "vb", "nb", "VSS", "VSS", bias_w, bias_l, size["shift_units"])
 
         # X OUTPUTS
         for port in ("X1", "X2")[:self.outputs]:
@@ -135,28 +145,29 @@ class Vcii:
             pmos_source(tag, port, mirror_units)
 
         # Z BUFFER
-        pmos_source("zt", "zt", size["z_tail_units"])
-        mos("mzn", "pmos", "f1", "ZN", "zt", "zt", *size["z_input"])
-        mos("mzp", "pmos", "f2", "X1", "zt", "zt", *size["z_input"])
+        # An NMOS pair folds into cascoded PMOS sources and a cascoded NMOS mirror, and drives an NMOS
+        # common-source stage against a cascoded PMOS source.
+        mos("mnzt", "nmos", "zt", "nb", "VSS", "VSS", bias_w, bias_l, size["z_tail_units"])
+        mos("mzn", "nmos", "pf1", "ZN", "zt", "VSS", *size["z_input"])
+        mos("mzp", "nmos", "pf2", "X1", "zt", "VSS", *size["z_input"])
         for side in ("1", "2"):
-            mos(f"mfold{side}", "nmos", f"f{side}", "nb", "VSS", "VSS", bias_w, bias_l, size["z_fold_units"])
-            mos(f"mcfold{side}", "nmos", f"o{side}", "ncas", f"f{side}", "VSS", *size["z_fold_cascode"])
-            mos(f"mload{side}", "pmos", f"l{side}", "o1", "VDD", "VDD", *size["z_load"])
-            mos(f"mcload{side}", "pmos", f"o{side}", "pcas", f"l{side}", "VDD", *size["z_load_cascode"])
+            pmos_source(f"f{side}", f"o{side}", size["z_fold_units"])
+            mos(f"mcz{side}", "nmos", f"o{side}", "ncas", f"m{side}", "VSS", *size["z_mirror_cascode"])
+            mos(f"mnz{side}", "nmos", f"m{side}", "o1", "VSS", "VSS", *size["z_mirror"])
         mos("mzout", "nmos", "Z", "o2", "VSS", "VSS", *size["z_output"])
         pmos_source("zo", "Z", size["z_source_units"])
-        devices.append(Device("cmiller", "capacitor", ("o2", "Z"), *size["z_miller"]))
+        devices.append(Device("cmiller", "capacitor", ("m2", "Z"), *size["z_miller"]))
         return devices
 
     def _line(self, device):
         kit = self.kit
-        if device.kind in ("nmos", "pmos"):
-            fingers = f" nf={device.fingers}" if device.fingers > 1 else ""
-            return (f"x{device.name} {' '.join(device.nodes)} {kit.devices[device.kind]} "
-                    f"w={device.w:g} l={device.l:g}{fingers}")
-        if device.kind == "resistor":
-            model = kit.resistor["subckt"].format(w=DAMPER_WIDTH)
-            return f"x{device.name} {' '.join(device.nodes)} {model} l={device.l:g}"
+        if device.kind in ("nmos", "pmos", "pmos_lvt"):
+            # one instance a unit: the models bin on the instance's width, so a wide device with nf
+            # does not carry its count of units
+            unit_w = kit.nearest(device.w / device.fingers)
+            names = [device.name] if device.fingers == 1 else [f"{device.name}_{k}" for k in range(device.fingers)]
+            return "\n".join(f"x{name} {' '.join(device.nodes)} {kit.devices[device.kind]} w={unit_w:g} l={device.l:g}"
+                             for name in names)
         return f"x{device.name} {' '.join(device.nodes)} {kit.devices['capacitor']} w={device.w:g} l={device.l:g}"
 
     def spice(self):

@@ -1,4 +1,4 @@
-.subckt CAPARRAY_Cx50_CCx7_1000FF_CC CT CB CCT CCB SUB
+.subckt CAPARRAY_Cx50_CCx5_1000FF_CC CT CB CCT CCB SUB
 xc_C_0 CT CB sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 xc_C_1 CT CB sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 xc_C_2 CT CB sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
@@ -54,9 +54,7 @@ xc_CC_1 CCT CCB sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 xc_CC_2 CCT CCB sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 xc_CC_3 CCT CCB sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 xc_CC_4 CCT CCB sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xc_CC_5 CCT CCB sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xc_CC_6 CCT CCB sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-.ends CAPARRAY_Cx50_CCx7_1000FF_CC
+.ends CAPARRAY_Cx50_CCx5_1000FF_CC
 .subckt carray CT CB CCT CCB SUB
-x1 CT CB CCT CCB SUB CAPARRAY_Cx50_CCx7_1000FF_CC
+x1 CT CB CCT CCB SUB CAPARRAY_Cx50_CCx5_1000FF_CC
 .ends carray
