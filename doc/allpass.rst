@@ -122,8 +122,9 @@ steps there settles on that branch:
   with Y2 at -18 V.
 
 A mismatch sample feeds only gain_lf_mismatch, so the deck reads
-``MC_MM_SWITCH`` (``.csparam``) and skips the transients and the loop runs in
-a sample. This takes a sample from about 70 s to 7 s.
+``MC_MM_SWITCH`` (``.csparam``) and skips the transients in a sample. A sample
+took 7 s against about 70 s for a whole run at tt_cold, each alone on one
+thread.
 
 .. list-table::
    :header-rows: 1
@@ -142,8 +143,6 @@ a sample. This takes a sample from about 70 s to 7 s.
      - gain at 10 kHz, the one further from 0 dB of 0 and 2 pF
    * - load200_*
      - the same with 200 Ohm between IOUT and the 0 V source, printed and held by no row
-   * - y2_loop_pm_deg, z1_loop_pm_deg
-     - phase margins of VCII2's Y loop and VCII1's Z loop in a second all-pass built from the two cores, opened as in ``benches/vcii.sp`` (double injection at the mirror gates and at the Z amplifier's inverting input)
    * - thd20_pct, thd40_pct
      - 20 and 40 uA peak at 636.6 kHz, 2.5 periods from the operating point; harmonics 1 to 9 of the last period by direct sums on 128 points a period with the period's mean removed; the largest of current mode and transimpedance at 0 and 2 pF (``benches/allpass_thd.inc``)
    * - iin2pf_ring_pct
@@ -161,6 +160,14 @@ The THD sums are compared with a hand value in ``tests/test_allpass_bench.py``
 with their own R1 and ``carray``, and prints hot_fo_track_pct and
 cold_fo_track_pct, each the worse of 0 and 2 pF on IIN.
 
+``benches/allpass_loops.sp`` builds the all-pass a second time from its two
+cores and opens VCII2's Y loop at its mirror gates and VCII1's Z loop at its
+inverting input, as ``benches/vcii.sp`` opens them, and prints
+y2_loop_pm_deg and z1_loop_pm_deg. It holds the block itself, idle, because a
+row about ``allpass`` needs a bench that holds it. The loops were first part
+of ``benches/allpass.sp``, where the second copy doubled the time of every
+transient.
+
 ``benches/allpass_thd.sp`` runs the same THD block at 20 uA only, for the
 rows that move AGND or the supply. It takes AGND from the row's ``at``
 setting and sets none of its own, because a ``.param`` in the deck comes after
@@ -170,135 +177,177 @@ Figures per corner
 ------------------
 
 From ``signoff run signoff/sky130.toml`` of 2026-12-25 on the tree of the
-commit that adds this page (``build/signoff/sky130/spec/allpass/*/run.log``).
-Gains are of i(IOUT)/i(IIN).
+commit that adds the VCII+ redesign (``build/signoff/sky130/spec/allpass/*/run.log``),
+with the VCII+ of ``doc/vcii.rst``, AGND at 1.05 V and Cc of 5 pF. Gains are
+of i(IOUT)/i(IIN).
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Power mW
-     - R1 Ohm
-     - C pF
-     - fo kHz
      - fo track %
      - Gain max dB
      - Gain min dB
-     - Gain 10 kHz dB
      - THD 20 uA %
      - THD 40 uA %
+     - Y2 loop deg
+     - Z1 loop deg
      - Ring %
-     - Tail %
    * - tt
-     - 1.121
-     - 5060.2
-     - 50.00
-     - 633.3
-     - +0.67
-     - -0.388
-     - -0.739
-     - -0.388
-     - 1.11
-     - 9.67
-     - 0.0002
-     - 0.49
-   * - tt_cold
-     - 1.102
-     - 5059.1
-     - 50.00
-     - 643.8
-     - +2.32
-     - -0.260
-     - -0.889
-     - -0.260
-     - 0.47
-     - 8.63
-     - 0.0001
-     - 0.49
-   * - tt_hot
-     - 1.143
-     - 5052.9
-     - 50.00
-     - 612.6
-     - -2.76
-     - -0.261
-     - -0.794
-     - -0.794
-     - 3.04
-     - 11.39
-     - 0.0003
-     - 0.46
-   * - ss_cold
-     - 1.101
-     - 5811.3
-     - 56.22
-     - 503.7
-     - +3.40
-     - -0.216
-     - -1.022
-     - -0.216
-     - 0.23
-     - 2.81
-     - 0.0003
-     - 1.64
-   * - ss_hot
-     - 1.141
-     - 5804.3
-     - 56.22
-     - 485.0
-     - -0.56
-     - -0.421
-     - -0.700
-     - -0.676
-     - 1.54
-     - 7.18
-     - 0.0008
-     - 1.55
-   * - ff_cold
-     - 1.102
-     - 4306.9
-     - 44.12
-     - 843.5
-     - +0.71
-     - -0.328
-     - -0.699
-     - -0.328
-     - 0.97
-     - 16.25
-     - 0.00002
-     - 0.08
-   * - ff_hot
-     - 1.145
-     - 4301.5
-     - 44.12
-     - 788.2
-     - -6.01
-     - -0.033
-     - -1.008
-     - -1.008
-     - 5.61
-     - 16.87
-     - 0.00006
-     - 0.07
-   * - ss_hot_lowrc
-     - 1.141
-     - 4301.5
-     - 44.12
-     - 800.9
-     - -4.50
-     - -0.051
-     - -0.829
-     - -0.829
-     - 4.09
-     - 16.48
+     - 1.289
+     - +0.76
+     - -0.020
+     - -0.555
+     - 0.27
+     - 9.0
+     - 48.9
+     - 68.3
+     - 0.00004
+   * - tt -40
+     - 1.265
+     - +1.31
+     - -0.017
+     - -0.616
+     - 0.24
+     - 10.7
+     - 48.2
+     - 64.3
+     - 0.00003
+   * - tt 125
+     - 1.314
+     - -0.30
+     - -0.049
+     - -0.554
+     - 0.37
+     - 6.7
+     - 53.1
+     - 69.0
      - 0.00005
-     - 0.07
+   * - ss -40
+     - 1.260
+     - +2.09
+     - -0.017
+     - -0.682
+     - 0.17
+     - 1.5
+     - 45.5
+     - 65.5
+     - 0.00006
+   * - ss 125
+     - 1.310
+     - +0.78
+     - -0.050
+     - -0.682
+     - 0.28
+     - 1.9
+     - 49.9
+     - 67.6
+     - 0.00012
+   * - ff -40
+     - 1.269
+     - +0.17
+     - -0.018
+     - -0.504
+     - 0.33
+     - 19.9
+     - 51.8
+     - 62.6
+     - 0.00001
+   * - ff 125
+     - 1.319
+     - -1.89
+     - -0.051
+     - -0.374
+     - 0.49
+     - 15.1
+     - 57.1
+     - 69.2
+     - 0.00001
+   * - ss 125 low RC
+     - 1.310
+     - -2.02
+     - -0.052
+     - -0.385
+     - 0.53
+     - 15.5
+     - 58.6
+     - 67.1
+     - 0.00001
 
-With 200 Ohm on IOUT the gain at 10 kHz moves by 0.008 dB or less and fo by
-0.11% or less at every corner (load200 figures of the same runs).
+fo at tt is 634.0 kHz. With 200 Ohm on IOUT the gain at 10 kHz moves by
+0.001 dB or less at every corner (load200 figures of the same runs). The 40
+mismatch samples at tt give a gain at 10 kHz of -0.041 dB mean with a sigma
+of 0.079 dB, so mean minus and plus 3 sigma are -0.280 and +0.197 dB.
 
-The 40 mismatch samples at tt give a gain at 10 kHz of -0.381 dB mean with a
-sigma of 0.065 dB, so mean minus and plus 3 sigma are -0.574 and -0.187 dB.
+AGND and supply
+---------------
+
+THD at 20 uA from ``benches/allpass_thd.sp`` in the same run, the worst of
+current mode and transimpedance at 0 and 2 pF, in %:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - AGND 1.0 V
+     - 1.05 V
+     - 1.1 V
+   * - tt
+     - 0.27
+     - 0.27
+     - 0.26
+   * - tt -40
+     - 0.25
+     - 0.24
+     - 0.24
+   * - tt 125
+     - 0.37
+     - 0.37
+     - 0.37
+   * - ss -40
+     - 0.18
+     - 0.17
+     - 0.17
+   * - ss 125
+     - 0.28
+     - 0.28
+     - 0.28
+   * - ff -40
+     - 0.34
+     - 0.33
+     - 0.32
+   * - ff 125
+     - 0.50
+     - 0.49
+     - 0.49
+   * - ss 125 low RC
+     - 0.54
+     - 0.53
+     - 0.53
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VDD 1.62 V
+     - 1.8 V
+     - 1.98 V
+   * - tt
+     - 0.27
+     - 0.27
+     - 0.26
+   * - ss -40
+     - 0.18
+     - 0.17
+     - 0.17
+   * - ff 125
+     - 0.45
+     - 0.49
+     - 0.50
+
+The ff 125 C case at 1.62 V is the statement's crossing of fast and hot at
+low supply (row allpass_thd_fast_hot_low_supply).
 
 Crossings
 ---------
@@ -310,63 +359,88 @@ From the same run (``build/signoff/sky130/spec/crossing/*/run.log``):
 
    * - Variant
      - Corner
-     - R1 Ohm
-     - fo kHz
      - fo track %
    * - ``allpass_hot``
      - ss_hot_lowrc
-     - 3405.9
-     - 978.4
-     - -7.63
+     - -3.94
    * - ``allpass_cold``
      - ss_cold
-     - 6849.8
-     - 430.1
-     - +4.07
+     - +2.57
 
-The hot crossing misses the 5% of the row. Cc moves both crossings the same
-way, so it cannot close the spread. ``signoff sim signoff/sky130.toml crossing``
-in copies of the project with CC_UNITS changed gave:
+Cc moves both crossings the same way, by about 1.1 points a pF, so 5 pF
+puts the pair near the middle of the 5% window. THD at 20 uA at the hot
+crossing is 0.67% (``studies/vcii_results.txt``), which the crossing bench does
+not measure.
+
+Loops in the block
+------------------
+
+``benches/allpass_loops.sp`` opens VCII2's Y loop and VCII1's Z loop in the
+block. VCII1's Z loop holds 62.6 degrees or more. VCII2's Y loop
+misses at every corner, 45.5 degrees at ss_cold, because Y2 sees Cc towards
+Z1, 5 pF against the 2 pF of the vcii bench, and its mirror gates carry one
+copy fewer. The reviewer's deck showed a peak of 1.6 dB near 34 MHz in the
+response from Y2 to IOUT, above the band, and the step ringing row stays at
+0.00012% or less. Seven sizings of VCII2 were tried
+on ``allpass_hot`` with a copy of the all-pass deck that held the loops then,
+with the strips of the hot variant, at ss_hot_lowrc, tt, ss_cold and ff_cold:
 
 .. list-table::
    :header-rows: 1
 
-   * - Cc pF
-     - Hot, ss_hot_lowrc %
-     - Cold, ss_cold %
-   * - 5
-     - -9.36
-     - +1.83
-   * - 7
-     - -7.63
-     - +4.07
-   * - 9
-     - -5.78
-     - +6.47
-   * - 11
-     - -3.81
-     - +9.05
+   * - VCII2 change (Miller MiM side, Cc)
+     - Y2 loop, lowest deg
+     - Z1 loop, lowest deg
+     - hot fo track %
+     - hot THD %
+   * - gate capacitor 400 um2 (13 um, 5 pF)
+     - 63.3
+     - 63.5
+     - -6.67
+     - 1.26
+   * - 12 follower units (13 um, 5 pF)
+     - 54.0
+     - 55.8
+     - -4.30
+     - 0.76
+   * - 16 follower units (13 um, 5 pF)
+     - 58.4
+     - 50.1
+     - -4.51
+     - 0.90
+   * - 12 follower units, gate 180 um2 (13 um, 5 pF)
+     - 60.3
+     - 57.5
+     - -5.14
+     - 0.95
+   * - 14 follower units, gate 120 um2 (13 um, 5 pF)
+     - 59.1
+     - 53.7
+     - -4.75
+     - 0.91
+   * - 12 follower units, gate 180 um2 (14 um, 6 pF)
+     - 57.1
+     - 61.8
+     - -4.37
+     - 0.95
+   * - 12 follower units, gate 180 um2 (13 um, 6 pF)
+     - 57.0
+     - 59.1
+     - -4.17
+     - 0.96
 
-The hot crossing needs Cc of about 9.8 pF and the cold one at most 7.8 pF, so
-no value holds both. The spread of 11.7 points comes from the VCII as sized:
-r_y + r_z in series with R2 is 102 Ohm at ss 125 C against 36 Ohm at ss -40 C
-(the ``vcii_ry_rz`` row, 15 Ohm), and R2 of the hot variant is only 1.7 kOhm,
-so this term alone lowers the hot fo by about 3% (half of 102/1703) and the
-cold one by about 0.5%. The rest is the lag of the VCII paths, whose poles sit
-near 50 MHz at the hot corners (``vcii_beta_bw``, ``vcii_alpha_bw``) against
-the 100 MHz of the architecture's budget, at the highest fo. The circuit change
-that closes it is the VCII redesign of the next step (r_y + r_z and faster
-paths). Cc stays at 7 pF, where the main block holds fo_track at 7 of 8 corners.
+A slower Y2 loop lags at the hot crossing, where fo is 1 MHz, and a faster
+one leaves VCII1's Z loop less margin, because Z1 drives Cc into Y2. No sizing
+held all four, so the cell keeps the sizing of VCII1 and the row
+allpass_y2_loop_pm stays listed.
 
 Transfer model
 --------------
 
 ``studies/transfer.py`` compares the sympy H(s) of ``navap.analysis.transfer``
 with the ngspice AC of the all-pass at tt from 10 kHz to 10 MHz
-(``studies/transfer_results.txt``, plot ``doc/transfer_model.png``). The VCII
-terms (beta1, eta1, alpha1, r_z1, r_x1, beta2, r_y2) are measured per
-frequency on both cells seated as in the all-pass, not on ``benches/vcii.sp``,
-because r_y2 there is 50.4 Ohm against 55 Ohm in the cell's own bench.
+(``studies/transfer_results.txt``, plot ``doc/transfer_model.png``), with the
+VCII terms measured per frequency on both cells seated as in the all-pass.
 
 .. list-table::
    :header-rows: 1
@@ -376,27 +450,31 @@ because r_y2 there is 50.4 Ohm against 55 Ohm in the cell's own bench.
      - Worst degrees
      - Target 0.1 dB and 1 degree
    * - every term per frequency
-     - -0.0028 at 4.22 MHz
+     - -0.0026 at 4.22 MHz
      - +0.009 at 668 kHz
      - met
    * - one pole or one inductor per term, fitted at 1 MHz
-     - -0.0945 at 10 MHz
-     - +0.350 at 10 MHz
-     - met
+     - -0.190 at 10 MHz
+     - +0.254 at 10 MHz
+     - missed
    * - per frequency, Cc left out
-     - +1.09 at 4.47 MHz
-     - -5.64 at 10 MHz
+     - +0.81 at 4.47 MHz
+     - -3.08 at 10 MHz
      - missed
    * - ideal
-     - +0.73 at 9.44 MHz
-     - +8.38 at 10 MHz
+     - +0.55 at 10 MHz
+     - +13.7 at 10 MHz
      - missed
+
+The one-pole fit met the target with the earlier VCII+ (-0.095 dB). The new
+cell's paths are not single poles above a few MHz, so only the per-frequency
+model holds.
 
 Margins
 -------
 
 Each row's worst figure over the corners against its limit, from the run
-above. A negative margin is a miss.
+above.
 
 .. list-table::
    :header-rows: 1
@@ -405,79 +483,85 @@ above. A negative margin is a miss.
      - Limit
      - Worst
      - Margin
-     - State
    * - fo_typ
      - 572.9 to 700.3 kHz at tt
-     - 633.3 kHz
-     - 60.4 kHz
-     - met on the schematic
+     - 634.0 kHz
+     - 61.1 kHz
    * - fo_track
      - within 5%
-     - -6.01% at ff_hot
-     - -1.01 points
-     - missed
+     - +2.09% at ss_cold
+     - 2.91 points
    * - gain_max
      - at most 1 dB
-     - -0.033 dB at ff_hot
-     - 1.03 dB
-     - met on the schematic
+     - -0.017 dB at tt_cold
+     - 1.02 dB
    * - gain_min
      - at least -1 dB
-     - -1.022 dB at ss_cold
-     - -0.022 dB
-     - missed (also ff_hot)
+     - -0.683 dB at ss_cold
+     - 0.32 dB
    * - gain_lf_mismatch
      - at most 0.5 dB at 3 sigma
-     - 0.19 dB
-     - 0.31 dB
-     - met on the schematic
+     - 0.28 dB
+     - 0.22 dB
    * - thd_20ua
      - at most 1%
-     - 5.61% at ff_hot
-     - -4.61 points
-     - missed at 5 of 8 corners
+     - 0.53% at ss_hot_lowrc
+     - 0.47 points
    * - power
      - at most 1.5 mW
-     - 1.145 mW at ff_hot
-     - 0.355 mW
-     - met on the schematic
+     - 1.319 mW at ff_hot
+     - 0.181 mW
    * - thd_40ua (stretch)
      - at most 1%
-     - 16.87% at ff_hot
-     - -15.87 points
+     - 19.9% at ff_cold
      - missed at every corner
    * - allpass_fo_track_hot_low_rc
      - within 5% at ss_hot_lowrc
-     - -4.50%
-     - 0.50 points
-     - met on the schematic
+     - -2.02%
+     - 2.98 points
    * - allpass_iin_2pf_settle
      - at most 1%
-     - 0.0008% at ss_hot
-     - 0.999 points
-     - met on the schematic
+     - 0.0001% at ss_hot
+     - 1.0 point
    * - allpass_hot_fo_track
      - within 5% at ss_hot_lowrc
-     - -7.63%
-     - -2.63 points
-     - missed
+     - -3.94%
+     - 1.06 points
    * - allpass_cold_fo_track
      - within 5% at ss_cold
-     - +4.07%
-     - 0.93 points
-     - met on the schematic
+     - +2.57%
+     - 2.43 points
+   * - allpass_y2_loop_pm
+     - at least 60 degrees
+     - 45.5 at ss_cold
+     - missed at every corner
+   * - allpass_z1_loop_pm
+     - at least 60 degrees
+     - 62.6 at ff_cold
+     - 2.6 degrees
+   * - allpass_thd_fast_hot_low_supply
+     - at most 1% at ff_hot, 1.62 V
+     - 0.45%
+     - 0.55 points
+   * - allpass_thd_agnd
+     - at most 1%, AGND 1.0 and 1.1 V
+     - 0.54% at ss_hot_lowrc, 1.0 V
+     - 0.46 points
+   * - allpass_thd_supply
+     - at most 1%, 1.62 and 1.98 V
+     - 0.50% at ff_hot, 1.98 V
+     - 0.50 points
 
-THD, the gain at ff_hot and fo_track at ff_hot miss for the reasons that the
-VCII page lists under Open points: VCII2's shunt bias at the Y current peak
-and r_y + r_z. The gain at ss_cold misses at 10 MHz, the top of the sweep,
-with 0 pF on IIN (-0.79 dB at 1 MHz, from a rerun of that corner's deck).
+THD at 40 uA is limited by cut-off: VCII2's shunt and X copy and VCII1's Z
+output device (``doc/vcii.rst``, Open points). One run of that case at
+tt_cold gave 77% in an earlier signoff run, and the same deck run again gave
+10.7%; the overload is sensitive to the solver's path.
 
 Faults
 ------
 
 Each is a patch in ``tests/faults/`` that signoff plants in a copy of the
-project, on the schematic until the block is laid out. Each was also planted
-once in a copy and simulated at tt with ``signoff sim``:
+project, on the schematic until the block is laid out:
 
 .. list-table::
    :header-rows: 1
@@ -485,28 +569,60 @@ once in a copy and simulated at tt with ``signoff sim``:
    * - Fault
      - Patch
      - Row
-     - At tt
    * - r2_units
      - R2 built from two units of 1.5 kOhm in an array of its own, 2.4 units
      - gain_min
-     - -3.78 dB
    * - x_mirror
-     - every device of VCII1's X1 copy 1.2 times as wide per finger
+     - every unit of VCII1's X1 copy 1.2 times as wide
      - gain_max
-     - +2.60 dB
    * - x2_short_z
      - X2 shorted to Z in VCII1
      - fo_typ
-     - 0 Hz, no crossing in band
 
-In the signoff run above, the faults check caught x_mirror and x2_short_z.
-It did not judge r2_units, because gain_min already misses on the schematic
-at ss_cold and ff_hot, so a catch cannot be told from the clean figure; it
-stays on the pending list until gain_min is met.
+In the signoff run above the faults check caught all three, with the ring and
+dummy faults of the primitives (6 of 6 items). r2_units is judged now that
+gain_min holds at every corner.
 
 Run time
 --------
 
-One run of ``benches/allpass.sp`` takes 26 to 28 s on one thread at tt, and
-``benches/crossing.sp`` about 10 s. The spec group of the whole signoff run
-took 298 s on 6 cores in the run above.
+``.ci/run`` on a clean clone of commit ad2d4d8 on 2 cores (``taskset -c 2,3``)
+took 2574 s, of which signoff took 2514 s (spec 1336 s, faults 1178 s). At
+that commit the loops of the block were still part of ``benches/allpass.sp``.
+Run folders and their seconds, from the times of each run's deck and log:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Seconds summed
+   * - allpass, 8 corners
+     - 8
+     - 1124
+   * - allpass, 40 mismatch samples
+     - 40
+     - 985
+   * - allpass_thd
+     - 22
+     - 111
+   * - vcii, 8 corners and 40 samples
+     - 48
+     - 345
+   * - crossing
+     - 2
+     - 22
+   * - pair, pair_p, mirror, rarray
+     - 152
+     - 31
+   * - faults r2_units, x_mirror (all-pass, 8 corners each)
+     - 16
+     - 2154
+   * - fault x2_short_z
+     - 1
+     - 127
+
+Two runs shared the two cores most of the time, so the seconds of one run
+are about twice its time alone. The all-pass runs at the corners and under
+the faults carry most of it, and the second all-pass of the loop copy
+doubled each of them, which is why the loops now have their own deck.

@@ -567,15 +567,17 @@ Monte Carlo, no noise and no supply or AGND steps.
        signoff run of ``doc/allpass.rst``
    * - W2
      - VCII2's Y loop inside the block, where Y2 sees Cc (5 pF) towards Z1,
-       has 45.6 to 52 degrees (ss_cold lowest), and VCII1's Z loop 59.9
-       degrees at ff_cold. The vcii bench holds only 2 pF on Y and 2.5 kOhm
-       on Z.
+       has 48.9 degrees at tt and 45.6 at ss_cold, and VCII1's Z loop 59.9
+       degrees at ff_cold in the reviewer's deck. The vcii bench holds only
+       2 pF on Y and 2.5 kOhm on Z.
      - medium
      - None yet. Seven VCII2 sizings (more gate capacitance, more follower
        current, a larger Miller capacitor, Cc of 6 pF) each broke the hot
        crossing's fo or THD or the other loop (``doc/allpass.rst``, Loops in
-       the block). The case is kept as two rows that miss.
-     - allpass_y2_loop_pm and allpass_z1_loop_pm (missed, listed)
+       the block). Both loops are now rows of the all-pass bench. In the
+       signoff run the Z loop holds (62.6 degrees at ff_cold) and the Y loop
+       misses (45.5 to 58.6 degrees).
+     - allpass_y2_loop_pm (missed, listed), allpass_z1_loop_pm
    * - W3
      - ``vcii`` at ff 125 C with VDD 1.62 V and AGND 1.1 V at once: the
        servo output sits 0.11 V below the supply, its loop gain falls from

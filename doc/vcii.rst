@@ -137,24 +137,153 @@ Figures
 From ``signoff run signoff/sky130.toml`` of 2026-12-25 on the tree of the
 commit that adds this page (SIGNOFF OPEN, the vcii rows pending because the
 layout is not drawn), with 2 pF on Y, X1 and X2 held at AGND and 2.5 kOhm
-from Z to AGND. ss 125 C with low R and C gives the ss 125 C figures except
-the alpha path (99.4 MHz) and the Z loop margin (69.2 degrees).
+from Z to AGND.
 
-FIGURE_TABLE
+.. list-table::
+   :header-rows: 1
 
-r_x is above 10 MOhm at every corner (the stretch row rout_x asks 68 kOhm),
-and r_y alone is 0.85 to 1.61 Ohm (rin_y, at most 200 Ohm, stretch).
+   * - Figure
+     - tt
+     - tt -40
+     - tt 125
+     - ss -40
+     - ss 125
+     - ff -40
+     - ff 125
+     - ss 125 low RC
+     - Row
+   * - supply current (uA)
+     - 377
+     - 374
+     - 379
+     - 373
+     - 379
+     - 374
+     - 380
+     - 379
+     - at most 400
+   * - beta path -3 dB (MHz)
+     - 63.5
+     - 70.2
+     - 54.1
+     - 69.5
+     - 53.6
+     - 70.7
+     - 54.6
+     - 53.6
+     - 60 at tt, 48
+   * - eta path -3 dB (MHz)
+     - 63.6
+     - 70.4
+     - 54.2
+     - 69.7
+     - 53.6
+     - 70.9
+     - 54.6
+     - 53.6
+     - 40
+   * - alpha path -3 dB (MHz)
+     - 115.6
+     - 136.2
+     - 88.2
+     - 117.0
+     - 75.8
+     - 158.5
+     - 102.6
+     - 100.6
+     - 60 at tt, 48
+   * - Y loop phase margin (deg)
+     - 61.4
+     - 62.7
+     - 62.5
+     - 63.2
+     - 63.2
+     - 62.1
+     - 61.8
+     - 63.2
+     - 60
+   * - Z loop phase margin (deg)
+     - 72.9
+     - 72.3
+     - 73.3
+     - 76.2
+     - 76.7
+     - 68.0
+     - 69.5
+     - 69.1
+     - 60
+   * - beta, eta at 10 kHz
+     - 0.9998
+     - 0.9998
+     - 0.9987
+     - 0.9999
+     - 0.9986
+     - 0.9998
+     - 0.9988
+     - 0.9986
+     - 0.995 to 1.005
+   * - alpha at 10 kHz
+     - 0.9999
+     - 1.0000
+     - 0.9997
+     - 1.0000
+     - 0.9997
+     - 1.0000
+     - 0.9997
+     - 0.9997
+     - 0.99 to 1.01
+   * - start-up current ratio
+     - 1.00
+     - 1.00
+     - 1.00
+     - 1.00
+     - 1.00
+     - 1.00
+     - 1.00
+     - 1.00
+     - 0.98 to 1.02
+   * - r_y + r_z (Ohm)
+     - 1.17
+     - 0.95
+     - 2.16
+     - 1.00
+     - 2.12
+     - 0.95
+     - 2.31
+     - 2.12
+     - at most 15
+
+r_x is 12.3 to 13.8 MOhm (the stretch row rout_x asks 68 kOhm), and r_y
+alone is 0.83 to 1.60 Ohm (rin_y, at most 200 Ohm, stretch). The thinnest
+margins are the beta path at typical (63.5 against 60 MHz) and the Y loop at
+tt (61.4 against 60 degrees).
 
 Mismatch
 --------
 
-Over 40 mismatch samples at tt the relative sigma is MC_BETA for beta,
-MC_ETA for eta and MC_ALPHA for alpha, against 0.45%, 0.45% and 0.1%. The
+Over 40 mismatch samples at tt the relative sigma is 0.30% for beta,
+0.33% for eta and 0.027% for alpha, against 0.45%, 0.45% and 0.1%. The
 kit gives the nfet one mismatch term, on Vt (``sw_mm_vth0``, 3.356 mV um).
 ``studies/vcii.py`` compares beta's sigma with a Pelgrom estimate from that
 slope and the operating point (``studies/vcii_results.txt``):
 
-PELGROM_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Pelgrom estimate
+     - Monte Carlo, 40 samples
+   * - DC copy ratio ID(mnx1)/ID(mny)
+     - 0.555%
+     - 0.511%
+   * - beta at 10 kHz
+     - 0.278%
+     - 0.297%
+
+The estimate takes sigma(dVt) = 0.456 mV for the pair (3.356 mV um over the
+square root of 105 um2, times the kit's delvto factor of 0.986 and the square
+root of 2) at gm/ID = 12.2 /V from the operating point, and adds the
+cascodes' share through gds/ID.
 
 A Vt shift moves gm by half as much as it moves the drain current, so the
 small-signal beta spreads half as much as the DC copy ratio. The copies were
@@ -168,10 +297,39 @@ Power
 
 The split per branch at tt from the same study:
 
-POWER_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Branch
+     - vcii (uA)
+     - vcii_1x (uA)
+   * - bias generator
+     - 39.7
+     - 39.7
+   * - Y stage (source into Y)
+     - 124.9
+     - 124.9
+   * - servo and level shift
+     - 19.7
+     - 19.7
+   * - X1 copy
+     - 48.0
+     - 48.0
+   * - X2 copy
+     - 48.0
+     - -
+   * - Z buffer core
+     - 38.6
+     - 38.6
+   * - Z output
+     - 57.6
+     - 57.6
+   * - total, equal to the supply current
+     - 376.6
+     - 328.6
 
 The block takes two cells, ``vcii`` and ``vcii_1x``, and the 20 uA IREF
-splitter, 725 uA (1.31 mW) at the worst corner against 833 uA.
+splitter, 1.319 mW at ff 125 C against 1.5 mW (``doc/allpass.rst``).
 
 Loop measurement
 ----------------
@@ -200,7 +358,14 @@ Open points
 - The layout needs the lvtn implant for the follower, which the MOS rows of
   ``navap.prims`` do not draw yet, and each unit as a finger of its own.
 - ``vcii_1x`` carries VCII1's sizing. Its Z drives only VOUT, so its 60 uA
-  output source could be smaller.
+  output source could be smaller. In the block its Y sees Cc towards Z1, and
+  its Y loop has 45.5 to 58.6 degrees there (``doc/allpass.rst``, Loops in the
+  block).
+- With VDD at 1.62 V and AGND at 1.1 V together at ff 125 C, the servo output
+  sits 0.11 V below the supply and r_y + r_z rises to 32.5 Ohm
+  (``doc/design_review.rst``, W3). No row moves both.
+- X1 and X2 carry -2.4 to -3.2 uA of DC current, because the PMOS sources
+  run at about 0.27 V across and their reference diode at 1.11 V.
 - The servo's input offset sets a DC current through R2, which reaches VOUT
   through R3 and moves the comparator's edges (the architecture, The
   comparator). Its Monte Carlo is not run yet.

@@ -137,7 +137,7 @@ def test_units_are_separate_instances(kit):
     assert all(f" w={unit.w:g} l={unit.l:g}" in line for line in lines)
 
 
-@pytest.mark.parametrize("bench", ["vcii.sp", "allpass.sp", "crossing.sp"])
+@pytest.mark.parametrize("bench", ["vcii.sp", "allpass.sp", "crossing.sp", "allpass_loops.sp"])
 def test_bench_agnd_is_the_sized_level(kit, bench):
     text = (Path(__file__).resolve().parents[1] / "benches" / bench).read_text()
     levels = re.findall(r"^\.param agnd = ([0-9.]+)$", text, re.M)
