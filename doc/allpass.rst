@@ -586,10 +586,9 @@ gain_min holds at every corner.
 Run time
 --------
 
-``.ci/run`` on a clean clone of commit ad2d4d8 on 2 cores (``taskset -c 2,3``)
-took 2574 s, of which signoff took 2514 s (spec 1336 s, faults 1178 s). At
-that commit the loops of the block were still part of ``benches/allpass.sp``.
-Run folders and their seconds, from the times of each run's deck and log:
+``.ci/run`` on a clean clone of commit 7cb0b98 on 2 cores (``taskset -c 2,3``)
+took 1190 s, of which signoff took 1143 s (spec 689 s, faults 453 s). Run
+folders and their seconds, from the times of each run's deck and log:
 
 .. list-table::
    :header-rows: 1
@@ -599,30 +598,29 @@ Run folders and their seconds, from the times of each run's deck and log:
      - Seconds summed
    * - allpass, 8 corners
      - 8
-     - 1124
+     - 358
    * - allpass, 40 mismatch samples
      - 40
-     - 985
+     - 347
+   * - allpass_loops
+     - 8
+     - 97
    * - allpass_thd
      - 22
-     - 111
+     - 110
    * - vcii, 8 corners and 40 samples
      - 48
-     - 345
+     - 370
    * - crossing
      - 2
-     - 22
-   * - pair, pair_p, mirror, rarray
-     - 152
-     - 31
-   * - faults r2_units, x_mirror (all-pass, 8 corners each)
+     - 15
+   * - faults r2_units and x_mirror (all-pass, 8 corners each)
      - 16
-     - 2154
+     - 771
    * - fault x2_short_z
      - 1
-     - 127
+     - 61
 
-Two runs shared the two cores most of the time, so the seconds of one run
-are about twice its time alone. The all-pass runs at the corners and under
-the faults carry most of it, and the second all-pass of the loop copy
-doubled each of them, which is why the loops now have their own deck.
+Two runs share the two cores, so a run's seconds here are up to twice its
+time alone. At commit ad2d4d8, with the loop copy still inside
+``benches/allpass.sp``, the same run took 2574 s.

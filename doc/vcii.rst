@@ -80,8 +80,8 @@ Circuit
   with 20 uA in. With 2 pF on Y, the follower's transconductance against that
   capacitance sets the second pole of the loop. The follower current and the
   gate capacitor on G trade the loop's phase margin against the beta
-  bandwidth, and 80 uA with 80 um2 is the lowest pair that holds both rows at
-  every corner.
+  bandwidth. 80 uA with 80 um2 holds both rows at every corner, with 61.4
+  degrees and 63.5 MHz at tt.
 - **Low-threshold follower.** Y sits at AGND, so the follower's gate must be
   a VSG below 1.05 V. A standard pfet_01v8 at 30 uA with its source at 1.05 V
   needs its gate at -0.10 V at ss -40 C even at 80/0.5 um with its body on the
