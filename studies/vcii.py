@@ -16,7 +16,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from navap import kits  # noqa: E402
-from navap.blocks.vcii import Vcii, sizing  # noqa: E402
+from navap.blocks.vcii import Vcii, instances, sizing  # noqa: E402
 from navap.build import blocks  # noqa: E402
 from studies.runs import StudyError, simulate, table  # noqa: E402
 
@@ -241,10 +241,6 @@ def hot_block(kit, follower_units=None, mirror_units=None):
     block = blocks(kit)[HOT_CELL]
     block.cells.update(conveyors(kit, follower_units, mirror_units))
     return block
-
-
-def instances(device):
-    return [device.name] if device.fingers == 1 else [f"{device.name}_{k}" for k in range(device.fingers)]
 
 
 def probe(kit, path, device, instance, quantity):

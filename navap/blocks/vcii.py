@@ -55,6 +55,11 @@ class Device:
     fingers: int = 1
 
 
+def instances(device):
+    """Instance names of a device in the netlist, one for each unit."""
+    return [device.name] if device.fingers == 1 else [f"{device.name}_{k}" for k in range(device.fingers)]
+
+
 @dataclass
 class Vcii:
     """Plus-type second-generation voltage conveyor: a flipped-voltage-follower Y stage, cascoded NMOS
@@ -165,9 +170,8 @@ class Vcii:
             # one instance a unit: the models bin on the instance's width, so a wide device with nf
             # does not carry its count of units
             unit_w = kit.nearest(device.w / device.fingers)
-            names = [device.name] if device.fingers == 1 else [f"{device.name}_{k}" for k in range(device.fingers)]
             return "\n".join(f"x{name} {' '.join(device.nodes)} {kit.devices[device.kind]} w={unit_w:g} l={device.l:g}"
-                             for name in names)
+                             for name in instances(device))
         return f"x{device.name} {' '.join(device.nodes)} {kit.devices['capacitor']} w={device.w:g} l={device.l:g}"
 
     def spice(self):
