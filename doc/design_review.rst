@@ -609,3 +609,41 @@ at 1.0 and 1.1 V and at 1.62 and 1.98 V at tt, ss -40 C and ff 125 C;
 start-up with slow and fast supply ramps, IREF late or slow, and AGND before
 or after VDD; steps of 40 to 200 uA into IIN with recovery within 1 us; and a
 flat gain from 10 Hz to 100 kHz.
+
+Review of the matched cells at every size
+-----------------------------------------
+
+After the sizes landed, the pair and mirror size cells were extracted with
+their drawn SA and SB and simulated at tt, and the statement of work's
+commands were run as typed. Two findings came out of it. Finding 26 is taken
+up in a later change, and finding 27 in this one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - \#
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 26
+     - No bench measures the size cells. With their SA and SB at tt, five of
+       the seven mirror sizes miss 0.2% (``mirror_n_1to4_w6_l0p5``
+       -0.646%, ``mirror_p_1to2_w4_l2`` +0.462%).
+     - high
+     - None in this change. The statement's pair is the first size cell
+       with a row of its own.
+     - not covered yet
+   * - 27
+     - ``navap prim diffpair --kit sky130 --w 4 --l 1 --fingers 4 --pattern
+       ABBA --dummies 2`` was refused for its finger count, and
+       ``navap.prims.DiffPair`` did not exist. Two dummies counted over the
+       whole row gave -1.55 mV.
+     - high
+     - ``fingers`` counts each device's fingers and ``dummies`` the dummies
+       at each end. ``navap.prims`` exports ``DiffPair`` and ``Mirror``.
+       The command's cell ``DIFFPAIR_N_W4_L1_ABBA_D2`` is signed off.
+     - ``tests/test_statement.py``, which runs the six commands and the
+       Python lines as typed and holds the four that wait as strict expected
+       failures, and the row ``size_diffpair_n_w4_l1_abba_d2_offset``

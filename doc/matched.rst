@@ -6,7 +6,10 @@ row over one diffusion. Each device is built from units of two fingers around
 its own drain, with the source outside, so neighbouring units share a source
 and every drain column lies between two fingers of its own device. A pattern
 such as ABBA names the order of the units, so the pair ABBA has eight fingers
-(A A B B B B A A). The diffusion runs through the dummy fingers at both row
+(A A B B B B A A). The finger count is given per device. ABBA gives each
+device four, and a multiple of four repeats the pattern, so eight fingers per
+device draw ABBAABBA. An odd count, or one that is not a multiple of the
+pattern's, is refused. The diffusion runs through the dummy fingers at both row
 ends. A dummy takes the node of its neighbour on both sides and its gate is
 tied to the ring net, so it is off. The neighbour's node is the source, except
 in a mirror whose odd ratio puts a drain at the row ends (see Patterns). An
@@ -24,8 +27,8 @@ the gate, so its met1 strap runs up into the gate track, and the pin of that
 net is placed on its drain track, so the reference current never runs along
 the gate line.
 
-The dummy count defaults to 6 for NMOS and 12 for PMOS, half at each end,
-and the generated cell name ends in it (``DIFFPAIR_N_W4_L1_ABBA_D6``).
+The dummy count is given per row end and defaults to 3 for NMOS and 6 for
+PMOS. The generated cell name ends in it (``DIFFPAIR_N_W4_L1_ABBA_D3``).
 
 Patterns
 --------
@@ -128,12 +131,15 @@ Sizes
 
 ``make build`` also writes every generator at the sizes below
 (``navap.build.sizes``), and each is a cell of ``signoff/sky130.toml``, so
-drc, lvs, pex and lef run on all of them. They have no bench rows. A pair or
+drc, lvs, pex and lef run on all of them. Only the statement of work's pair
+has a bench row so far (below). A pair or
 mirror row takes w from 1.34 um, where its three 0.32 um met2 tracks fit over
 the diffusion, and l from 0.26 um, where the gate contacts of neighbouring
 fingers keep poly.2. A resistor unit holds at least 100 um2 of body in
 strips of at most 250 um. The areas are those that signoff reported in the
-run of commit e6c5bc5, where all 26 passed drc, lvs, pex and lef.
+run of commit e6c5bc5, where all 26 passed drc, lvs, pex and lef, and for
+the statement's pair in the run of 2026-12-25 on the tree of the change that
+added it, where all 27 passed.
 
 .. list-table::
    :header-rows: 1
@@ -147,7 +153,7 @@ run of commit e6c5bc5, where all 26 passed drc, lvs, pex and lef.
    * - ``diffpair_n_w1p4_l0p26``
      - ``DiffPair``, NMOS ABBA, 1.4 um by 0.26 um
      - 59.385
-   * - ``diffpair_n_w2_l0p3_f16``
+   * - ``diffpair_n_w2_l0p3_f8``
      - ``DiffPair``, NMOS ABBABAAB, 2 um by 0.3 um
      - 96.985
    * - ``diffpair_n_w8_l2``
@@ -156,6 +162,9 @@ run of commit e6c5bc5, where all 26 passed drc, lvs, pex and lef.
    * - ``diffpair_n_w10_l4``
      - ``DiffPair``, NMOS ABBA, 10 um by 4 um
      - 885.27
+   * - ``DIFFPAIR_N_W4_L1_ABBA_D2``
+     - ``DiffPair``, NMOS ABBA, 4 um by 1 um, 2 dummies at each end
+     - 150.25
    * - ``diffpair_p_w1p55_l0p5``
      - ``DiffPair``, PMOS ABBA, 1.55 um by 0.5 um
      - 107.99
@@ -219,6 +228,17 @@ run of commit e6c5bc5, where all 26 passed drc, lvs, pex and lef.
    * - ``rarray_20k_r1_8_r2_4_s3``
      - ``ResArray``, 20000 Ohm units, R1:8s, R2:4s, 3 strips
      - 47963
+
+The statement of work's pair is the cell that its command writes,
+``navap prim diffpair --kit sky130 --w 4 --l 1 --fingers 4 --pattern ABBA
+--dummies 2``, under the command's own cell name. ``make build`` writes it
+to ``build/sky130/diffpair_n_w4_l1_abba_d2.*`` without a wrapping cell,
+because SPICE names are case-blind and a wrapper named after the file would
+clash with the subcircuit. Its bench ``benches/pair_n_w4_l1_abba_d2.sp`` is
+``benches/pair.sp`` with this cell (both include ``benches/pair_n.inc``),
+and the row ``size_diffpair_n_w4_l1_abba_d2_offset`` holds its offset with
+the drawn SA and SB to 1 mV. In the run above it read -0.731 mV (ff -40 C)
+to -0.740 mV (ss 125 C) over the eight corners.
 
 Findings 16 to 18 of the review of the first signed-off cells are covered
 here (``doc/design_review.rst``): ``diffpair_n_w1p55_l0p5`` and ``guardring_n_w1p55_l0p5`` have the

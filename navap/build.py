@@ -15,7 +15,16 @@ RARRAY = {"unit_ohm": 1250.0, "groups": "R1:4s,R2:2s", "centroid": True}
 
 # Cells whose rows are measured on our own extraction with each device's SA and SB, which Magic does not
 # write; the value is the cell's parasitics in the signoff configuration.
-LOD_CELLS = {"diffpair_abba": "c", "diffpair_abba_p": "c", "mirror_1to2": "rc"}
+LOD_CELLS = {"diffpair_abba": "c", "diffpair_abba_p": "c", "mirror_1to2": "rc", "diffpair_n_w4_l1_abba_d2": "c"}
+
+# Written exactly as the command writes them, with the primitive's own cell name. SPICE names are
+# case-blind, so a top cell named after the file would clash with the primitive's subcircuit.
+AS_DRAWN = {"diffpair_n_w4_l1_abba_d2"}
+
+
+def signed_name(name, cell):
+    """The cell's name in the signoff configuration."""
+    return cell.name if name in AS_DRAWN else name
 
 
 def cells(kit):
@@ -24,11 +33,11 @@ def cells(kit):
         raise NavapError(f"no cells are drawn for kit {kit.name} yet")
     return {
         "rarray": ResArray(kit, **RARRAY),
-        "diffpair_abba": DiffPair(kit, w_um=4.0, l_um=1.0, fingers=8, pattern="ABBA"),
-        "diffpair_abba_p": DiffPair(kit, w_um=4.0, l_um=1.0, fingers=8, pattern="ABBA", polarity="pmos"),
+        "diffpair_abba": DiffPair(kit, w_um=4.0, l_um=1.0, fingers=4, pattern="ABBA"),
+        "diffpair_abba_p": DiffPair(kit, w_um=4.0, l_um=1.0, fingers=4, pattern="ABBA", polarity="pmos"),
         # at 6 um gates two dummies a side keep the stress and the wiring each below 0.1%
-        "mirror_1to2": Mirror(kit, ratio="1:2", w_um=12.0, l_um=6.0, interdigitate=True, dummies=4),
-        "guardring_pair": Ringed(DiffPair(kit, w_um=4.0, l_um=1.0, fingers=8, pattern="ABBA"), dnw=True),
+        "mirror_1to2": Mirror(kit, ratio="1:2", w_um=12.0, l_um=6.0, interdigitate=True, dummies=2),
+        "guardring_pair": Ringed(DiffPair(kit, w_um=4.0, l_um=1.0, fingers=4, pattern="ABBA"), dnw=True),
     }
 
 
@@ -38,7 +47,7 @@ def sizes(kit):
         raise NavapError(f"no cells are drawn for kit {kit.name} yet")
 
     def pair(w, l, polarity="nmos", pattern="ABBA"):
-        return DiffPair(kit, w_um=w, l_um=l, fingers=2 * len(pattern), pattern=pattern, polarity=polarity)
+        return DiffPair(kit, w_um=w, l_um=l, pattern=pattern, polarity=polarity)
 
     def mirror(ratio, w, l, polarity="nmos"):
         return Mirror(kit, ratio=ratio, w_um=w, l_um=l, interdigitate=True, polarity=polarity)
@@ -47,9 +56,11 @@ def sizes(kit):
         # ring corner contacts at an inner height of 2.21 + 0.34 k um failed licon.2 before
         "diffpair_n_w1p55_l0p5": pair(1.55, 0.5),
         "diffpair_n_w1p4_l0p26": pair(1.4, 0.26),
-        "diffpair_n_w2_l0p3_f16": pair(2.0, 0.3, pattern="ABBABAAB"),
+        "diffpair_n_w2_l0p3_f8": pair(2.0, 0.3, pattern="ABBABAAB"),
         "diffpair_n_w8_l2": pair(8.0, 2.0),
         "diffpair_n_w10_l4": pair(10.0, 4.0),
+        # the statement of work's pair, as its command writes it
+        "diffpair_n_w4_l1_abba_d2": DiffPair(kit, w_um=4.0, l_um=1.0, fingers=4, pattern="ABBA", dummies=2),
         "diffpair_p_w1p55_l0p5": pair(1.55, 0.5, "pmos"),
         "diffpair_p_w2_l0p26": pair(2.0, 0.26, "pmos"),
         "diffpair_p_w6_l4": pair(6.0, 4.0, "pmos"),
@@ -91,11 +102,12 @@ def build(kit_name, out):
     kit = kits.load(kit_name)
     out = Path(out)
     for name, cell in {**cells(kit), **sizes(kit)}.items():
-        cell.write(spice=out / f"{name}.spice", gds=out / f"{name}.gds", lef=out / f"{name}.lef", top=name)
+        top = None if name in AS_DRAWN else name
+        cell.write(spice=out / f"{name}.spice", gds=out / f"{name}.gds", lef=out / f"{name}.lef", top=top)
         print(f"wrote {out / name}.{{spice,gds,lef}}")
         if name in LOD_CELLS:
-            annotate(kit, out / f"{name}.gds", name, out / f"{name}.spice", out / "lod" / f"{name}.spice",
-                     rc=LOD_CELLS[name] == "rc")
+            annotate(kit, out / f"{name}.gds", top or cell.name, out / f"{name}.spice",
+                     out / "lod" / f"{name}.spice", rc=LOD_CELLS[name] == "rc")
             print(f"wrote {out / 'lod' / name}.spice")
     for name, block in blocks(kit).items():
         block.write(spice=out / f"{name}.spice", top=name)

@@ -24,7 +24,8 @@ def run_ngspice(deck, folder, timeout=300):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text(deck)
     (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
-    env = dict(os.environ, OMP_NUM_THREADS="1")
+    # decks include shared parts from $ROOT, as signoff runs them
+    env = dict(os.environ, OMP_NUM_THREADS="1", ROOT=str(Path(__file__).resolve().parents[1]))
     result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
                             timeout=timeout, env=env)
     (folder / "ngspice.out").write_text(result.stdout + result.stderr)

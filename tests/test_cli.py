@@ -94,7 +94,7 @@ def test_guardring_bad_gds_writes_nothing(tmp_path, capsys, case):
 
 
 @pytest.mark.parametrize("argv", [
-    ["prim", "diffpair", "--kit", "sky130", "--w", "4", "--l", "1", "--fingers", "8", "--pattern", "ABBA", "--dummies", "2"],
+    ["prim", "diffpair", "--kit", "sky130", "--w", "4", "--l", "1", "--fingers", "4", "--pattern", "ABBA", "--dummies", "2"],
     ["prim", "mirror", "--kit", "sky130", "--ratio", "1:2", "--l", "2", "--interdigitate"],
 ])
 def test_transistor_prims_write_three_views(tmp_path, argv):
@@ -104,9 +104,11 @@ def test_transistor_prims_write_three_views(tmp_path, argv):
 
 @pytest.mark.parametrize("argv", [
     ["prim", "diffpair", "--kit", "sky130", "--fingers", "4", "--pattern", "ABB"],
-    ["prim", "diffpair", "--kit", "sky130", "--fingers", "4", "--pattern", "ABBA"],
+    ["prim", "diffpair", "--kit", "sky130", "--fingers", "6", "--pattern", "ABBA"],
+    ["prim", "diffpair", "--kit", "sky130", "--fingers", "3", "--pattern", "ABBA"],
     ["prim", "diffpair", "--kit", "sky130", "--rows", "2"],
-    ["prim", "diffpair", "--kit", "sky130", "--dummies", "3"],
+    ["prim", "diffpair", "--kit", "sky130", "--dummies", "-1"],
+    ["prim", "mirror", "--kit", "sky130", "--ratio", "1:2", "--dummies", "-2"],
     ["prim", "diffpair", "--kit", "nokit"],
     ["prim", "mirror", "--kit", "sky130", "--ratio", "1:1.5"],
     ["prim", "mirror", "--kit", "sky130", "--ratio", "2"],
@@ -119,7 +121,7 @@ def test_transistor_prim_errors_write_nothing(tmp_path, capsys, argv):
 
 def test_guardring_dnw(tmp_path, capsys):
     assert main(["prim", "diffpair", "--kit", "sky130", "--out", str(tmp_path / "pair")]) == 0
-    source = tmp_path / "pair" / "diffpair_n_w4_l1_abba_d6.gds"
+    source = tmp_path / "pair" / "diffpair_n_w4_l1_abba_d3.gds"
     assert main(["prim", "guardring", "--kit", "sky130", "--around", str(source), "--dnw", "--out", str(tmp_path / "ring")]) == 0
     assert "SUB VDD" in next((tmp_path / "ring").glob("*.spice")).read_text()
     assert main(["prim", "guardring", "--kit", "sky130", "--around", str(source), "--dnw", "--kind", "ntap",

@@ -32,7 +32,7 @@ def devices(path):
 @pytest.fixture(scope="module")
 def pair(kit, tmp_path_factory):
     folder = tmp_path_factory.mktemp("pair")
-    DiffPair(kit, dummies=6).write(spice=folder / "p.spice", gds=folder / "p.gds", top="pair")
+    DiffPair(kit, dummies=3).write(spice=folder / "p.spice", gds=folder / "p.gds", top="pair")
     annotate(kit, folder / "p.gds", "pair", folder / "p.spice", folder / "lod.spice")
     return folder
 
@@ -69,7 +69,7 @@ def test_ports_in_schematic_order(pair):
 
 
 def test_unlabelled_substrate_is_ground(kit, tmp_path):
-    DiffPair(kit, polarity="pmos", dummies=2).write(spice=tmp_path / "p.spice", gds=tmp_path / "p.gds", top="pp")
+    DiffPair(kit, polarity="pmos", dummies=1).write(spice=tmp_path / "p.spice", gds=tmp_path / "p.gds", top="pp")
     annotate(kit, tmp_path / "p.gds", "pp", tmp_path / "p.spice", tmp_path / "lod.spice")
     text = (tmp_path / "lod.spice").read_text()
     assert "VSUBS" not in text
@@ -87,9 +87,11 @@ def test_wire_resistance(kit, tmp_path):
 def test_configuration_reads_these_netlists():
     config = tomllib.loads((ROOT / "signoff" / "sky130.toml").read_text())
     cells = {cell["name"]: cell for cell in config["cell"]}
+    drawn = {**build.cells(load("sky130")), **build.sizes(load("sky130"))}
     for name, parasitics in build.LOD_CELLS.items():
-        assert cells[name]["extracted"] == f"build/sky130/lod/{name}.spice"
-        assert cells[name].get("parasitics", "c") == parasitics
+        cell = cells[build.signed_name(name, drawn[name])]
+        assert cell["extracted"] == f"build/sky130/lod/{name}.spice"
+        assert cell.get("parasitics", "c") == parasitics
 
 
 # BAD INPUT

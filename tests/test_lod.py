@@ -26,8 +26,9 @@ def offset(tmp_path, dummies):
     return bench(tmp_path, "pair", tmp_path / "lod.spice")["pair_offset_mv"]
 
 
-# One dummy at each end leaves the pair just past the 1 mV row, three hold it well inside.
-@pytest.mark.parametrize("dummies, inside", [(2, False), (6, True)])
+# One dummy at each end leaves the pair just past the 1 mV row; two (the statement's pair) and three
+# hold it inside.
+@pytest.mark.parametrize("dummies, inside", [(1, False), (2, True), (3, True)])
 def test_dummies_set_the_offset(tmp_path, dummies, inside):
     value = offset(tmp_path, dummies)
     assert value < 0

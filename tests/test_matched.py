@@ -34,23 +34,70 @@ def test_drains_balanced(kit):
     assert row.track_nets() == ["DA", "S", "DB"]
 
 
-@pytest.mark.parametrize("pattern, fingers", [("ABB", 6), ("ABBA", 4), ("ABBA", 7), ("ABCA", 8), ("AABA", 8),
-                                              ("", 0), ("abba", 8)])
+@pytest.mark.parametrize("pattern, fingers", [("ABB", 4), ("ABBA", 6), ("ABBA", 7), ("ABBA", 0), ("ABBA", 2),
+                                              ("ABBA", 4.0), ("ABBA", True), ("ABCA", 4), ("AABA", 4), ("", 0),
+                                              ("abba", 4)])
 def test_pattern_must_match(kit, pattern, fingers):
     with pytest.raises(NavapError):
         DiffPair(kit, pattern=pattern, fingers=fingers)
+
+
+# fingers count each device's fingers, as the statement of work's command gives them
+def test_fingers_per_device(kit):
+    pair = DiffPair(kit, w_um=4.0, l_um=1.0, fingers=4, pattern="ABBA", dummies=2)
+    devices = [f.device for f in pair.row.fingers]
+    assert devices.count("A") == devices.count("B") == 4
+    assert devices.count(DUMMY) == 4
+    assert pair.name == "DIFFPAIR_N_W4_L1_ABBA_D2"
+    assert DiffPair(kit, pattern="ABBA").fingers == 4
+
+
+def test_pattern_repeats_to_the_finger_count(kit):
+    pair = DiffPair(kit, fingers=8, pattern="ABBA")
+    assert pair.row_pattern == "ABBAABBA"
+    assert [f.device for f in pair.row.fingers if f.device != DUMMY] == [l for l in "ABBAABBA" for _ in range(2)]
+    assert pair.name == "DIFFPAIR_N_W4_L1_ABBAABBA_D3"
+    with pytest.raises(NavapError, match="multiple of 4, not 6"):
+        DiffPair(kit, fingers=6, pattern="ABBA")
 
 
 # patterns that are not common centroid, by units of two fingers around their own drain
 @pytest.mark.parametrize("pattern", ["ABAB", "AABB", "ABBAAB", "BABA"])
 def test_pattern_not_centroid_refused(kit, pattern):
     with pytest.raises(NavapError, match="not common centroid"):
-        DiffPair(kit, pattern=pattern, fingers=2 * len(pattern))
+        DiffPair(kit, pattern=pattern)
 
 
 @pytest.mark.parametrize("pattern", ["ABBA", "BAAB", "ABBABAAB", "ABABBABA"])
 def test_pattern_centroid_accepted(kit, pattern):
-    DiffPair(kit, pattern=pattern, fingers=2 * len(pattern))
+    DiffPair(kit, pattern=pattern)
+
+
+# dummies count at each row end
+@pytest.mark.parametrize("make", [lambda kit, n: DiffPair(kit, dummies=n), lambda kit, n: Mirror(kit, dummies=n),
+                                  lambda kit, n: DiffPair(kit, dummies=n, polarity="pmos")])
+@pytest.mark.parametrize("count", [0, 1, 2, 5])
+def test_dummies_at_each_end(kit, make, count):
+    cell = make(kit, count)
+    devices = [f.device for f in cell.row.fingers]
+    active = [k for k, device in enumerate(devices) if device != DUMMY]
+    assert active[0] == count and len(devices) - 1 - active[-1] == count
+    assert devices.count(DUMMY) == 2 * count
+    assert cell.name.endswith(f"_D{count}")
+
+
+def test_default_dummies_by_polarity(kit):
+    assert DiffPair(kit).dummies == 3
+    assert DiffPair(kit, polarity="pmos").dummies == 6
+    assert Mirror(kit).dummies == 3
+
+
+@pytest.mark.parametrize("count", [-1, 1.5, True, "2"])
+def test_bad_dummies_refused(kit, count):
+    with pytest.raises(NavapError, match="each row end"):
+        DiffPair(kit, dummies=count)
+    with pytest.raises(NavapError, match="each row end"):
+        Mirror(kit, dummies=count)
 
 
 # finger rows that are common centroid but point one device's drains one way, in both orders
@@ -73,21 +120,15 @@ def test_two_rows_refused(kit):
         DiffPair(kit, rows=2)
 
 
-@pytest.mark.parametrize("dummies", [1, 3, -2])
-def test_dummies_even(kit, dummies):
-    with pytest.raises(NavapError, match="even"):
-        DiffPair(kit, dummies=dummies)
-
-
 def test_dummies_at_both_ends(kit):
-    row = DiffPair(kit, dummies=4).row
+    row = DiffPair(kit, dummies=2).row
     assert [f.device for f in row.fingers[:2]] == [DUMMY, DUMMY]
     assert [f.device for f in row.fingers[-2:]] == [DUMMY, DUMMY]
     assert all((f.gate, f.left, f.right) == ("SUB", "S", "S") for f in row.fingers if f.device == DUMMY)
 
 
 def test_dummy_takes_neighbours_node(kit):
-    row = Mirror(kit, ratio="1:2", dummies=2).row
+    row = Mirror(kit, ratio="1:2", dummies=1).row
     assert (row.fingers[0].left, row.fingers[0].right) == (row.fingers[1].left,) * 2
     assert (row.fingers[-1].left, row.fingers[-1].right) == (row.fingers[-2].right,) * 2
 
@@ -107,7 +148,7 @@ def test_track_order_lists_every_net(kit, tracks):
         MosRow(kit, "nmos", 4.0, 1.0, fingers, "SUB", tracks=tracks)
 
 
-@pytest.mark.parametrize("make", [lambda kit: DiffPair(kit, dummies=6), lambda kit: Mirror(kit, ratio="1:2")])
+@pytest.mark.parametrize("make", [lambda kit: DiffPair(kit, dummies=3), lambda kit: Mirror(kit, ratio="1:2")])
 def test_one_diffusion_and_equal_tracks(kit, tmp_path, make):
     make(kit).write(gds=tmp_path / "p.gds")
     layout = db.Layout()

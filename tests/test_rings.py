@@ -99,21 +99,21 @@ def test_device_outside_ring_fails(kit, array, tmp_path, capsys):
 @pytest.fixture(scope="module")
 def pair(kit, tmp_path_factory):
     path = tmp_path_factory.mktemp("pair") / "pair.gds"
-    DiffPair(kit, w_um=4.0, l_um=1.0, fingers=8, pattern="ABBA").write(gds=path, top="pair")
+    DiffPair(kit, w_um=4.0, l_um=1.0, fingers=4, pattern="ABBA").write(gds=path, top="pair")
     return path
 
 
 def test_tied_mos_cell_passes(pair, capsys):
     status, lines, err = run(capsys, pair)
     assert status == 0, err
-    assert lines == ["PASS DIFFPAIR_N_W4_L1_ABBA_D6"]
+    assert lines == ["PASS DIFFPAIR_N_W4_L1_ABBA_D3"]
 
 
 @pytest.mark.parametrize("end", ["left", "right"])
 def test_untied_mos_end_fails(kit, pair, tmp_path, capsys, end):
     layout = db.Layout()
     layout.read(str(pair))
-    cell = layout.cell("DIFFPAIR_N_W4_L1_ABBA_D6")
+    cell = layout.cell("DIFFPAIR_N_W4_L1_ABBA_D3")
     li = cell.shapes(layout.layer(*kit.layer("li")))
     poly = db.Region(cell.shapes(layout.layer(*kit.layer("poly")))).bbox()
 
@@ -131,7 +131,7 @@ def test_untied_mos_end_fails(kit, pair, tmp_path, capsys, end):
 
     status, lines, _ = run(capsys, tmp_path / "untied.gds")
     assert status == 1
-    assert lines[0].startswith(f"FAIL DIFFPAIR_N_W4_L1_ABBA_D6: row 1 has no tied dummy at the {end} end")
+    assert lines[0].startswith(f"FAIL DIFFPAIR_N_W4_L1_ABBA_D3: row 1 has no tied dummy at the {end} end")
 
 
 def edited(kit, source, target, cell_name, change):
@@ -154,9 +154,9 @@ def test_ring_side_at_least_tap_width(kit, pair, tmp_path, capsys, width, verdic
         tap.clear()
         tap.insert(region - db.Region(db.Box(box.right - 500 + keep, middle - 250, box.right, middle + 250)))
 
-    path = edited(kit, pair, tmp_path / "narrow.gds", "DIFFPAIR_N_W4_L1_ABBA_D6", narrow)
+    path = edited(kit, pair, tmp_path / "narrow.gds", "DIFFPAIR_N_W4_L1_ABBA_D3", narrow)
     _, lines, _ = run(capsys, path)
-    assert lines[0].startswith(f"{verdict} DIFFPAIR_N_W4_L1_ABBA_D6")
+    assert lines[0].startswith(f"{verdict} DIFFPAIR_N_W4_L1_ABBA_D3")
     if verdict == "FAIL":
         assert "tap ring is open" in lines[0]
 
@@ -173,9 +173,9 @@ def test_stray_tap_beside_open_ring(kit, pair, tmp_path, capsys, corner):
         x, y = (box.left - 3000, box.bottom - 3000) if corner == "lower left" else (box.right + 2000, box.top + 2000)
         tap.insert(db.Box(x, y, x + 1000, y + 1000))
 
-    path = edited(kit, pair, tmp_path / "island.gds", "DIFFPAIR_N_W4_L1_ABBA_D6", open_with_island)
+    path = edited(kit, pair, tmp_path / "island.gds", "DIFFPAIR_N_W4_L1_ABBA_D3", open_with_island)
     _, lines, _ = run(capsys, path)
-    assert lines[0].startswith("FAIL DIFFPAIR_N_W4_L1_ABBA_D6: tap ring is open (gap at")
+    assert lines[0].startswith("FAIL DIFFPAIR_N_W4_L1_ABBA_D3: tap ring is open (gap at")
     assert "no tied dummy" not in lines[0]
 
 

@@ -12,11 +12,12 @@ def test_every_built_cell_is_signed_off():
     config = tomllib.loads((ROOT / "signoff" / "sky130.toml").read_text())
     cells = {cell["name"]: cell for cell in config["cell"]}
     drawn = {**build.cells(kit), **build.sizes(kit)}
-    assert set(cells) == set(drawn) | set(build.blocks(kit))
-    for name in drawn:
-        assert cells[name]["layout"] == f"build/sky130/{name}.gds"
-        assert cells[name]["schematic"] == f"build/sky130/{name}.spice"
-        assert cells[name]["lef"] == f"build/sky130/{name}.lef"
+    signed = {build.signed_name(name, cell): name for name, cell in drawn.items()}
+    assert set(cells) == set(signed) | set(build.blocks(kit))
+    for cell, name in signed.items():
+        assert cells[cell]["layout"] == f"build/sky130/{name}.gds"
+        assert cells[cell]["schematic"] == f"build/sky130/{name}.spice"
+        assert cells[cell]["lef"] == f"build/sky130/{name}.lef"
 
 
 def test_sizes_named_by_size():

@@ -9,9 +9,9 @@ from navap.views import write_cell
 
 BODY = {"nmos": "SUB", "pmos": "NW"}
 
-# Dummies in a row, half at each end, that hold the 4 um by 1 um pairs below 0.5 mV of offset from
-# diffusion-edge stress; the PMOS models carry the larger stress terms.
-DUMMIES = {"nmos": 6, "pmos": 12}
+# Dummies at each row end that hold the 4 um by 1 um pairs below 0.5 mV of offset from diffusion-edge
+# stress; the PMOS models carry the larger stress terms.
+DUMMIES = {"nmos": 3, "pmos": 6}
 
 
 def _number(value, name):
@@ -86,9 +86,7 @@ def check_matched(assigned, drains, what):
 
 def _dummies(count, body, node):
     """One end's dummies, in the diffusion of the neighbouring node and gated off from the ring net."""
-    if not isinstance(count, int) or count < 0 or count % 2:
-        raise NavapError(f"dummies are placed in equal numbers at both row ends, so the count must be even, not {count}")
-    return [Finger(DUMMY, body, node, node) for _ in range(count // 2)]
+    return [Finger(DUMMY, body, node, node) for _ in range(count)]
 
 
 class _Matched:
@@ -100,6 +98,9 @@ class _Matched:
         self.body = BODY[self.polarity]
         if self.dummies is None:
             self.dummies = DUMMIES[self.polarity]
+        if isinstance(self.dummies, bool) or not isinstance(self.dummies, int) or self.dummies < 0:
+            raise NavapError(f"dummies counts the dummy fingers at each row end, a whole number of 0 or more, "
+                             f"not {self.dummies!r}")
 
     def _place(self, assigned, gate, tracks=None):
         if not self.ring:
@@ -132,14 +133,17 @@ class _Matched:
 
 @dataclass
 class DiffPair(_Matched):
-    """Each letter of the pattern is a unit of two fingers around its own drain, with the source outside."""
+    """Each letter of the pattern is a unit of two fingers around its own drain, with the source outside.
+
+    `fingers` counts the fingers of each device; the pattern repeats until each device has that many.
+    """
 
     kit: object
     w_um: float = 4.0
     l_um: float = 1.0
-    fingers: int = 8
+    fingers: int | None = None       # default two per letter of the pattern
     pattern: str = "ABBA"
-    dummies: int | None = None       # default by polarity (DUMMIES)
+    dummies: int | None = None       # at each row end, default by polarity (DUMMIES)
     rows: int = 1
     polarity: str = "nmos"
     ring: bool = True
@@ -149,20 +153,32 @@ class DiffPair(_Matched):
     def __post_init__(self):
         if not isinstance(self.pattern, str) or not re.fullmatch(r"[AB]+", self.pattern):
             raise NavapError(f"pattern must be made of the letters A and B, not '{self.pattern}'")
-        if not isinstance(self.fingers, int) or 2 * len(self.pattern) != self.fingers:
-            raise NavapError(f"each letter of pattern {self.pattern} is a unit of two fingers around its drain, "
-                             f"so it needs {2 * len(self.pattern)} fingers, not {self.fingers}")
         if self.pattern.count("A") != self.pattern.count("B"):
             raise NavapError(f"pattern {self.pattern} gives A and B unequal finger counts")
+        self.row_pattern = self.pattern * self._repeats()
         if self.rows != 1:
             raise NavapError("a two-row common centroid pair is not drawn yet; use rows=1")
         self._body()
-        units = [letter for letter in self.pattern for _ in range(2)]
+        units = [letter for letter in self.row_pattern for _ in range(2)]
         drains = {"A": "DA", "B": "DB"}
         assigned = _assign(units, "S", drains)
-        check_matched(assigned, drains, f"pattern {self.pattern}")
+        check_matched(assigned, drains, f"pattern {self.row_pattern}")
         self._place(assigned, {"A": "GA", "B": "GB"}, tracks=["DA", "S", "DB"])
-        self._name("DIFFPAIR_", f"{_number(self.w_um, 'W')}_{_number(self.l_um, 'L')}_{self.pattern}")
+        self._name("DIFFPAIR_", f"{_number(self.w_um, 'W')}_{_number(self.l_um, 'L')}_{self.row_pattern}")
+
+    def _repeats(self):
+        """How often the pattern repeats in the row to give each device its fingers."""
+        per_pattern = 2 * self.pattern.count("A")
+        if self.fingers is None:
+            self.fingers = per_pattern
+        if isinstance(self.fingers, bool) or not isinstance(self.fingers, int) or self.fingers < 2 \
+                or self.fingers % 2:
+            raise NavapError(f"each letter of a pattern is a unit of two fingers around its own drain, so each "
+                             f"device needs an even number of fingers, not {self.fingers!r}")
+        if self.fingers % per_pattern:
+            raise NavapError(f"pattern {self.pattern} gives each device {per_pattern} fingers and repeats whole, so "
+                             f"the fingers of each device must be a multiple of {per_pattern}, not {self.fingers}")
+        return self.fingers // per_pattern
 
     def ports(self):
         return ["DA", "DB", "GA", "GB", "S", self.body]
@@ -175,7 +191,7 @@ class Mirror(_Matched):
     l_um: float = 2.0
     w_um: float = 4.0
     interdigitate: bool = True
-    dummies: int | None = None       # default by polarity (DUMMIES)
+    dummies: int | None = None       # at each row end, default by polarity (DUMMIES)
     polarity: str = "nmos"
     ring: bool = True
     name: str = ""

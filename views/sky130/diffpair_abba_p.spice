@@ -1,4 +1,4 @@
-.subckt DIFFPAIR_P_W4_L1_ABBA_D12 DA DB GA GB S NW
+.subckt DIFFPAIR_P_W4_L1_ABBA_D6 DA DB GA GB S NW
 xm0 S NW S NW sky130_fd_pr__pfet_01v8 w=4 l=1
 xm1 S NW S NW sky130_fd_pr__pfet_01v8 w=4 l=1
 xm2 S NW S NW sky130_fd_pr__pfet_01v8 w=4 l=1
@@ -19,7 +19,7 @@ xm16 S NW S NW sky130_fd_pr__pfet_01v8 w=4 l=1
 xm17 S NW S NW sky130_fd_pr__pfet_01v8 w=4 l=1
 xm18 S NW S NW sky130_fd_pr__pfet_01v8 w=4 l=1
 xm19 S NW S NW sky130_fd_pr__pfet_01v8 w=4 l=1
-.ends DIFFPAIR_P_W4_L1_ABBA_D12
+.ends DIFFPAIR_P_W4_L1_ABBA_D6
 .subckt diffpair_abba_p DA DB GA GB S NW
-x1 DA DB GA GB S NW DIFFPAIR_P_W4_L1_ABBA_D12
+x1 DA DB GA GB S NW DIFFPAIR_P_W4_L1_ABBA_D6
 .ends diffpair_abba_p

@@ -1,4 +1,4 @@
-.subckt DIFFPAIR_N_W1p4_L0p26_ABBA_D6 DA DB GA GB S SUB
+.subckt DIFFPAIR_N_W1p4_L0p26_ABBA_D3 DA DB GA GB S SUB
 xm0 S SUB S SUB sky130_fd_pr__nfet_01v8 w=1.4 l=0.26
 xm1 S SUB S SUB sky130_fd_pr__nfet_01v8 w=1.4 l=0.26
 xm2 S SUB S SUB sky130_fd_pr__nfet_01v8 w=1.4 l=0.26
@@ -13,7 +13,7 @@ xm10 DA GA S SUB sky130_fd_pr__nfet_01v8 w=1.4 l=0.26
 xm11 S SUB S SUB sky130_fd_pr__nfet_01v8 w=1.4 l=0.26
 xm12 S SUB S SUB sky130_fd_pr__nfet_01v8 w=1.4 l=0.26
 xm13 S SUB S SUB sky130_fd_pr__nfet_01v8 w=1.4 l=0.26
-.ends DIFFPAIR_N_W1p4_L0p26_ABBA_D6
+.ends DIFFPAIR_N_W1p4_L0p26_ABBA_D3
 .subckt diffpair_n_w1p4_l0p26 DA DB GA GB S SUB
-x1 DA DB GA GB S SUB DIFFPAIR_N_W1p4_L0p26_ABBA_D6
+x1 DA DB GA GB S SUB DIFFPAIR_N_W1p4_L0p26_ABBA_D3
 .ends diffpair_n_w1p4_l0p26

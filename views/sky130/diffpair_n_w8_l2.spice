@@ -1,4 +1,4 @@
-.subckt DIFFPAIR_N_W8_L2_ABBA_D6 DA DB GA GB S SUB
+.subckt DIFFPAIR_N_W8_L2_ABBA_D3 DA DB GA GB S SUB
 xm0 S SUB S SUB sky130_fd_pr__nfet_01v8 w=8 l=2
 xm1 S SUB S SUB sky130_fd_pr__nfet_01v8 w=8 l=2
 xm2 S SUB S SUB sky130_fd_pr__nfet_01v8 w=8 l=2
@@ -13,7 +13,7 @@ xm10 DA GA S SUB sky130_fd_pr__nfet_01v8 w=8 l=2
 xm11 S SUB S SUB sky130_fd_pr__nfet_01v8 w=8 l=2
 xm12 S SUB S SUB sky130_fd_pr__nfet_01v8 w=8 l=2
 xm13 S SUB S SUB sky130_fd_pr__nfet_01v8 w=8 l=2
-.ends DIFFPAIR_N_W8_L2_ABBA_D6
+.ends DIFFPAIR_N_W8_L2_ABBA_D3
 .subckt diffpair_n_w8_l2 DA DB GA GB S SUB
-x1 DA DB GA GB S SUB DIFFPAIR_N_W8_L2_ABBA_D6
+x1 DA DB GA GB S SUB DIFFPAIR_N_W8_L2_ABBA_D3
 .ends diffpair_n_w8_l2

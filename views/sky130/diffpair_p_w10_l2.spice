@@ -1,4 +1,4 @@
-.subckt DIFFPAIR_P_W10_L2_ABBA_D12 DA DB GA GB S NW
+.subckt DIFFPAIR_P_W10_L2_ABBA_D6 DA DB GA GB S NW
 xm0 S NW S NW sky130_fd_pr__pfet_01v8 w=10 l=2
 xm1 S NW S NW sky130_fd_pr__pfet_01v8 w=10 l=2
 xm2 S NW S NW sky130_fd_pr__pfet_01v8 w=10 l=2
@@ -19,7 +19,7 @@ xm16 S NW S NW sky130_fd_pr__pfet_01v8 w=10 l=2
 xm17 S NW S NW sky130_fd_pr__pfet_01v8 w=10 l=2
 xm18 S NW S NW sky130_fd_pr__pfet_01v8 w=10 l=2
 xm19 S NW S NW sky130_fd_pr__pfet_01v8 w=10 l=2
-.ends DIFFPAIR_P_W10_L2_ABBA_D12
+.ends DIFFPAIR_P_W10_L2_ABBA_D6
 .subckt diffpair_p_w10_l2 DA DB GA GB S NW
-x1 DA DB GA GB S NW DIFFPAIR_P_W10_L2_ABBA_D12
+x1 DA DB GA GB S NW DIFFPAIR_P_W10_L2_ABBA_D6
 .ends diffpair_p_w10_l2

@@ -1,4 +1,4 @@
-.subckt DIFFPAIR_P_W2_L0p26_ABBA_D12 DA DB GA GB S NW
+.subckt DIFFPAIR_P_W2_L0p26_ABBA_D6 DA DB GA GB S NW
 xm0 S NW S NW sky130_fd_pr__pfet_01v8 w=2 l=0.26
 xm1 S NW S NW sky130_fd_pr__pfet_01v8 w=2 l=0.26
 xm2 S NW S NW sky130_fd_pr__pfet_01v8 w=2 l=0.26
@@ -19,7 +19,7 @@ xm16 S NW S NW sky130_fd_pr__pfet_01v8 w=2 l=0.26
 xm17 S NW S NW sky130_fd_pr__pfet_01v8 w=2 l=0.26
 xm18 S NW S NW sky130_fd_pr__pfet_01v8 w=2 l=0.26
 xm19 S NW S NW sky130_fd_pr__pfet_01v8 w=2 l=0.26
-.ends DIFFPAIR_P_W2_L0p26_ABBA_D12
+.ends DIFFPAIR_P_W2_L0p26_ABBA_D6
 .subckt diffpair_p_w2_l0p26 DA DB GA GB S NW
-x1 DA DB GA GB S NW DIFFPAIR_P_W2_L0p26_ABBA_D12
+x1 DA DB GA GB S NW DIFFPAIR_P_W2_L0p26_ABBA_D6
 .ends diffpair_p_w2_l0p26

@@ -1,4 +1,4 @@
-.subckt MIRROR_N_1to3_W4_L2_D6 G D1 S SUB
+.subckt MIRROR_N_1to3_W4_L2_D3 G D1 S SUB
 xm0 D1 SUB D1 SUB sky130_fd_pr__nfet_01v8 w=4 l=2
 xm1 D1 SUB D1 SUB sky130_fd_pr__nfet_01v8 w=4 l=2
 xm2 D1 SUB D1 SUB sky130_fd_pr__nfet_01v8 w=4 l=2
@@ -13,7 +13,7 @@ xm10 S G D1 SUB sky130_fd_pr__nfet_01v8 w=4 l=2
 xm11 D1 SUB D1 SUB sky130_fd_pr__nfet_01v8 w=4 l=2
 xm12 D1 SUB D1 SUB sky130_fd_pr__nfet_01v8 w=4 l=2
 xm13 D1 SUB D1 SUB sky130_fd_pr__nfet_01v8 w=4 l=2
-.ends MIRROR_N_1to3_W4_L2_D6
+.ends MIRROR_N_1to3_W4_L2_D3
 .subckt guardring_mirror_n_1to3_w4_l2 G D1 S SUB VDD
-x1 G D1 S SUB MIRROR_N_1to3_W4_L2_D6
+x1 G D1 S SUB MIRROR_N_1to3_W4_L2_D3
 .ends guardring_mirror_n_1to3_w4_l2

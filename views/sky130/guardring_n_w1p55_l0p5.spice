@@ -1,4 +1,4 @@
-.subckt DIFFPAIR_N_W1p55_L0p5_ABBA_D6 DA DB GA GB S SUB
+.subckt DIFFPAIR_N_W1p55_L0p5_ABBA_D3 DA DB GA GB S SUB
 xm0 S SUB S SUB sky130_fd_pr__nfet_01v8 w=1.55 l=0.5
 xm1 S SUB S SUB sky130_fd_pr__nfet_01v8 w=1.55 l=0.5
 xm2 S SUB S SUB sky130_fd_pr__nfet_01v8 w=1.55 l=0.5
@@ -13,7 +13,7 @@ xm10 DA GA S SUB sky130_fd_pr__nfet_01v8 w=1.55 l=0.5
 xm11 S SUB S SUB sky130_fd_pr__nfet_01v8 w=1.55 l=0.5
 xm12 S SUB S SUB sky130_fd_pr__nfet_01v8 w=1.55 l=0.5
 xm13 S SUB S SUB sky130_fd_pr__nfet_01v8 w=1.55 l=0.5
-.ends DIFFPAIR_N_W1p55_L0p5_ABBA_D6
+.ends DIFFPAIR_N_W1p55_L0p5_ABBA_D3
 .subckt guardring_n_w1p55_l0p5 DA DB GA GB S SUB VDD
-x1 DA DB GA GB S SUB DIFFPAIR_N_W1p55_L0p5_ABBA_D6
+x1 DA DB GA GB S SUB DIFFPAIR_N_W1p55_L0p5_ABBA_D3
 .ends guardring_n_w1p55_l0p5

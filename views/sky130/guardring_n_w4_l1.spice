@@ -1,4 +1,4 @@
-.subckt DIFFPAIR_N_W4_L1_ABBA_D6 DA DB GA GB S SUB
+.subckt DIFFPAIR_N_W4_L1_ABBA_D3 DA DB GA GB S SUB
 xm0 S SUB S SUB sky130_fd_pr__nfet_01v8 w=4 l=1
 xm1 S SUB S SUB sky130_fd_pr__nfet_01v8 w=4 l=1
 xm2 S SUB S SUB sky130_fd_pr__nfet_01v8 w=4 l=1
@@ -13,7 +13,7 @@ xm10 DA GA S SUB sky130_fd_pr__nfet_01v8 w=4 l=1
 xm11 S SUB S SUB sky130_fd_pr__nfet_01v8 w=4 l=1
 xm12 S SUB S SUB sky130_fd_pr__nfet_01v8 w=4 l=1
 xm13 S SUB S SUB sky130_fd_pr__nfet_01v8 w=4 l=1
-.ends DIFFPAIR_N_W4_L1_ABBA_D6
+.ends DIFFPAIR_N_W4_L1_ABBA_D3
 .subckt guardring_n_w4_l1 DA DB GA GB S SUB
-x1 DA DB GA GB S SUB DIFFPAIR_N_W4_L1_ABBA_D6
+x1 DA DB GA GB S SUB DIFFPAIR_N_W4_L1_ABBA_D3
 .ends guardring_n_w4_l1

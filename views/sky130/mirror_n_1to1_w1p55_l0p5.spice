@@ -1,4 +1,4 @@
-.subckt MIRROR_N_1to1_W1p55_L0p5_D6 G D1 S SUB
+.subckt MIRROR_N_1to1_W1p55_L0p5_D3 G D1 S SUB
 xm0 D1 SUB D1 SUB sky130_fd_pr__nfet_01v8 w=1.55 l=0.5
 xm1 D1 SUB D1 SUB sky130_fd_pr__nfet_01v8 w=1.55 l=0.5
 xm2 D1 SUB D1 SUB sky130_fd_pr__nfet_01v8 w=1.55 l=0.5
@@ -9,7 +9,7 @@ xm6 S G D1 SUB sky130_fd_pr__nfet_01v8 w=1.55 l=0.5
 xm7 D1 SUB D1 SUB sky130_fd_pr__nfet_01v8 w=1.55 l=0.5
 xm8 D1 SUB D1 SUB sky130_fd_pr__nfet_01v8 w=1.55 l=0.5
 xm9 D1 SUB D1 SUB sky130_fd_pr__nfet_01v8 w=1.55 l=0.5
-.ends MIRROR_N_1to1_W1p55_L0p5_D6
+.ends MIRROR_N_1to1_W1p55_L0p5_D3
 .subckt mirror_n_1to1_w1p55_l0p5 G D1 S SUB
-x1 G D1 S SUB MIRROR_N_1to1_W1p55_L0p5_D6
+x1 G D1 S SUB MIRROR_N_1to1_W1p55_L0p5_D3
 .ends mirror_n_1to1_w1p55_l0p5

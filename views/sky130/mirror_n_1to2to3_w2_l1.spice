@@ -1,4 +1,4 @@
-.subckt MIRROR_N_1to2to3_W2_L1_D6 G D1 D2 S SUB
+.subckt MIRROR_N_1to2to3_W2_L1_D3 G D1 D2 S SUB
 xm0 D2 SUB D2 SUB sky130_fd_pr__nfet_01v8 w=2 l=1
 xm1 D2 SUB D2 SUB sky130_fd_pr__nfet_01v8 w=2 l=1
 xm2 D2 SUB D2 SUB sky130_fd_pr__nfet_01v8 w=2 l=1
@@ -17,7 +17,7 @@ xm14 S G D2 SUB sky130_fd_pr__nfet_01v8 w=2 l=1
 xm15 D2 SUB D2 SUB sky130_fd_pr__nfet_01v8 w=2 l=1
 xm16 D2 SUB D2 SUB sky130_fd_pr__nfet_01v8 w=2 l=1
 xm17 D2 SUB D2 SUB sky130_fd_pr__nfet_01v8 w=2 l=1
-.ends MIRROR_N_1to2to3_W2_L1_D6
+.ends MIRROR_N_1to2to3_W2_L1_D3
 .subckt mirror_n_1to2to3_w2_l1 G D1 D2 S SUB
-x1 G D1 D2 S SUB MIRROR_N_1to2to3_W2_L1_D6
+x1 G D1 D2 S SUB MIRROR_N_1to2to3_W2_L1_D3
 .ends mirror_n_1to2to3_w2_l1

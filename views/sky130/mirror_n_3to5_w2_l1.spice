@@ -1,4 +1,4 @@
-.subckt MIRROR_N_3to5_W2_L1_D6 G D1 S SUB
+.subckt MIRROR_N_3to5_W2_L1_D3 G D1 S SUB
 xm0 D1 SUB D1 SUB sky130_fd_pr__nfet_01v8 w=2 l=1
 xm1 D1 SUB D1 SUB sky130_fd_pr__nfet_01v8 w=2 l=1
 xm2 D1 SUB D1 SUB sky130_fd_pr__nfet_01v8 w=2 l=1
@@ -21,7 +21,7 @@ xm18 S G D1 SUB sky130_fd_pr__nfet_01v8 w=2 l=1
 xm19 D1 SUB D1 SUB sky130_fd_pr__nfet_01v8 w=2 l=1
 xm20 D1 SUB D1 SUB sky130_fd_pr__nfet_01v8 w=2 l=1
 xm21 D1 SUB D1 SUB sky130_fd_pr__nfet_01v8 w=2 l=1
-.ends MIRROR_N_3to5_W2_L1_D6
+.ends MIRROR_N_3to5_W2_L1_D3
 .subckt mirror_n_3to5_w2_l1 G D1 S SUB
-x1 G D1 S SUB MIRROR_N_3to5_W2_L1_D6
+x1 G D1 S SUB MIRROR_N_3to5_W2_L1_D3
 .ends mirror_n_3to5_w2_l1

@@ -1,4 +1,4 @@
-.subckt MIRROR_P_1to3_W2_L0p5_D12 G D1 S NW
+.subckt MIRROR_P_1to3_W2_L0p5_D6 G D1 S NW
 xm0 D1 NW D1 NW sky130_fd_pr__pfet_01v8 w=2 l=0.5
 xm1 D1 NW D1 NW sky130_fd_pr__pfet_01v8 w=2 l=0.5
 xm2 D1 NW D1 NW sky130_fd_pr__pfet_01v8 w=2 l=0.5
@@ -19,7 +19,7 @@ xm16 D1 NW D1 NW sky130_fd_pr__pfet_01v8 w=2 l=0.5
 xm17 D1 NW D1 NW sky130_fd_pr__pfet_01v8 w=2 l=0.5
 xm18 D1 NW D1 NW sky130_fd_pr__pfet_01v8 w=2 l=0.5
 xm19 D1 NW D1 NW sky130_fd_pr__pfet_01v8 w=2 l=0.5
-.ends MIRROR_P_1to3_W2_L0p5_D12
+.ends MIRROR_P_1to3_W2_L0p5_D6
 .subckt mirror_p_1to3_w2_l0p5 G D1 S NW
-x1 G D1 S NW MIRROR_P_1to3_W2_L0p5_D12
+x1 G D1 S NW MIRROR_P_1to3_W2_L0p5_D6
 .ends mirror_p_1to3_w2_l0p5

@@ -116,8 +116,9 @@ def grown(box, by):
 # CASES
 
 def make(kit, folder, rng):
+    # the statement's pair comes from the same generator as diffpair_abba and is left out of the draw
     names = sorted(name for name, cell in {**build.cells(kit), **build.sizes(kit)}.items()
-                   if isinstance(cell, (DiffPair, Mirror, ResArray, Ringed)))
+                   if isinstance(cell, (DiffPair, Mirror, ResArray, Ringed)) and name not in build.AS_DRAWN)
     bases = {}
 
     def base(name):

@@ -1,4 +1,4 @@
-.subckt DIFFPAIR_N_W2_L0p3_ABBABAAB_D6 DA DB GA GB S SUB
+.subckt DIFFPAIR_N_W2_L0p3_ABBABAAB_D3 DA DB GA GB S SUB
 xm0 S SUB S SUB sky130_fd_pr__nfet_01v8 w=2 l=0.3
 xm1 S SUB S SUB sky130_fd_pr__nfet_01v8 w=2 l=0.3
 xm2 S SUB S SUB sky130_fd_pr__nfet_01v8 w=2 l=0.3
@@ -21,7 +21,7 @@ xm18 DB GB S SUB sky130_fd_pr__nfet_01v8 w=2 l=0.3
 xm19 S SUB S SUB sky130_fd_pr__nfet_01v8 w=2 l=0.3
 xm20 S SUB S SUB sky130_fd_pr__nfet_01v8 w=2 l=0.3
 xm21 S SUB S SUB sky130_fd_pr__nfet_01v8 w=2 l=0.3
-.ends DIFFPAIR_N_W2_L0p3_ABBABAAB_D6
-.subckt diffpair_n_w2_l0p3_f16 DA DB GA GB S SUB
-x1 DA DB GA GB S SUB DIFFPAIR_N_W2_L0p3_ABBABAAB_D6
-.ends diffpair_n_w2_l0p3_f16
+.ends DIFFPAIR_N_W2_L0p3_ABBABAAB_D3
+.subckt diffpair_n_w2_l0p3_f8 DA DB GA GB S SUB
+x1 DA DB GA GB S SUB DIFFPAIR_N_W2_L0p3_ABBABAAB_D3
+.ends diffpair_n_w2_l0p3_f8

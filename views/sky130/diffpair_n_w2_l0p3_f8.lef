@@ -1,10 +1,10 @@
 VERSION 5.7 ;
 BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;
-MACRO diffpair_n_w2_l0p3_f16
+MACRO diffpair_n_w2_l0p3_f8
   CLASS BLOCK ;
   ORIGIN 0 0 ;
-  FOREIGN diffpair_n_w2_l0p3_f16 0 0 ;
+  FOREIGN diffpair_n_w2_l0p3_f8 0 0 ;
   SIZE 16.300 BY 5.950 ;
   PIN GA
     DIRECTION INOUT ;
@@ -136,6 +136,6 @@ MACRO diffpair_n_w2_l0p3_f16
       RECT 13.805 1.975 14.095 3.975 ;
       RECT 14.385 1.975 14.675 3.975 ;
   END
-END diffpair_n_w2_l0p3_f16
+END diffpair_n_w2_l0p3_f8
 
 END LIBRARY

@@ -2,7 +2,7 @@
 
 navap draws matched analog layout primitives (common-centroid pairs, interdigitated mirrors, unit-resistor and MiM arrays, guard rings) with klayout.db from kit rules, and assembles analog blocks from them on SKY130 and IHP SG13G2. Each primitive is a dataclass that writes its SPICE subcircuit, GDS and LEF from one description. The first block is a quadrature phase shifter: a VCII+ first-order all-pass filter and a continuous-time comparator.
 
-So far the SKY130 cells `rarray` (the R1/R2 resistor array), `diffpair_abba`, `diffpair_abba_p`, `mirror_1to2` and `guardring_pair` (the pair inside a deep n-well ring) are drawn and pass drc, lvs, pex and lef, and so does every generator at 26 further sizes (`doc/matched.rst`, Sizes). The VCII+ (`vcii`) exists as a schematic, written by `navap.blocks.Vcii` from one topology and a sizing table per kit (SKY130 only so far), and its own rows are held by signoff on the schematic (`doc/vcii.rst`). Everything still open is listed in `signoff/pending`.
+So far the SKY130 cells `rarray` (the R1/R2 resistor array), `diffpair_abba`, `diffpair_abba_p`, `mirror_1to2` and `guardring_pair` (the pair inside a deep n-well ring) are drawn and pass drc, lvs, pex and lef, and so does every generator at 27 further sizes (`doc/matched.rst`, Sizes). One of them is the statement of work's pair, `DIFFPAIR_N_W4_L1_ABBA_D2`, held to 1 mV of offset with its drawn SA and SB at every corner. The VCII+ (`vcii`) exists as a schematic, written by `navap.blocks.Vcii` from one topology and a sizing table per kit (SKY130 only so far), and its own rows are held by signoff on the schematic (`doc/vcii.rst`). Everything still open is listed in `signoff/pending`.
 
 ## Set-up
 
@@ -25,24 +25,40 @@ The project needs the `signoff` command, which is installed on the design machin
 
 ## Command line
 
+The statement of work's commands, as typed:
+
 ```sh
-navap prim resarray --kit sky130 --unit 1.25k --groups R1:4s,R2:2s --centroid --out build/prims
-navap prim guardring --kit sky130 --around build/prims/resarray_r1x4_r2x2_1250_cc.gds --out build/prims
-navap prim diffpair --kit sky130 --w 4 --l 1 --fingers 8 --pattern ABBA --out build/prims
-navap prim mirror --kit sky130 --ratio 1:2 --l 2 --interdigitate --out build/prims
-navap prim guardring --kit sky130 --around build/prims/diffpair_n_w4_l1_abba_d6.gds --dnw --out build/prims
+navap prim diffpair --kit sky130 --w 4 --l 1 --fingers 4 --pattern ABBA --dummies 2
+navap prim mirror --kit ihp-sg13g2 --ratio 1:2 --l 2 --interdigitate
+navap prim resarray --kit sky130 --unit 1.25k --groups R1:4s,R2:2s --centroid
+navap prim guardring --kit ihp-sg13g2 --around build/pair.gds
+navap build allpass --kit sky130 --out build/sky130
+make signoff KIT=ihp-sg13g2
 ```
 
-`python -m navap` is the same command as `navap`. A pair pattern and an interdigitated mirror ratio must give a common centroid row, or they are refused with the reason (`doc/matched.rst`, Patterns). The ring around a cell follows its well, an n-tap ring in the n-well of a PMOS cell, where `--dnw` is refused. A group is `NAME:COUNTs`, a series chain of COUNT units. Values take SI suffixes (`1.25k`, `2meg`). Bad input is reported on stderr with exit status 1, and no file is written.
+The first and third run today. The SG13G2 primitives, `navap build allpass` and the SG13G2 configuration are not built yet, and each stands in `signoff/pending` (`navap:prim:sg13g2/*`, `navap:cli:build`, `navap:cli:make_signoff`). `tests/test_statement.py` runs all six and the Python lines below in a temporary folder, and holds the four that wait as strict expected failures. The ring command reads `build/pair.gds`, which none of the six writes, so the test first writes it with the pair command on the same kit.
+
+On SKY130 the other primitives are drawn the same way:
+
+```sh
+navap prim guardring --kit sky130 --around resarray_r1x4_r2x2_1250_cc.gds --out build/prims
+navap prim mirror --kit sky130 --ratio 1:2 --l 2 --interdigitate --out build/prims
+navap prim guardring --kit sky130 --around diffpair_n_w4_l1_abba_d2.gds --dnw --out build/prims
+```
+
+`python -m navap` is the same command as `navap`. Files go to the current folder unless `--out` names another. `--fingers` counts the fingers of each device, in units of two around the device's own drain, so ABBA gives four per device and a multiple of four repeats the pattern. `--dummies` counts the dummy fingers at each row end, and the cell name ends in it (`DIFFPAIR_N_W4_L1_ABBA_D2`). A pair pattern and an interdigitated mirror ratio must give a common centroid row, or they are refused with the reason (`doc/matched.rst`, Patterns). The ring around a cell follows its well, an n-tap ring in the n-well of a PMOS cell, where `--dnw` is refused. A group is `NAME:COUNTs`, a series chain of COUNT units. Values take SI suffixes (`1.25k`, `2meg`). Bad input is reported on stderr with exit status 1, and no file is written.
 
 ## Python
 
+The statement of work's lines, after `import navap`:
+
 ```python
-import navap
-kit = navap.kits.load("sky130")
-array = navap.prims.ResArray(kit, unit_ohm=1250, groups="R1:4s,R2:2s", centroid=True)
-array.write(spice="a.spice", gds="a.gds", lef="a.lef")
+k = navap.kits.load('sky130')
+p = navap.prims.DiffPair(k, w_um=4.0, l_um=1.0, fingers=4, pattern='ABBA', dummies=2)
+p.write(spice='p.spice', gds='p.gds', lef='p.lef')
 ```
+
+`navap.prims` exports `DiffPair`, `Mirror`, `ResArray`, `GuardRing` and `around`, which draws the ring of the guardring command.
 
 ## Packages
 
