@@ -17,13 +17,12 @@ RARRAY = {"unit_ohm": 1250.0, "groups": "R1:4s,R2:2s", "centroid": True}
 # write; the value is the cell's parasitics in the signoff configuration.
 LOD_CELLS = {"diffpair_abba": "c", "diffpair_abba_p": "c", "mirror_1to2": "rc", "diffpair_n_w4_l1_abba_d2": "c"}
 
-# Written exactly as the command writes them, with the primitive's own cell name. SPICE names are
-# case-blind, so a top cell named after the file would clash with the primitive's subcircuit.
+# Signed off under the primitive's own cell name, exactly as the command writes it
 AS_DRAWN = {"diffpair_n_w4_l1_abba_d2"}
 
 
 def signed_name(name, cell):
-    """The cell's name in the signoff configuration."""
+    """The top cell's name, as the signoff configuration knows it."""
     return cell.name if name in AS_DRAWN else name
 
 
@@ -102,12 +101,12 @@ def build(kit_name, out):
     kit = kits.load(kit_name)
     out = Path(out)
     for name, cell in {**cells(kit), **sizes(kit)}.items():
-        top = None if name in AS_DRAWN else name
+        top = signed_name(name, cell)
         cell.write(spice=out / f"{name}.spice", gds=out / f"{name}.gds", lef=out / f"{name}.lef", top=top)
         print(f"wrote {out / name}.{{spice,gds,lef}}")
         if name in LOD_CELLS:
-            annotate(kit, out / f"{name}.gds", top or cell.name, out / f"{name}.spice",
-                     out / "lod" / f"{name}.spice", rc=LOD_CELLS[name] == "rc")
+            annotate(kit, out / f"{name}.gds", top, out / f"{name}.spice", out / "lod" / f"{name}.spice",
+                     rc=LOD_CELLS[name] == "rc")
             print(f"wrote {out / 'lod' / name}.spice")
     for name, block in blocks(kit).items():
         block.write(spice=out / f"{name}.spice", top=name)

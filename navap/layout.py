@@ -112,8 +112,19 @@ def read_gds(path):
     return layout
 
 
+def wrapper(name, top):
+    """Name of the cell that wraps primitive `name`, or None where `top` asks for none or is `name` itself."""
+    if not top or top == name:
+        return None
+    if top.lower() == name.lower():
+        raise NavapError(f"a top cell {top} would clash with the primitive {name}, because SPICE names are "
+                         f"case-blind; name it {name} or something else")
+    return top
+
+
 def build_cell(kit, name, draw, body, top=None):
     """Draw a primitive at the origin, with a pin and label per port; `top` wraps it in a cell of that name."""
+    top = wrapper(name, top)
     drawing = Drawing(kit, top or name)
     if top:
         inner = drawing.layout.create_cell(name)

@@ -5,7 +5,7 @@ from pathlib import Path
 import klayout.db as db
 
 from navap.errors import NavapError
-from navap.layout import merged_rectangles
+from navap.layout import merged_rectangles, wrapper
 
 LEF_LAYERS = {"li": "li1", "met1": "met1", "met2": "met2", "met3": "met3"}
 
@@ -111,6 +111,7 @@ def lef_text(drawing, ports, obstruct=("li", "met1", "met2")):
 
 def write_cell(drawing, pins, spice_text, name, ports, spice=None, gds=None, lef=None, top=None):
     """Write the views of one primitive; `top` wraps the subcircuit in one of that name."""
+    top = wrapper(name, top)
     if top:
         spice_text += f".subckt {top} {' '.join(ports)}\nx1 {' '.join(ports)} {name}\n.ends {top}\n"
     views = {}

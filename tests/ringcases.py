@@ -23,7 +23,7 @@ def base_cell(kit, name, folder):
         cells = {**build.cells(kit), **build.sizes(kit)}
         if name not in cells:
             raise KeyError(f"no built cell '{name}'")
-        cells[name].write(gds=path, top=None if name in build.AS_DRAWN else name)
+        cells[name].write(gds=path, top=build.signed_name(name, cells[name]))
     return path
 
 

@@ -277,3 +277,16 @@ def test_every_mcon_under_met1(kit, tmp_path):
     mcon = db.Region(top.begin_shapes_rec(layout.layer(*kit.layer("mcon"))))
     met1 = db.Region(top.begin_shapes_rec(layout.layer(*kit.layer("met1"))))
     assert not mcon.is_empty() and (mcon - met1).is_empty()
+
+
+# SPICE names are case-blind, so a wrapper may not differ from the primitive in case alone
+def test_top_named_as_the_primitive(kit, tmp_path):
+    pair = DiffPair(kit, dummies=2)
+    pair.write(spice=tmp_path / "a.spice", gds=tmp_path / "a.gds", top=pair.name)
+    assert (tmp_path / "a.spice").read_text().count(".subckt") == 1
+    layout = db.Layout()
+    layout.read(str(tmp_path / "a.gds"))
+    assert [cell.name for cell in layout.each_cell()] == [pair.name]
+    with pytest.raises(NavapError, match="case-blind"):
+        pair.write(spice=tmp_path / "b.spice", gds=tmp_path / "b.gds", top=pair.name.lower())
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["a.gds", "a.spice"]
