@@ -615,8 +615,9 @@ Review of the matched cells at every size
 
 After the sizes landed, the pair and mirror size cells were extracted with
 their drawn SA and SB and simulated at tt, and the statement of work's
-commands were run as typed. Two findings came out of it. Finding 26 is taken
-up in a later change, and finding 27 in this one.
+commands were run as typed. Two findings came out of it. Finding 27 was
+taken up with the review, and finding 26 in the change that added the size
+rows.
 
 .. list-table::
    :header-rows: 1
@@ -632,9 +633,16 @@ up in a later change, and finding 27 in this one.
        the seven mirror sizes miss 0.2% (``mirror_n_1to4_w6_l0p5``
        -0.646%, ``mirror_p_1to2_w4_l2`` +0.462%).
      - high
-     - None in this change. The statement's pair is the first size cell
-       with a row of its own.
-     - not covered yet
+     - Every pair and mirror size is extracted with its SA and SB and
+       measured at every corner by one deck per kind. The default dummy
+       count is the least that keeps the stress spread within a kit limit,
+       the column beside the dummies has every other cut, and the extraction
+       no longer joins a dummy's two sides. Every size now meets its rows
+       (``doc/matched.rst``, Size rows).
+     - the 28 rows ``size_<cell>_offset``, ``size_<cell>_drain_balance`` and
+       ``size_<cell>_ratio`` of ``signoff/sky130.sizes.toml`` at eight
+       corners, the faults ``source_cuts`` and ``stress_spread``, and
+       ``tests/test_size_rows.py``
    * - 27
      - ``navap prim diffpair --kit sky130 --w 4 --l 1 --fingers 4 --pattern
        ABBA --dummies 2`` was refused for its finger count, and

@@ -27,8 +27,15 @@ the gate, so its met1 strap runs up into the gate track, and the pin of that
 net is placed on its drain track, so the reference current never runs along
 the gate line.
 
-The dummy count is given per row end and defaults to 3 for NMOS and 6 for
-PMOS. The generated cell name ends in it (``DIFFPAIR_N_W4_L1_ABBA_D3``).
+The dummy count is given per row end. Without one, the generator takes the
+least count whose stress spread the kit allows (Diffusion-edge stress,
+below), which is 3 for the 4 um by 1 um NMOS pair and 6 for the PMOS one. The
+generated cell name ends in the count (``DIFFPAIR_N_W4_L1_ABBA_D3``).
+
+Every contact column carries the cuts that fit, except a column beside the
+dummies that feeds one finger where the others feed two: it has every other
+licon, mcon and via1 row, so each finger sees the same drop through its
+contacts.
 
 Patterns
 --------
@@ -131,15 +138,14 @@ Sizes
 
 ``make build`` also writes every generator at the sizes below
 (``navap.build.sizes``), and each is a cell of ``signoff/sky130.toml``, so
-drc, lvs, pex and lef run on all of them. Only the statement of work's pair
-has a bench row so far (below). A pair or
+drc, lvs, pex and lef run on all of them. Every pair and mirror size is also
+measured with its drawn SA and SB (Size rows, below). A pair or
 mirror row takes w from 1.34 um, where its three 0.32 um met2 tracks fit over
 the diffusion, and l from 0.26 um, where the gate contacts of neighbouring
 fingers keep poly.2. A resistor unit holds at least 100 um2 of body in
-strips of at most 250 um. The areas are those that signoff reported in the
-run of commit e6c5bc5, where all 26 passed drc, lvs, pex and lef, and for
-the statement's pair in the run of 2026-12-25 on the tree of the change that
-added it, where all 27 passed.
+strips of at most 250 um. The areas are those of the whole signoff run of
+``signoff/sky130.toml`` on 2026-12-25, on the tree of the change that added
+the size rows, where all 27 passed drc, lvs, pex and lef.
 
 .. list-table::
    :header-rows: 1
@@ -149,96 +155,93 @@ added it, where all 27 passed.
      - Area, um2
    * - ``diffpair_n_w1p55_l0p5``
      - ``DiffPair``, NMOS ABBA, 1.55 um by 0.5 um
-     - 79.53
+     - 88.11
    * - ``diffpair_n_w1p4_l0p26``
      - ``DiffPair``, NMOS ABBA, 1.4 um by 0.26 um
-     - 59.385
+     - 70.941
    * - ``diffpair_n_w2_l0p3_f8``
      - ``DiffPair``, NMOS ABBABAAB, 2 um by 0.3 um
-     - 96.985
+     - 83.181
    * - ``diffpair_n_w8_l2``
      - ``DiffPair``, NMOS ABBA, 8 um by 2 um
-     - 423.75
+     - 369.255
    * - ``diffpair_n_w10_l4``
      - ``DiffPair``, NMOS ABBA, 10 um by 4 um
-     - 885.27
+     - 765.855
    * - ``DIFFPAIR_N_W4_L1_ABBA_D2``
      - ``DiffPair``, NMOS ABBA, 4 um by 1 um, 2 dummies at each end
-     - 150.25
+     - 150.255
    * - ``diffpair_p_w1p55_l0p5``
      - ``DiffPair``, PMOS ABBA, 1.55 um by 0.5 um
-     - 107.99
+     - 125.496
    * - ``diffpair_p_w2_l0p26``
      - ``DiffPair``, PMOS ABBA, 2 um by 0.26 um
-     - 87.567
+     - 107.201
    * - ``diffpair_p_w6_l4``
      - ``DiffPair``, PMOS ABBA, 6 um by 4 um
-     - 897.86
+     - 639.514
    * - ``diffpair_p_w10_l2``
      - ``DiffPair``, PMOS ABBA, 10 um by 2 um
-     - 692.46
+     - 628.341
    * - ``mirror_n_1to1_w1p55_l0p5``
      - ``Mirror``, NMOS 1:1, 1.55 um by 0.5 um
-     - 62.37
+     - 96.69
    * - ``mirror_n_1to3_w4_l2``
      - ``Mirror``, NMOS 1:3, 4 um by 2 um
-     - 281.91
+     - 390.663
    * - ``mirror_n_3to5_w2_l1``
      - ``Mirror``, NMOS 3:5, 2 um by 1 um
-     - 188.62
+     - 280.007
    * - ``mirror_n_1to4_w6_l0p5``
      - ``Mirror``, NMOS 1:4, 6 um by 0.5 um
-     - 159.4
+     - 283.575
    * - ``mirror_n_1to2to3_w2_l1``
      - ``Mirror``, NMOS 1:2:3, 2 um by 1 um
-     - 158.15
+     - 264.775
    * - ``mirror_p_1to2_w4_l2``
      - ``Mirror``, PMOS 1:2, 4 um by 2 um
-     - 360.2
+     - 360.201
    * - ``mirror_p_1to3_w2_l0p5``
      - ``Mirror``, PMOS 1:3, 2 um by 0.5 um
-     - 116.66
+     - 154.469
    * - ``guardring_n_w1p55_l0p5``
      - ``Ringed(DiffPair)``, NMOS 1.55 um by 0.5 um, deep n-well
-     - 187.15
+     - 202.613
    * - ``guardring_n_w4_l1``
      - ``Ringed(DiffPair)``, NMOS 4 um by 1 um
-     - 218.43
+     - 218.432
    * - ``guardring_p_w4_l1``
      - ``Ringed(DiffPair)``, PMOS 4 um by 1 um
-     - 295.79
+     - 295.786
    * - ``guardring_p_w1p55_l0p5``
      - ``Ringed(DiffPair)``, PMOS 1.55 um by 0.5 um
-     - 148.79
+     - 171.112
    * - ``guardring_mirror_n_1to3_w4_l2``
      - ``Ringed(Mirror)``, NMOS 1:3, 4 um by 2 um, deep n-well
-     - 493.12
+     - 662.208
    * - ``rarray_500_a4_b2``
      - ``ResArray``, 500 Ohm units, A:4s, B:2s, 5 strips
-     - 4160.9
+     - 4160.91
    * - ``rarray_2k_a2_b2``
      - ``ResArray``, 2000 Ohm units, A:2s, B:2s, 5 strips
-     - 7352
+     - 7351.97
    * - ``rarray_10k_a3_b2``
      - ``ResArray``, 10000 Ohm units, A:3s, B:2s, 5 strips
-     - 33622
+     - 33622.2
    * - ``rarray_5k_a2_b2_c4``
      - ``ResArray``, 5000 Ohm units, A:2s, B:2s, C:4s, 5 strips
-     - 25737
+     - 25737.1
    * - ``rarray_20k_r1_8_r2_4_s3``
      - ``ResArray``, 20000 Ohm units, R1:8s, R2:4s, 3 strips
-     - 47963
+     - 47962.6
 
 The statement of work's pair is the cell that its command writes,
 ``navap prim diffpair --kit sky130 --w 4 --l 1 --fingers 4 --pattern ABBA
 --dummies 2``, under the command's own cell name. ``make build`` writes it
 to ``build/sky130/diffpair_n_w4_l1_abba_d2.*`` without a wrapping cell,
 because SPICE names are case-blind and a wrapper named after the file would
-clash with the subcircuit. Its bench ``benches/pair_n_w4_l1_abba_d2.sp`` is
-``benches/pair.sp`` with this cell (both include ``benches/pair_n.inc``),
-and the row ``size_diffpair_n_w4_l1_abba_d2_offset`` holds its offset with
-the drawn SA and SB to 1 mV. In the run above it read -0.731 mV (ff -40 C)
-to -0.740 mV (ss 125 C) over the eight corners.
+clash with the subcircuit. It is measured with the other NMOS pair sizes
+(Size rows, below).
 
 Findings 16 to 18 of the review of the first signed-off cells are covered
 here (``doc/design_review.rst``): ``diffpair_n_w1p55_l0p5`` and ``guardring_n_w1p55_l0p5`` have the
@@ -263,44 +266,47 @@ net. Any disagreement stops the build. An unlabelled substrate (``VSUBS``,
 under a PMOS cell) is tied to ground.
 
 In one row the A units are always outermost, so SA and SB cannot be equal for
-A and B. The residue falls as the diffusion edges move out, and the number of
-dummies was chosen from the tt offset with the drawn SA and SB. These figures
-were taken from scratch builds, one per dummy count, each with
-``signoff sim signoff/sky130.toml pair --samples 0 --corner tt`` (and
-``pair_p``). The sweep script was not committed.
+A and B. The kit's models move each finger's threshold and mobility with
+1/(SA + L/2) + 1/(SB + L/2), so a device sees the mean of that term over its
+fingers, and the spread of the means between the devices of a row
+(``stress_spread`` in ``navap/prims/matched.py``) sets the residue.
+``studies/stress.py`` draws every pair and mirror size with 3, 6 and 10
+dummies at each end, extracts each with its SA and SB at ``c`` and simulates
+it at tt with the size decks. Over the three counts the figure divided by the
+spread stays within 0.4% of one value for each size
+(``studies/stress_results.txt``, from that script on the tree of the change
+that added the size rows):
 
 .. list-table::
    :header-rows: 1
 
-   * - Dummies at each end
-     - 1
-     - 2
-     - 3
-     - 4
-     - 5
-     - 6
-     - 7
-   * - NMOS pair offset, mV
-     - -1.55
-     - -0.73
-     - -0.42
-     - -0.26
-     -
-     -
-     -
-   * - PMOS pair offset, mV
-     -
-     -
-     - -1.41
-     -
-     - -0.60
-     - -0.43
-     - -0.32
+   * - Kind
+     - Figure per 1/um of spread, over the sizes
+     - Spread allowed by the default count, 1/um
+   * - NMOS pair
+     - -8.5 to -9.7 mV of offset
+     - 0.05
+   * - PMOS pair
+     - -29.1 to -32.5 mV
+     - 0.015
+   * - NMOS mirror
+     - -6.0 to -13.7% of ratio
+     - 0.007
+   * - PMOS mirror
+     - +11.6 to +14.7%
+     - 0.0065
 
-Three dummies at each end hold the NMOS pair and six the PMOS pair near
-0.43 mV, inside the 1 mV row with room for the layout around them. Two
-cross-coupled rows (ABBA over BAAB) would cancel the stress exactly and are
-not drawn yet.
+The 1:4 mirror of 6 um by 0.5 um fingers is the most sensitive NMOS mirror,
+because 40 uA into two such fingers puts it near weak inversion, where the
+threshold term weighs most. Without a count from the user, the generator
+takes the least that keeps the spread within the kit's limit (``[stress]`` of
+``navap/kits/sky130.toml``), which holds each figure to about half of its row
+at tt. Short fingers have a small pitch and need more dummies for the same
+distance to the edge: 9 for the PMOS pair of 2 um by 0.26 um and 11 for the
+NMOS 1:4 mirror, while the 4 um by 1 um pairs of the block keep 3 (NMOS) and
+6 (PMOS). ABBABAAB gives A and B the same mean, so its spread is zero and it
+keeps the one dummy a side that the ring check asks for. Two cross-coupled
+rows (ABBA over BAAB) would cancel the stress exactly and are not drawn yet.
 
 The extraction was checked twice. The SA and SB that it writes for the
 pair agree with a hand calculation from the rule values (end region
@@ -313,6 +319,53 @@ PMOS pair and -0.848% for the mirror at tt, against -6.6 mV, -22 mV and
 obtained without our code. The fault ``dummy_split`` puts the end dummies
 back into their own diffusion, and ``pair_offset_corners`` catches it at
 -5.3 mV.
+
+Magic's resistance extraction gives a dummy, whose source and drain are one
+net, a single terminal node joined to the diffusion on both of its sides,
+which is a wire through the off channel. Through it the column beside the
+dummies reached the contacts of every dummy column: in
+``mirror_p_1to2_w4_l2`` the resistance from an end finger's source terminal
+to S came to 29.7 Ohm, against 64.3 Ohm without the dummies' resistors and
+64.8 Ohm for an inner finger (computed from the extracted resistor network by
+a scratch script that was not committed). ``navap.extract`` now gives each
+side of such a device a node of its own, by the side of the gate's centre
+line on which Magic places the other node of each resistor, and stops when a
+node lies on that line or has no position (``tests/test_extract.py``).
+
+Source wiring
+-------------
+
+A source column between two units feeds two fingers and the one beside the
+dummies feeds one, so with equal contacts an inner finger sees twice the
+drop. In ``mirror_p_1to2_w4_l2`` at 40 uA a unit the inner source columns sat
+2.6 mV below S and the outer 0.8 mV (finding 26 of the review of the matched
+cells at every size). The contacts take most of it: Magic's rules give 585
+Ohm to a p+ licon and 185 Ohm to an n+ one. The column beside the dummies
+now has every other licon, mcon and via1 row, so it carries the current of
+one finger at the current density of the others. The fault ``source_cuts``
+gives it full cuts again, and ``size_mirror_p_1to2_w4_l2_ratio`` catches it
+at +0.26% to +0.35% over the eight corners; with the cuts it reads +0.09% to
++0.12%. The fault ``stress_spread`` widens the NMOS mirror limit tenfold, and
+``size_mirror_n_1to4_w6_l0p5_ratio`` catches it at -0.67% to -0.94%.
+
+Size rows
+---------
+
+Every pair and mirror size is extracted with its SA and SB (pairs at ``c``,
+mirrors at ``rc``) and measured at every corner by one deck per kind, written
+by ``python3 -m navap.sizes`` with the cells, benches and rows of
+``signoff/sky130.sizes.toml``: ``benches/sizes_pair_n.sp``,
+``sizes_pair_p.sp``, ``sizes_mirror_n.sp`` and ``sizes_mirror_p.sp``. Each
+deck instances every size of its kind with the bias of the block's benches
+(20 uA of tail current, 40 uA into each reference unit), so each corner
+loads the models once. The rows are those of the block's cells:
+``size_<cell>_offset`` (1 mV) and ``size_<cell>_drain_balance`` (5%) for
+each pair, and ``size_<cell>_ratio`` (0.2%) for each mirror output. The four
+decks make 32 runs over the eight corners; run one after another on this
+machine, they took 35.8 s together, 0.6 to 2.5 s each (timed with ``date``
+around ``ngspice -b`` on the decks of the run below).
+
+.. include:: size_figures.rst
 
 Ring and dummy check
 --------------------
@@ -392,8 +445,9 @@ benches then open the loop and drive each drain alone at 1 MHz, and the
 imaginary part of its current gives the drain capacitance, with device,
 junction and wiring capacitance together. The pairs are simulated at ``c``
 and the mirror at ``rc``, all with the drawn SA and SB. The figures below
-are from the whole ``signoff run signoff/sky130.toml`` of this change, over
-the eight corners of the configuration.
+are from the whole signoff run of ``signoff/sky130.toml`` on 2026-12-25, on
+the tree of the change that added the size rows, over the eight corners of
+the configuration.
 
 .. list-table::
    :header-rows: 1
@@ -414,13 +468,13 @@ the eight corners of the configuration.
      - -2.06 to -2.17%
      - -5 to +5%
    * - mirror_ratio_corners
-     - +0.006 to +0.009%
+     - -0.056 to -0.085%
      - -0.2 to +0.2%
    * - mirror_ratio_3sigma, 40 samples at tt
      - 0.81%
      - 1.35%
    * - pair_offset_3sigma, 40 samples at tt
-     - 4.0 mV
+     - -4.53 to +4.00 mV about the mean
      - 7.5 mV
 
 Before the units around own drains, C(DA) and C(DB) of the NMOS pair were
@@ -431,9 +485,12 @@ traced.
 
 The mirror row sees diffusion-edge stress and wire resistance together, and
 the two have opposite signs. ``test_mirror_effects_each_inside`` holds each
-alone, and at tt the stress gives -0.086% (``c``) and the wiring +0.093%
-(``rc`` without SA and SB). Before the via1 columns and the drain-track pin,
-the wiring alone gave +0.243%.
+alone. At tt the stress gives -0.086% (``c``) and the wiring +0.016% (``rc``
+without SA and SB), from the functions of that test run by hand on the tree
+of the change that added the size rows. The wiring gave +0.093% before the
+dummies' off channels were split in the extraction and the columns beside
+the dummies took every other cut, and +0.243% before the via1 columns and
+the drain-track pin.
 
 The mirror was first drawn at 4 um by 2 um fingers and then 8 um by 4 um, and
 ``signoff sim ... mirror --samples 40`` gave a ratio sigma of 1.44% (at 10 uA)

@@ -13,9 +13,9 @@ from navap.prims.resarray import ResArray
 # R1 = 4 units, R2 = 2 units of 1.25 kOhm in one interleaved array
 RARRAY = {"unit_ohm": 1250.0, "groups": "R1:4s,R2:2s", "centroid": True}
 
-# Cells whose rows are measured on our own extraction with each device's SA and SB, which Magic does not
-# write; the value is the cell's parasitics in the signoff configuration.
-LOD_CELLS = {"diffpair_abba": "c", "diffpair_abba_p": "c", "mirror_1to2": "rc", "diffpair_n_w4_l1_abba_d2": "c"}
+# Every pair and mirror is measured on our own extraction with each device's SA and SB, which Magic does
+# not write. A mirror's ratio also sees the wiring, so it is extracted at rc; a pair's offset at c.
+LOD_PARASITICS = {DiffPair: "c", Mirror: "rc"}
 
 # Signed off under the primitive's own cell name, exactly as the command writes it
 AS_DRAWN = {"diffpair_n_w4_l1_abba_d2"}
@@ -24,6 +24,12 @@ AS_DRAWN = {"diffpair_n_w4_l1_abba_d2"}
 def signed_name(name, cell):
     """The top cell's name, as the signoff configuration knows it."""
     return cell.name if name in AS_DRAWN else name
+
+
+def lod_cells(kit):
+    """Cells extracted with their SA and SB, by build name, with the parasitics of that extraction."""
+    drawn = {**cells(kit), **sizes(kit)}
+    return {name: LOD_PARASITICS[type(cell)] for name, cell in drawn.items() if type(cell) in LOD_PARASITICS}
 
 
 def cells(kit):
@@ -100,13 +106,14 @@ def blocks(kit):
 def build(kit_name, out):
     kit = kits.load(kit_name)
     out = Path(out)
+    lod = lod_cells(kit)
     for name, cell in {**cells(kit), **sizes(kit)}.items():
         top = signed_name(name, cell)
         cell.write(spice=out / f"{name}.spice", gds=out / f"{name}.gds", lef=out / f"{name}.lef", top=top)
         print(f"wrote {out / name}.{{spice,gds,lef}}")
-        if name in LOD_CELLS:
+        if name in lod:
             annotate(kit, out / f"{name}.gds", top, out / f"{name}.spice", out / "lod" / f"{name}.spice",
-                     rc=LOD_CELLS[name] == "rc")
+                     rc=lod[name] == "rc")
             print(f"wrote {out / 'lod' / name}.spice")
     for name, block in blocks(kit).items():
         block.write(spice=out / f"{name}.spice", top=name)

@@ -172,8 +172,8 @@ class Edges:
         self.diff = shapes["diff"]
         self.gates = self.diff & shapes["poly"]
 
-    def sa_sb(self, device):
-        """(sa, sb) in um for the gate whose lower left corner Magic reports."""
+    def gate(self, device):
+        """(gate box in dbu, True when the channel runs along x) of the gate whose lower left corner Magic reports."""
         dbu = self.dbu
         x, y = int(round(device.x_um / dbu)), int(round(device.y_um / dbu))
         probe = db.Region(db.Box(x, y, x + 1, y + 1))
@@ -186,6 +186,12 @@ class Edges:
         along_x = abs(gate.width() * dbu - device.l_um) < 1e-3
         if not along_x and abs(gate.height() * dbu - device.l_um) > 1e-3:
             raise NavapError(f"the gate at {device.x_um:.3f}, {device.y_um:.3f} um is not {device.l_um} um long")
+        return gate, along_x
+
+    def sa_sb(self, device):
+        """(sa, sb) in um for the gate whose lower left corner Magic reports."""
+        dbu = self.dbu
+        gate, along_x = self.gate(device)
 
         # the diffusion under and beside the gate must be a rectangle across the whole width
         island = self.diff.interacting(db.Region(gate))
@@ -202,6 +208,57 @@ class Edges:
         if along_x:
             return (gate.left - box.left) * dbu, (box.right - gate.right) * dbu
         return (gate.bottom - box.bottom) * dbu, (box.top - gate.top) * dbu
+
+
+# OFF CHANNELS
+
+def split_off_channels(lines, placed, nodes, edges):
+    """Give each side of a device whose source and drain are one node its own node; returns the count split.
+
+    Magic's resistance extraction gives such a device (a dummy, whose both sides carry one net) a single
+    terminal node and joins it to the diffusion on both sides, which puts a wire through the off channel.
+    Each resistor at that node is kept on the side of the gate where its other node lies, and the far
+    side's resistors and the device's second terminal move to a node of their own.
+    """
+    split = 0
+    for index, device in placed:
+        words = lines[index].split()
+        node = words[1]
+        if node != words[3]:
+            continue
+        if sum(1 for line in lines if line.startswith("X") and node in line.split()[1:5]) != 1:
+            raise NavapError(f"netlist line {index + 1}: node {node} is a terminal of more than this device")
+        gate, along_x = edges.gate(device)
+        dbu = edges.dbu
+        # a piece of the net lies on the side of the gate's centre line where Magic places its node
+        centre = gate.center().x if along_x else gate.center().y
+        far = []
+        near = 0
+        for number, line in enumerate(lines):
+            parts = line.split()
+            if not line.startswith("R") or node not in parts[1:3]:
+                continue
+            other = parts[2] if parts[1] == node else parts[1]
+            if other not in nodes:
+                raise NavapError(f"netlist line {number + 1}: no position for node {other}")
+            at = nodes[other][0 if along_x else 1] / dbu
+            if abs(at - centre) < 0.5:
+                raise NavapError(f"netlist line {number + 1}: node {other} lies on the centre line of the gate of "
+                                 f"line {index + 1}, so its side is not known")
+            if at < centre:
+                near += 1
+            else:
+                far.append(number)
+        if not near or not far:
+            continue
+        apart = f"{node}_far"
+        for number in far:
+            parts = lines[number].split()
+            lines[number] = " ".join(apart if word == node else word for word in parts)
+        words[3] = apart
+        lines[index] = " ".join(words)
+        split += 1
+    return split
 
 
 # NETLIST
@@ -246,6 +303,8 @@ def annotate(kit, gds, cell, schematic, out, rc=False, workdir=None):
 
         layout = read_gds(folder / f"{cell}.gds")
         edges = Edges(kit, layout, layout.cell(cell))
+        if rc:
+            split_off_channels(lines, placed, nodes, edges)
         for index, device in placed:
             sa, sb = edges.sa_sb(device)
             lines[index] += f" sa={sa:.6g} sb={sb:.6g}"

@@ -55,8 +55,8 @@ class Drawing:
         self.top.transform(db.Trans(-bbox.left, -bbox.bottom))
         return -bbox.left * self.kit.dbu_um, -bbox.bottom * self.kit.dbu_um
 
-    def cuts(self, layer, x1, y1, x2, y2, size, space, cell=None):
-        """Fill a rectangle with a centred array of square cuts; returns the count."""
+    def cuts(self, layer, x1, y1, x2, y2, size, space, cell=None, every=1):
+        """Fill a rectangle with a centred array of square cuts, keeping every `every`-th row; returns the count."""
         grid = self.kit.grid_um
         columns = int(math.floor((x2 - x1 + space) / (size + space) + 1e-9))
         rows = int(math.floor((y2 - y1 + space) / (size + space) + 1e-9))
@@ -67,12 +67,13 @@ class Drawing:
         span_y = rows * size + (rows - 1) * space
         start_x = _on_grid(x1 + (x2 - x1 - span_x) / 2, grid)
         start_y = _on_grid(y1 + (y2 - y1 - span_y) / 2, grid)
+        kept = range(0, rows, every)
         for i in range(columns):
-            for j in range(rows):
+            for j in kept:
                 x = start_x + i * pitch
                 y = start_y + j * pitch
                 self.box(layer, x, y, x + size, y + size, cell)
-        return columns * rows
+        return columns * len(kept)
 
 
 def _on_grid(value, grid):

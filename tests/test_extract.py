@@ -7,10 +7,11 @@ import pytest
 
 from navap import build, extract
 from navap.errors import NavapError
-from navap.extract import (Device, Edges, annotate, pair_devices, read_nodes, read_sim, schematic_ports,
-                           spice_devices)
+from navap.extract import (Device, Edges, annotate, pair_devices, read_nodes, read_sim, schematic_ports, spice_devices,
+                           split_off_channels)
 from navap.kits import load
 from navap.prims.matched import DiffPair, Mirror
+from tests.configs import sky130_cells
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -81,14 +82,15 @@ def test_wire_resistance(kit, tmp_path):
     annotate(kit, tmp_path / "m.gds", "mm", tmp_path / "m.spice", tmp_path / "lod.spice", rc=True)
     text = (tmp_path / "lod.spice").read_text()
     assert re.search(r"^R", text, re.MULTILINE)
-    assert len(devices(tmp_path / "lod.spice")) == 12          # 6 fingers, 6 dummies
+    assert len(devices(tmp_path / "lod.spice")) == 18          # 6 fingers, 12 dummies
 
 
 def test_configuration_reads_these_netlists():
-    config = tomllib.loads((ROOT / "signoff" / "sky130.toml").read_text())
-    cells = {cell["name"]: cell for cell in config["cell"]}
+    cells = sky130_cells()
     drawn = {**build.cells(load("sky130")), **build.sizes(load("sky130"))}
-    for name, parasitics in build.LOD_CELLS.items():
+    lod = build.lod_cells(load("sky130"))
+    assert {name for name, cell in drawn.items() if type(cell) in (DiffPair, Mirror)} == set(lod)
+    for name, parasitics in lod.items():
         cell = cells[build.signed_name(name, drawn[name])]
         assert cell["extracted"] == f"build/sky130/lod/{name}.spice"
         assert cell.get("parasitics", "c") == parasitics
@@ -223,3 +225,80 @@ def test_ports_reordered_across_continuation():
 def test_ports_that_differ_fail(lines, match):
     with pytest.raises(NavapError, match=match):
         extract.with_ports(lines, "pair", ["DA", "DB", "GA", "GB", "S", "SUB"])
+
+
+# OFF CHANNELS
+
+class _OneGate:
+    """Edges stand-in: one gate from x = 1.0 to 1.5 um, channel along x."""
+    dbu = 0.001
+
+    def gate(self, device):
+        return db.Box(1000, 0, 1500, 4000), True
+
+
+DUMMY_LINES = ["X0 S.t1 SUB.t1 S.t1 SUB.t2 sky130_fd_pr__nfet_01v8 w=4 l=0.5",
+               "R0 S.n1 S.t1 6.9",
+               "R1 S.t1 S.n2 6.9",
+               "C0 S.t1 SUB 0.1f"]
+DUMMY = Device("sky130_fd_pr__nfet_01v8", "SUB", frozenset({"S"}), 0.5, 4.0, 1.0, 0.0)
+
+
+def test_dummy_sides_split():
+    lines = list(DUMMY_LINES)
+    nodes = {"S.n1": (0.8, 2.0), "S.n2": (1.7, 2.0)}
+    assert split_off_channels(lines, [(0, DUMMY)], nodes, _OneGate()) == 1
+    assert lines[0].split()[1:4] == ["S.t1", "SUB.t1", "S.t1_far"]
+    assert lines[1] == "R0 S.n1 S.t1 6.9"
+    assert lines[2] == "R1 S.t1_far S.n2 6.9"
+    assert lines[3] == "C0 S.t1 SUB 0.1f"
+
+
+# the same with the near and far nodes in the other order
+def test_dummy_sides_split_either_order():
+    lines = list(DUMMY_LINES)
+    nodes = {"S.n1": (1.7, 2.0), "S.n2": (0.8, 2.0)}
+    split_off_channels(lines, [(0, DUMMY)], nodes, _OneGate())
+    assert lines[1] == "R0 S.n1 S.t1_far 6.9"
+    assert lines[2] == "R1 S.t1 S.n2 6.9"
+
+
+def test_one_sided_dummy_kept():
+    lines = list(DUMMY_LINES)
+    nodes = {"S.n1": (0.8, 2.0), "S.n2": (0.9, 2.0)}
+    assert split_off_channels(lines, [(0, DUMMY)], nodes, _OneGate()) == 0
+    assert lines == DUMMY_LINES
+
+
+def test_active_device_not_split():
+    lines = ["X0 D.t1 G.t1 S.t1 SUB.t2 sky130_fd_pr__nfet_01v8 w=4 l=0.5", "R0 S.n1 S.t1 6.9", "R1 D.t1 D.n2 6.9"]
+    nodes = {"S.n1": (0.8, 2.0), "D.n2": (1.7, 2.0)}
+    assert split_off_channels(lines, [(0, DUMMY)], nodes, _OneGate()) == 0
+
+
+@pytest.mark.parametrize("nodes, message", [
+    ({"S.n1": (0.8, 2.0)}, "no position for node S.n2"),
+    ({"S.n1": (0.8, 2.0), "S.n2": (1.25, 2.0)}, "centre line"),
+])
+def test_dummy_side_unknown_fails(nodes, message):
+    with pytest.raises(NavapError, match=message):
+        split_off_channels(list(DUMMY_LINES), [(0, DUMMY)], nodes, _OneGate())
+
+
+def test_dummy_node_shared_fails():
+    lines = list(DUMMY_LINES) + ["X1 S.t1 G.t1 D.t1 SUB.t3 sky130_fd_pr__nfet_01v8 w=4 l=0.5"]
+    with pytest.raises(NavapError, match="more than this device"):
+        split_off_channels(lines, [(0, DUMMY)], {"S.n1": (0.8, 2.0), "S.n2": (1.7, 2.0)}, _OneGate())
+
+
+# In the drawn PMOS 1:2 mirror every dummy has a node on each side after the split: Magic gives the
+# dummy at the left diffusion edge two nodes of its own, and the split gives the other eleven theirs.
+def test_no_wire_through_a_dummy(kit, tmp_path):
+    Mirror(kit, ratio="1:2", w_um=4.0, l_um=2.0, polarity="pmos").write(
+        spice=tmp_path / "m.spice", gds=tmp_path / "m.gds", top="mm")
+    annotate(kit, tmp_path / "m.gds", "mm", tmp_path / "m.spice", tmp_path / "lod.spice", rc=True)
+    lines = (tmp_path / "lod.spice").read_text().splitlines()
+    dummies = [line.split() for line in lines if line.startswith("X") and line.split()[2].startswith("NW")]
+    assert len(dummies) == 12
+    assert all(words[1] != words[3] for words in dummies)
+    assert sum(words[3] == f"{words[1]}_far" for words in dummies) == 11

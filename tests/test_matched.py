@@ -3,9 +3,9 @@ import re
 import klayout.db as db
 import pytest
 
-from navap.errors import NavapError
+from navap.errors import KitError, NavapError
 from navap.kits import load
-from navap.prims.matched import DiffPair, Mirror, check_matched
+from navap.prims.matched import DiffPair, Mirror, check_matched, stress_spread
 from navap.prims.mos import DUMMY, Finger, MosRow
 
 
@@ -56,7 +56,7 @@ def test_pattern_repeats_to_the_finger_count(kit):
     pair = DiffPair(kit, fingers=8, pattern="ABBA")
     assert pair.row_pattern == "ABBAABBA"
     assert [f.device for f in pair.row.fingers if f.device != DUMMY] == [l for l in "ABBAABBA" for _ in range(2)]
-    assert pair.name == "DIFFPAIR_N_W4_L1_ABBAABBA_D3"
+    assert pair.name == "DIFFPAIR_N_W4_L1_ABBAABBA_D2"
     with pytest.raises(NavapError, match="multiple of 4, not 6"):
         DiffPair(kit, fingers=6, pattern="ABBA")
 
@@ -86,10 +86,47 @@ def test_dummies_at_each_end(kit, make, count):
     assert cell.name.endswith(f"_D{count}")
 
 
-def test_default_dummies_by_polarity(kit):
+# the block's pairs keep the counts that their rows were measured with
+def test_default_dummies_of_the_block_pairs(kit):
     assert DiffPair(kit).dummies == 3
     assert DiffPair(kit, polarity="pmos").dummies == 6
-    assert Mirror(kit).dummies == 3
+
+
+# the default is the least count whose stress spread the kit allows, so one fewer exceeds it
+@pytest.mark.parametrize("make, kind", [
+    (lambda kit: DiffPair(kit, w_um=1.4, l_um=0.26), "pair"),
+    (lambda kit: DiffPair(kit, w_um=2.0, l_um=0.26, polarity="pmos"), "pair"),
+    (lambda kit: Mirror(kit, ratio="1:4", w_um=6.0, l_um=0.5), "mirror"),
+    (lambda kit: Mirror(kit, ratio="1:2", w_um=4.0, l_um=2.0, polarity="pmos"), "mirror"),
+])
+def test_default_dummies_least_within_the_spread(kit, make, kind):
+    cell = make(kit)
+    allowed = kit.stress_spread(kind, cell.polarity)
+    assert stress_spread(cell.row) <= allowed
+    fewer = type(cell)(**{**_fields(cell), "dummies": cell.dummies - 1})
+    assert stress_spread(fewer.row) > allowed
+
+
+def _fields(cell):
+    keep = ("kit", "w_um", "l_um", "polarity") + (("ratio",) if isinstance(cell, Mirror) else ("pattern", "fingers"))
+    return {name: getattr(cell, name) for name in keep}
+
+
+# Hand calculation: one dummy at each end of ABBA at 4 um by 1 um puts the gates at SA = 0.285 + 1.28 i um
+# in a row 13.09 um long, SB = 12.09 um - SA. Per finger 1/(SA + 0.5) + 1/(SB + 0.5): A (i = 1, 2, 7, 8)
+# 0.574964, 0.401570, 0.401570, 0.574964; B (i = 3 to 6) 0.334350, 0.308527, 0.308527, 0.334350; means
+# 0.488267 and 0.321439.
+def test_stress_spread_by_hand(kit):
+    assert abs(stress_spread(DiffPair(kit, dummies=1).row) - 0.166828) < 2e-6
+
+
+def test_short_shorter_pitch_takes_more_dummies(kit):
+    assert DiffPair(kit, w_um=1.4, l_um=0.26).dummies > DiffPair(kit, w_um=8.0, l_um=2.0).dummies
+
+
+def test_kit_without_stress_spread_refused():
+    with pytest.raises(KitError, match="no stress spread"):
+        load("ihp-sg13g2").stress_spread("pair", "nmos")
 
 
 @pytest.mark.parametrize("count", [-1, 1.5, True, "2"])
@@ -290,3 +327,31 @@ def test_top_named_as_the_primitive(kit, tmp_path):
     with pytest.raises(NavapError, match="case-blind"):
         pair.write(spice=tmp_path / "b.spice", gds=tmp_path / "b.gds", top=pair.name.lower())
     assert sorted(path.name for path in tmp_path.iterdir()) == ["a.gds", "a.spice"]
+
+
+# A column beside the dummies feeds one finger and every other column two, so the column beside the
+# dummies has every other cut: 11 licon and via1 rows of 4 um fingers give 6, both ends, either polarity.
+@pytest.mark.parametrize("make", [lambda kit: DiffPair(kit, dummies=1),
+                                  lambda kit: Mirror(kit, ratio="1:2", polarity="pmos", dummies=1)])
+def test_column_cuts_follow_the_fingers_fed(kit, tmp_path, make):
+    cell = make(kit)
+    cell.write(gds=tmp_path / "p.gds")
+    layout = db.Layout()
+    layout.read(str(tmp_path / "p.gds"))
+    top = layout.top_cell()
+    diff = db.Region(top.begin_shapes_rec(layout.layer(*kit.layer("diff")))).merged().bbox()
+    counts = {}
+    for layer in ("licon", "mcon", "via1"):
+        cuts = db.Region(top.begin_shapes_rec(layout.layer(*kit.layer(layer))))
+        per_column = {}
+        for cut in cuts.each():
+            box = cut.bbox()
+            if diff.contains(box.center()) and diff.bottom <= box.bottom and box.top <= diff.top:
+                per_column[box.center().x] = per_column.get(box.center().x, 0) + 1
+        counts[layer] = [per_column[x] for x in sorted(per_column)]
+    for layer, column in counts.items():
+        # edge column, dummy, one-finger column, active columns, one-finger column, dummy, edge column
+        full = column[0]
+        assert column[1] == column[-2] == (full + 1) // 2, layer
+        assert column[0] == column[-1] == full and set(column[2:-2]) == {full}, layer
+    assert counts["licon"][0] == 11

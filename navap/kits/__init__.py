@@ -24,6 +24,7 @@ class Kit:
     corners: Mapping[str, Mapping[str, object]]
     capacitor: Mapping[str, object] = field(default_factory=lambda: MappingProxyType({}))
     magicrc: str = ""                 # under $PDK_ROOT/process; empty when Magic does not extract this kit
+    stress: Mapping[str, float] = field(default_factory=lambda: MappingProxyType({}))
 
     def layer(self, name):
         try:
@@ -37,6 +38,13 @@ class Kit:
             return self.rules[self.roles[role]]
         except KeyError:
             raise KitError(f"kit {self.name} has no rule for '{role}'") from None
+
+    def stress_spread(self, kind, polarity):
+        """Largest spread of the stress term between a primitive's devices that its default dummies allow, 1/um."""
+        try:
+            return self.stress[f"{kind}_{polarity}"]
+        except KeyError:
+            raise KitError(f"kit {self.name} has no stress spread for a {polarity} {kind}") from None
 
     def rule_name(self, role):
         return self.roles[role]
@@ -81,6 +89,7 @@ def load(name):
             corners=_freeze(data.get("corners", {})),
             capacitor=_freeze(data.get("capacitor", {})),
             magicrc=str(data.get("magicrc", "")),
+            stress=MappingProxyType({k: float(v) for k, v in data.get("stress", {}).items()}),
         )
     except (tomllib.TOMLDecodeError, KeyError, TypeError, ValueError, IndexError) as err:
         raise KitError(f"kit {name}: cannot read its data ({err})") from None

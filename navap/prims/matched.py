@@ -9,9 +9,8 @@ from navap.views import write_cell
 
 BODY = {"nmos": "SUB", "pmos": "NW"}
 
-# Dummies at each row end that hold the 4 um by 1 um pairs below 0.5 mV of offset from diffusion-edge
-# stress; the PMOS models carry the larger stress terms.
-DUMMIES = {"nmos": 3, "pmos": 6}
+# most dummies at one row end that a default count may take
+MAX_DUMMIES = 40
 
 
 def _number(value, name):
@@ -84,6 +83,24 @@ def check_matched(assigned, drains, what):
                              "it on the right, so stress and tilt shift its current one way")
 
 
+def stress_spread(row):
+    """Largest minus least, over the devices of a row, of the mean stress term 1/(SA + L/2) + 1/(SB + L/2), 1/um.
+
+    SA and SB are the distances from each gate to the ends of the row, whose diffusion runs through the dummies.
+    """
+    count = len(row.fingers)
+    span = 2 * row.end_region + (count - 1) * row.pitch + row.l
+    terms = {}
+    for index, finger in enumerate(row.fingers):
+        if finger.device == DUMMY:
+            continue
+        sa = row.end_region + index * row.pitch
+        sb = span - row.l - sa
+        terms.setdefault(finger.device, []).append(1 / (sa + row.l / 2) + 1 / (sb + row.l / 2))
+    means = [sum(values) / len(values) for values in terms.values()]
+    return max(means) - min(means)
+
+
 def _dummies(count, body, node):
     """One end's dummies, in the diffusion of the neighbouring node and gated off from the ring net."""
     return [Finger(DUMMY, body, node, node) for _ in range(count)]
@@ -96,21 +113,34 @@ class _Matched:
         if self.polarity not in BODY:
             raise NavapError(f"polarity must be nmos or pmos, not '{self.polarity}'")
         self.body = BODY[self.polarity]
-        if self.dummies is None:
-            self.dummies = DUMMIES[self.polarity]
-        if isinstance(self.dummies, bool) or not isinstance(self.dummies, int) or self.dummies < 0:
+        if self.dummies is not None and (isinstance(self.dummies, bool) or not isinstance(self.dummies, int)
+                                         or self.dummies < 0):
             raise NavapError(f"dummies counts the dummy fingers at each row end, a whole number of 0 or more, "
                              f"not {self.dummies!r}")
 
-    def _place(self, assigned, gate, tracks=None):
+    def _row(self, active, count, tracks):
+        left = _dummies(count, self.body, active[0].left)
+        right = _dummies(count, self.body, active[-1].right)
+        return MosRow(self.kit, self.polarity, self.w_um, self.l_um, left + active + right, self.body,
+                      ring=self.ring, tracks=tracks)
+
+    def _place(self, assigned, gate, kind, tracks=None):
+        """Draw the row; without a dummy count, take the least whose stress spread the kit allows."""
         if not self.ring:
             raise NavapError("a row without its own ring leaves its dummy gates untied, and a PMOS row without "
                              "n-well, so it is not drawn")
         active = [Finger(device, gate[device], left, right) for device, left, right in assigned]
-        left = _dummies(self.dummies, self.body, active[0].left)
-        right = _dummies(self.dummies, self.body, active[-1].right)
-        self.row = MosRow(self.kit, self.polarity, self.w_um, self.l_um, left + active + right, self.body,
-                          ring=self.ring, tracks=tracks)
+        if self.dummies is None:
+            allowed = self.kit.stress_spread(kind, self.polarity)
+            for count in range(1, MAX_DUMMIES + 1):
+                row = self._row(active, count, tracks)
+                if stress_spread(row) <= allowed:
+                    self.dummies = count
+                    break
+            else:
+                raise NavapError(f"{MAX_DUMMIES} dummies at each end leave a stress spread of "
+                                 f"{stress_spread(row):.4f}/um against {allowed}/um; give dummies=")
+        self.row = self._row(active, self.dummies, tracks)
 
     def _name(self, prefix, tag):
         if not self.name:
@@ -143,7 +173,7 @@ class DiffPair(_Matched):
     l_um: float = 1.0
     fingers: int | None = None       # default two per letter of the pattern
     pattern: str = "ABBA"
-    dummies: int | None = None       # at each row end, default by polarity (DUMMIES)
+    dummies: int | None = None       # at each row end; default the least that the kit's stress spread allows
     rows: int = 1
     polarity: str = "nmos"
     ring: bool = True
@@ -163,7 +193,7 @@ class DiffPair(_Matched):
         drains = {"A": "DA", "B": "DB"}
         assigned = _assign(units, "S", drains)
         check_matched(assigned, drains, f"pattern {self.row_pattern}")
-        self._place(assigned, {"A": "GA", "B": "GB"}, tracks=["DA", "S", "DB"])
+        self._place(assigned, {"A": "GA", "B": "GB"}, "pair", tracks=["DA", "S", "DB"])
         self._name("DIFFPAIR_", f"{_number(self.w_um, 'W')}_{_number(self.l_um, 'L')}_{self.row_pattern}")
 
     def _repeats(self):
@@ -191,7 +221,7 @@ class Mirror(_Matched):
     l_um: float = 2.0
     w_um: float = 4.0
     interdigitate: bool = True
-    dummies: int | None = None       # at each row end, default by polarity (DUMMIES)
+    dummies: int | None = None       # at each row end; default the least that the kit's stress spread allows
     polarity: str = "nmos"
     ring: bool = True
     name: str = ""
@@ -218,7 +248,7 @@ class Mirror(_Matched):
         else:
             devices = [name for name, count in groups for _ in range(2 * count)]
             assigned = _assign(devices, "S", drains)
-        self._place(assigned, {name: "G" for name in names})
+        self._place(assigned, {name: "G" for name in names}, "mirror")
         self.order = devices
         ratio = "to".join(str(unit) for unit in self.units)
         self._name("MIRROR_", f"{ratio}_{_number(self.w_um, 'W')}_{_number(self.l_um, 'L')}")

@@ -152,14 +152,18 @@ class MosRow:
         columns = []                 # (x centre, net)
         gates = []                   # (x left, finger)
         diffs = []
+        served = []                  # active fingers that each column feeds
         for island in self._segments():
             start = kit.nearest(x)
             first = island[0]
             columns.append((start + self.end_region - to_gate - cont / 2, first.left))
+            active = [finger.device != DUMMY for finger in island]
+            served.append(int(active[0]))
             for position, finger in enumerate(island):
                 gate_x = start + self.end_region + position * self.pitch
                 gates.append((gate_x, finger))
                 columns.append((gate_x + l + to_gate + cont / 2, finger.right))
+                served.append(active[position] + (active[position + 1] if position + 1 < len(island) else 0))
             end = start + 2 * self.end_region + (len(island) - 1) * self.pitch + l
             diffs.append((start, end))
             x = end + kit.rule("tap_space")
@@ -225,17 +229,21 @@ class MosRow:
         cy2 = y + w - kit.rule("diff_cont_enclosure")
         li = kit.rule("local_cont_enclosure")
         strap = cont / 2 + m1
-        for centre, net in columns:
+        # a column that feeds one finger, beside the dummies, has every other cut of a column that feeds
+        # two, so every finger sees the same drop from its track
+        most = max(served)
+        for (centre, net), feeds in zip(columns, served):
+            every = 2 if most == 2 and feeds == 1 else 1
             cx1, cx2 = centre - cont / 2, centre + cont / 2
-            drawing.cuts("licon", cx1, cy1, cx2, cy2, cont, kit.rule("cont_space"), cell)
+            drawing.cuts("licon", cx1, cy1, cx2, cy2, cont, kit.rule("cont_space"), cell, every=every)
             drawing.box("li", cx1 - li, cy1 - 0.02, cx2 + li, cy2 + 0.02, cell)
-            drawing.cuts("mcon", cx1, cy1, cx2, cy2, kit.rule("mcon_size"), kit.rule("mcon_space"), cell)
+            drawing.cuts("mcon", cx1, cy1, cx2, cy2, kit.rule("mcon_size"), kit.rule("mcon_space"), cell, every=every)
             drawing.box("met1", centre - strap, cy1 - m1, centre + strap, cy2 + m1, cell)
             ty = track_y[net]
             via = kit.rule("via1_size")
             margin = kit.rule("met2_via1_enclosure")
             drawing.cuts("via1", centre - via / 2, ty + margin, centre + via / 2, ty + height - margin,
-                         via, kit.rule("via1_space"), cell)
+                         via, kit.rule("via1_space"), cell, every=every)
             # a drain tied to a gate net meets that gate's met1 track
             if net in gate_nets:
                 top = gate_nets.index(net) == 0

@@ -5,13 +5,13 @@ MACRO diffpair_n_w1p55_l0p5
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN diffpair_n_w1p55_l0p5 0 0 ;
-  SIZE 14.460 BY 5.500 ;
+  SIZE 16.020 BY 5.500 ;
   PIN GA
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 4.355 3.765 10.105 4.055 ;
+        RECT 5.135 3.765 10.885 4.055 ;
     END
   END GA
   PIN GB
@@ -19,7 +19,7 @@ MACRO diffpair_n_w1p55_l0p5
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 5.915 1.445 8.545 1.735 ;
+        RECT 6.695 1.445 9.325 1.735 ;
     END
   END GB
   PIN DA
@@ -27,7 +27,7 @@ MACRO diffpair_n_w1p55_l0p5
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 1.470 2.025 12.990 2.415 ;
+        RECT 1.470 2.025 14.550 2.415 ;
     END
   END DA
   PIN S
@@ -35,7 +35,7 @@ MACRO diffpair_n_w1p55_l0p5
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 1.470 2.555 12.990 2.945 ;
+        RECT 1.470 2.555 14.550 2.945 ;
     END
   END S
   PIN DB
@@ -43,7 +43,7 @@ MACRO diffpair_n_w1p55_l0p5
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 1.470 3.085 12.990 3.475 ;
+        RECT 1.470 3.085 14.550 3.475 ;
     END
   END DB
   PIN SUB
@@ -51,21 +51,21 @@ MACRO diffpair_n_w1p55_l0p5
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 0.125 0.125 14.335 0.625 ;
+        RECT 0.125 0.125 15.895 0.625 ;
       LAYER met1 ;
-        RECT 0.125 4.875 14.335 5.375 ;
+        RECT 0.125 4.875 15.895 5.375 ;
       LAYER met1 ;
         RECT 0.125 0.625 0.625 4.875 ;
       LAYER met1 ;
-        RECT 13.835 0.625 14.335 4.875 ;
+        RECT 15.395 0.625 15.895 4.875 ;
     END
   END SUB
   OBS
     LAYER li1 ;
-      RECT 5.895 1.425 6.225 1.755 ;
       RECT 6.675 1.425 7.005 1.755 ;
       RECT 7.455 1.425 7.785 1.755 ;
       RECT 8.235 1.425 8.565 1.755 ;
+      RECT 9.015 1.425 9.345 1.755 ;
       RECT 1.605 2.015 1.935 3.485 ;
       RECT 2.385 2.015 2.715 3.485 ;
       RECT 3.165 2.015 3.495 3.485 ;
@@ -81,20 +81,24 @@ MACRO diffpair_n_w1p55_l0p5
       RECT 10.965 2.015 11.295 3.485 ;
       RECT 11.745 2.015 12.075 3.485 ;
       RECT 12.525 2.015 12.855 3.485 ;
-      RECT 4.335 3.745 4.665 4.075 ;
+      RECT 13.305 2.015 13.635 3.485 ;
+      RECT 14.085 2.015 14.415 3.485 ;
       RECT 5.115 3.745 5.445 4.075 ;
-      RECT 9.015 3.745 9.345 4.075 ;
+      RECT 5.895 3.745 6.225 4.075 ;
       RECT 9.795 3.745 10.125 4.075 ;
+      RECT 10.575 3.745 10.905 4.075 ;
       RECT 0.125 0.625 0.625 4.875 ;
       RECT 1.995 3.745 2.325 4.875 ;
       RECT 2.775 3.745 3.105 4.875 ;
       RECT 3.555 3.745 3.885 4.875 ;
-      RECT 10.575 3.745 10.905 4.875 ;
+      RECT 4.335 3.745 4.665 4.875 ;
       RECT 11.355 3.745 11.685 4.875 ;
       RECT 12.135 3.745 12.465 4.875 ;
-      RECT 0.125 4.875 13.835 5.375 ;
-      RECT 13.835 0.625 14.335 5.375 ;
-      RECT 0.125 0.125 14.335 0.625 ;
+      RECT 12.915 3.745 13.245 4.875 ;
+      RECT 13.695 3.745 14.025 4.875 ;
+      RECT 0.125 4.875 15.395 5.375 ;
+      RECT 15.395 0.625 15.895 5.375 ;
+      RECT 0.125 0.125 15.895 0.625 ;
     LAYER met1 ;
       RECT 1.625 1.975 1.915 3.525 ;
       RECT 2.405 1.975 2.695 3.525 ;
@@ -111,6 +115,8 @@ MACRO diffpair_n_w1p55_l0p5
       RECT 10.985 1.975 11.275 3.525 ;
       RECT 11.765 1.975 12.055 3.525 ;
       RECT 12.545 1.975 12.835 3.525 ;
+      RECT 13.325 1.975 13.615 3.525 ;
+      RECT 14.105 1.975 14.395 3.525 ;
   END
 END diffpair_n_w1p55_l0p5
 

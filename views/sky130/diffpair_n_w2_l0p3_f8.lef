@@ -5,13 +5,13 @@ MACRO diffpair_n_w2_l0p3_f8
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN diffpair_n_w2_l0p3_f8 0 0 ;
-  SIZE 16.300 BY 5.950 ;
+  SIZE 13.980 BY 5.950 ;
   PIN GA
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 3.655 4.215 11.485 4.505 ;
+        RECT 2.495 4.215 10.325 4.505 ;
     END
   END GA
   PIN GB
@@ -19,7 +19,7 @@ MACRO diffpair_n_w2_l0p3_f8
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 4.815 1.445 12.645 1.735 ;
+        RECT 3.655 1.445 11.485 1.735 ;
     END
   END GB
   PIN DA
@@ -27,7 +27,7 @@ MACRO diffpair_n_w2_l0p3_f8
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 1.470 2.025 14.830 2.565 ;
+        RECT 1.470 2.025 12.510 2.565 ;
     END
   END DA
   PIN S
@@ -35,7 +35,7 @@ MACRO diffpair_n_w2_l0p3_f8
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 1.470 2.705 14.830 3.245 ;
+        RECT 1.470 2.705 12.510 3.245 ;
     END
   END S
   PIN DB
@@ -43,7 +43,7 @@ MACRO diffpair_n_w2_l0p3_f8
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 1.470 3.385 14.830 3.925 ;
+        RECT 1.470 3.385 12.510 3.925 ;
     END
   END DB
   PIN SUB
@@ -51,25 +51,25 @@ MACRO diffpair_n_w2_l0p3_f8
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 0.125 0.125 16.175 0.625 ;
+        RECT 0.125 0.125 13.855 0.625 ;
       LAYER met1 ;
-        RECT 0.125 5.325 16.175 5.825 ;
+        RECT 0.125 5.325 13.855 5.825 ;
       LAYER met1 ;
         RECT 0.125 0.625 0.625 5.325 ;
       LAYER met1 ;
-        RECT 15.675 0.625 16.175 5.325 ;
+        RECT 13.355 0.625 13.855 5.325 ;
     END
   END SUB
   OBS
     LAYER li1 ;
+      RECT 3.635 1.425 3.965 1.755 ;
+      RECT 4.215 1.425 4.545 1.755 ;
       RECT 4.795 1.425 5.125 1.755 ;
       RECT 5.375 1.425 5.705 1.755 ;
-      RECT 5.955 1.425 6.285 1.755 ;
-      RECT 6.535 1.425 6.865 1.755 ;
-      RECT 8.275 1.425 8.605 1.755 ;
-      RECT 8.855 1.425 9.185 1.755 ;
-      RECT 11.755 1.425 12.085 1.755 ;
-      RECT 12.335 1.425 12.665 1.755 ;
+      RECT 7.115 1.425 7.445 1.755 ;
+      RECT 7.695 1.425 8.025 1.755 ;
+      RECT 10.595 1.425 10.925 1.755 ;
+      RECT 11.175 1.425 11.505 1.755 ;
       RECT 1.605 2.015 1.935 3.935 ;
       RECT 2.185 2.015 2.515 3.935 ;
       RECT 2.765 2.015 3.095 3.935 ;
@@ -89,28 +89,20 @@ MACRO diffpair_n_w2_l0p3_f8
       RECT 10.885 2.015 11.215 3.935 ;
       RECT 11.465 2.015 11.795 3.935 ;
       RECT 12.045 2.015 12.375 3.935 ;
-      RECT 12.625 2.015 12.955 3.935 ;
-      RECT 13.205 2.015 13.535 3.935 ;
-      RECT 13.785 2.015 14.115 3.935 ;
-      RECT 14.365 2.015 14.695 3.935 ;
-      RECT 3.635 4.195 3.965 4.525 ;
-      RECT 4.215 4.195 4.545 4.525 ;
-      RECT 7.115 4.195 7.445 4.525 ;
-      RECT 7.695 4.195 8.025 4.525 ;
+      RECT 2.475 4.195 2.805 4.525 ;
+      RECT 3.055 4.195 3.385 4.525 ;
+      RECT 5.955 4.195 6.285 4.525 ;
+      RECT 6.535 4.195 6.865 4.525 ;
+      RECT 8.275 4.195 8.605 4.525 ;
+      RECT 8.855 4.195 9.185 4.525 ;
       RECT 9.435 4.195 9.765 4.525 ;
       RECT 10.015 4.195 10.345 4.525 ;
-      RECT 10.595 4.195 10.925 4.525 ;
-      RECT 11.175 4.195 11.505 4.525 ;
       RECT 0.125 0.625 0.625 5.325 ;
       RECT 1.895 4.195 2.225 5.325 ;
-      RECT 2.475 4.195 2.805 5.325 ;
-      RECT 3.055 4.195 3.385 5.325 ;
-      RECT 12.915 4.195 13.245 5.325 ;
-      RECT 13.495 4.195 13.825 5.325 ;
-      RECT 14.075 4.195 14.405 5.325 ;
-      RECT 0.125 5.325 15.675 5.825 ;
-      RECT 15.675 0.625 16.175 5.825 ;
-      RECT 0.125 0.125 16.175 0.625 ;
+      RECT 11.755 4.195 12.085 5.325 ;
+      RECT 0.125 5.325 13.355 5.825 ;
+      RECT 13.355 0.625 13.855 5.825 ;
+      RECT 0.125 0.125 13.855 0.625 ;
     LAYER met1 ;
       RECT 1.625 1.975 1.915 3.975 ;
       RECT 2.205 1.975 2.495 3.975 ;
@@ -131,10 +123,6 @@ MACRO diffpair_n_w2_l0p3_f8
       RECT 10.905 1.975 11.195 3.975 ;
       RECT 11.485 1.975 11.775 3.975 ;
       RECT 12.065 1.975 12.355 3.975 ;
-      RECT 12.645 1.975 12.935 3.975 ;
-      RECT 13.225 1.975 13.515 3.975 ;
-      RECT 13.805 1.975 14.095 3.975 ;
-      RECT 14.385 1.975 14.675 3.975 ;
   END
 END diffpair_n_w2_l0p3_f8
 

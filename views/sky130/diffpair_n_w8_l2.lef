@@ -5,13 +5,13 @@ MACRO diffpair_n_w8_l2
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN diffpair_n_w8_l2 0 0 ;
-  SIZE 35.460 BY 11.950 ;
+  SIZE 30.900 BY 11.950 ;
   PIN GA
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 9.605 10.215 25.855 10.505 ;
+        RECT 7.325 10.215 23.575 10.505 ;
     END
   END GA
   PIN GB
@@ -19,7 +19,7 @@ MACRO diffpair_n_w8_l2
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 14.165 1.445 21.295 1.735 ;
+        RECT 11.885 1.445 19.015 1.735 ;
     END
   END GB
   PIN DA
@@ -27,7 +27,7 @@ MACRO diffpair_n_w8_l2
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 1.470 2.025 33.990 4.565 ;
+        RECT 1.470 2.025 29.430 4.565 ;
     END
   END DA
   PIN S
@@ -35,7 +35,7 @@ MACRO diffpair_n_w8_l2
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 1.470 4.705 33.990 7.245 ;
+        RECT 1.470 4.705 29.430 7.245 ;
     END
   END S
   PIN DB
@@ -43,7 +43,7 @@ MACRO diffpair_n_w8_l2
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 1.470 7.385 33.990 9.925 ;
+        RECT 1.470 7.385 29.430 9.925 ;
     END
   END DB
   PIN SUB
@@ -51,21 +51,21 @@ MACRO diffpair_n_w8_l2
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 0.125 0.125 35.335 0.625 ;
+        RECT 0.125 0.125 30.775 0.625 ;
       LAYER met1 ;
-        RECT 0.125 11.325 35.335 11.825 ;
+        RECT 0.125 11.325 30.775 11.825 ;
       LAYER met1 ;
         RECT 0.125 0.625 0.625 11.325 ;
       LAYER met1 ;
-        RECT 34.835 0.625 35.335 11.325 ;
+        RECT 30.275 0.625 30.775 11.325 ;
     END
   END SUB
   OBS
     LAYER li1 ;
+      RECT 11.865 1.425 12.195 1.755 ;
       RECT 14.145 1.425 14.475 1.755 ;
       RECT 16.425 1.425 16.755 1.755 ;
       RECT 18.705 1.425 19.035 1.755 ;
-      RECT 20.985 1.425 21.315 1.755 ;
       RECT 1.605 2.015 1.935 9.935 ;
       RECT 3.885 2.015 4.215 9.935 ;
       RECT 6.165 2.015 6.495 9.935 ;
@@ -79,22 +79,18 @@ MACRO diffpair_n_w8_l2
       RECT 24.405 2.015 24.735 9.935 ;
       RECT 26.685 2.015 27.015 9.935 ;
       RECT 28.965 2.015 29.295 9.935 ;
-      RECT 31.245 2.015 31.575 9.935 ;
-      RECT 33.525 2.015 33.855 9.935 ;
+      RECT 7.305 10.195 7.635 10.525 ;
       RECT 9.585 10.195 9.915 10.525 ;
-      RECT 11.865 10.195 12.195 10.525 ;
+      RECT 20.985 10.195 21.315 10.525 ;
       RECT 23.265 10.195 23.595 10.525 ;
-      RECT 25.545 10.195 25.875 10.525 ;
       RECT 0.125 0.625 0.625 11.325 ;
       RECT 2.745 10.195 3.075 11.325 ;
       RECT 5.025 10.195 5.355 11.325 ;
-      RECT 7.305 10.195 7.635 11.325 ;
+      RECT 25.545 10.195 25.875 11.325 ;
       RECT 27.825 10.195 28.155 11.325 ;
-      RECT 30.105 10.195 30.435 11.325 ;
-      RECT 32.385 10.195 32.715 11.325 ;
-      RECT 0.125 11.325 34.835 11.825 ;
-      RECT 34.835 0.625 35.335 11.825 ;
-      RECT 0.125 0.125 35.335 0.625 ;
+      RECT 0.125 11.325 30.275 11.825 ;
+      RECT 30.275 0.625 30.775 11.825 ;
+      RECT 0.125 0.125 30.775 0.625 ;
     LAYER met1 ;
       RECT 1.625 1.975 1.915 9.975 ;
       RECT 3.905 1.975 4.195 9.975 ;
@@ -109,8 +105,6 @@ MACRO diffpair_n_w8_l2
       RECT 24.425 1.975 24.715 9.975 ;
       RECT 26.705 1.975 26.995 9.975 ;
       RECT 28.985 1.975 29.275 9.975 ;
-      RECT 31.265 1.975 31.555 9.975 ;
-      RECT 33.545 1.975 33.835 9.975 ;
   END
 END diffpair_n_w8_l2
 

@@ -5,13 +5,13 @@ MACRO diffpair_p_w10_l2
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN diffpair_p_w10_l2 0 0 ;
-  SIZE 49.250 BY 14.060 ;
+  SIZE 44.690 BY 14.060 ;
   PIN GA
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 16.500 12.270 32.750 12.560 ;
+        RECT 14.220 12.270 30.470 12.560 ;
     END
   END GA
   PIN GB
@@ -19,7 +19,7 @@ MACRO diffpair_p_w10_l2
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 21.060 1.500 28.190 1.790 ;
+        RECT 18.780 1.500 25.910 1.790 ;
     END
   END GB
   PIN DA
@@ -27,7 +27,7 @@ MACRO diffpair_p_w10_l2
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 1.525 2.390 47.725 5.390 ;
+        RECT 1.525 2.390 43.165 5.390 ;
     END
   END DA
   PIN S
@@ -35,7 +35,7 @@ MACRO diffpair_p_w10_l2
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 1.525 5.530 47.725 8.530 ;
+        RECT 1.525 5.530 43.165 8.530 ;
     END
   END S
   PIN DB
@@ -43,7 +43,7 @@ MACRO diffpair_p_w10_l2
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 1.525 8.670 47.725 11.670 ;
+        RECT 1.525 8.670 43.165 11.670 ;
     END
   END DB
   PIN NW
@@ -51,21 +51,21 @@ MACRO diffpair_p_w10_l2
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 0.180 0.180 49.070 0.680 ;
+        RECT 0.180 0.180 44.510 0.680 ;
       LAYER met1 ;
-        RECT 0.180 13.380 49.070 13.880 ;
+        RECT 0.180 13.380 44.510 13.880 ;
       LAYER met1 ;
         RECT 0.180 0.680 0.680 13.380 ;
       LAYER met1 ;
-        RECT 48.570 0.680 49.070 13.380 ;
+        RECT 44.010 0.680 44.510 13.380 ;
     END
   END NW
   OBS
     LAYER li1 ;
+      RECT 18.760 1.480 19.090 1.810 ;
       RECT 21.040 1.480 21.370 1.810 ;
       RECT 23.320 1.480 23.650 1.810 ;
       RECT 25.600 1.480 25.930 1.810 ;
-      RECT 27.880 1.480 28.210 1.810 ;
       RECT 1.660 2.070 1.990 11.990 ;
       RECT 3.940 2.070 4.270 11.990 ;
       RECT 6.220 2.070 6.550 11.990 ;
@@ -85,28 +85,24 @@ MACRO diffpair_p_w10_l2
       RECT 38.140 2.070 38.470 11.990 ;
       RECT 40.420 2.070 40.750 11.990 ;
       RECT 42.700 2.070 43.030 11.990 ;
-      RECT 44.980 2.070 45.310 11.990 ;
-      RECT 47.260 2.070 47.590 11.990 ;
+      RECT 14.200 12.250 14.530 12.580 ;
       RECT 16.480 12.250 16.810 12.580 ;
-      RECT 18.760 12.250 19.090 12.580 ;
+      RECT 27.880 12.250 28.210 12.580 ;
       RECT 30.160 12.250 30.490 12.580 ;
-      RECT 32.440 12.250 32.770 12.580 ;
       RECT 0.180 0.680 0.680 13.380 ;
       RECT 2.800 12.250 3.130 13.380 ;
       RECT 5.080 12.250 5.410 13.380 ;
       RECT 7.360 12.250 7.690 13.380 ;
       RECT 9.640 12.250 9.970 13.380 ;
       RECT 11.920 12.250 12.250 13.380 ;
-      RECT 14.200 12.250 14.530 13.380 ;
+      RECT 32.440 12.250 32.770 13.380 ;
       RECT 34.720 12.250 35.050 13.380 ;
       RECT 37.000 12.250 37.330 13.380 ;
       RECT 39.280 12.250 39.610 13.380 ;
       RECT 41.560 12.250 41.890 13.380 ;
-      RECT 43.840 12.250 44.170 13.380 ;
-      RECT 46.120 12.250 46.450 13.380 ;
-      RECT 0.180 13.380 48.570 13.880 ;
-      RECT 48.570 0.680 49.070 13.880 ;
-      RECT 0.180 0.180 49.070 0.680 ;
+      RECT 0.180 13.380 44.010 13.880 ;
+      RECT 44.010 0.680 44.510 13.880 ;
+      RECT 0.180 0.180 44.510 0.680 ;
     LAYER met1 ;
       RECT 1.680 2.030 1.970 12.030 ;
       RECT 3.960 2.030 4.250 12.030 ;
@@ -127,8 +123,6 @@ MACRO diffpair_p_w10_l2
       RECT 38.160 2.030 38.450 12.030 ;
       RECT 40.440 2.030 40.730 12.030 ;
       RECT 42.720 2.030 43.010 12.030 ;
-      RECT 45.000 2.030 45.290 12.030 ;
-      RECT 47.280 2.030 47.570 12.030 ;
   END
 END diffpair_p_w10_l2
 

@@ -5,13 +5,13 @@ MACRO diffpair_p_w1p55_l0p5
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN diffpair_p_w1p55_l0p5 0 0 ;
-  SIZE 19.250 BY 5.610 ;
+  SIZE 22.370 BY 5.610 ;
   PIN GA
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 6.750 3.820 12.500 4.110 ;
+        RECT 8.310 3.820 14.060 4.110 ;
     END
   END GA
   PIN GB
@@ -19,7 +19,7 @@ MACRO diffpair_p_w1p55_l0p5
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 8.310 1.500 10.940 1.790 ;
+        RECT 9.870 1.500 12.500 1.790 ;
     END
   END GB
   PIN DA
@@ -27,7 +27,7 @@ MACRO diffpair_p_w1p55_l0p5
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 1.525 2.080 17.725 2.470 ;
+        RECT 1.525 2.080 20.845 2.470 ;
     END
   END DA
   PIN S
@@ -35,7 +35,7 @@ MACRO diffpair_p_w1p55_l0p5
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 1.525 2.610 17.725 3.000 ;
+        RECT 1.525 2.610 20.845 3.000 ;
     END
   END S
   PIN DB
@@ -43,7 +43,7 @@ MACRO diffpair_p_w1p55_l0p5
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 1.525 3.140 17.725 3.530 ;
+        RECT 1.525 3.140 20.845 3.530 ;
     END
   END DB
   PIN NW
@@ -51,21 +51,21 @@ MACRO diffpair_p_w1p55_l0p5
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 0.180 0.180 19.070 0.680 ;
+        RECT 0.180 0.180 22.190 0.680 ;
       LAYER met1 ;
-        RECT 0.180 4.930 19.070 5.430 ;
+        RECT 0.180 4.930 22.190 5.430 ;
       LAYER met1 ;
         RECT 0.180 0.680 0.680 4.930 ;
       LAYER met1 ;
-        RECT 18.570 0.680 19.070 4.930 ;
+        RECT 21.690 0.680 22.190 4.930 ;
     END
   END NW
   OBS
     LAYER li1 ;
-      RECT 8.290 1.480 8.620 1.810 ;
-      RECT 9.070 1.480 9.400 1.810 ;
       RECT 9.850 1.480 10.180 1.810 ;
       RECT 10.630 1.480 10.960 1.810 ;
+      RECT 11.410 1.480 11.740 1.810 ;
+      RECT 12.190 1.480 12.520 1.810 ;
       RECT 1.660 2.070 1.990 3.540 ;
       RECT 2.440 2.070 2.770 3.540 ;
       RECT 3.220 2.070 3.550 3.540 ;
@@ -87,10 +87,14 @@ MACRO diffpair_p_w1p55_l0p5
       RECT 15.700 2.070 16.030 3.540 ;
       RECT 16.480 2.070 16.810 3.540 ;
       RECT 17.260 2.070 17.590 3.540 ;
-      RECT 6.730 3.800 7.060 4.130 ;
-      RECT 7.510 3.800 7.840 4.130 ;
-      RECT 11.410 3.800 11.740 4.130 ;
-      RECT 12.190 3.800 12.520 4.130 ;
+      RECT 18.040 2.070 18.370 3.540 ;
+      RECT 18.820 2.070 19.150 3.540 ;
+      RECT 19.600 2.070 19.930 3.540 ;
+      RECT 20.380 2.070 20.710 3.540 ;
+      RECT 8.290 3.800 8.620 4.130 ;
+      RECT 9.070 3.800 9.400 4.130 ;
+      RECT 12.970 3.800 13.300 4.130 ;
+      RECT 13.750 3.800 14.080 4.130 ;
       RECT 0.180 0.680 0.680 4.930 ;
       RECT 2.050 3.800 2.380 4.930 ;
       RECT 2.830 3.800 3.160 4.930 ;
@@ -98,15 +102,19 @@ MACRO diffpair_p_w1p55_l0p5
       RECT 4.390 3.800 4.720 4.930 ;
       RECT 5.170 3.800 5.500 4.930 ;
       RECT 5.950 3.800 6.280 4.930 ;
-      RECT 12.970 3.800 13.300 4.930 ;
-      RECT 13.750 3.800 14.080 4.930 ;
+      RECT 6.730 3.800 7.060 4.930 ;
+      RECT 7.510 3.800 7.840 4.930 ;
       RECT 14.530 3.800 14.860 4.930 ;
       RECT 15.310 3.800 15.640 4.930 ;
       RECT 16.090 3.800 16.420 4.930 ;
       RECT 16.870 3.800 17.200 4.930 ;
-      RECT 0.180 4.930 18.570 5.430 ;
-      RECT 18.570 0.680 19.070 5.430 ;
-      RECT 0.180 0.180 19.070 0.680 ;
+      RECT 17.650 3.800 17.980 4.930 ;
+      RECT 18.430 3.800 18.760 4.930 ;
+      RECT 19.210 3.800 19.540 4.930 ;
+      RECT 19.990 3.800 20.320 4.930 ;
+      RECT 0.180 4.930 21.690 5.430 ;
+      RECT 21.690 0.680 22.190 5.430 ;
+      RECT 0.180 0.180 22.190 0.680 ;
     LAYER met1 ;
       RECT 1.680 2.030 1.970 3.580 ;
       RECT 2.460 2.030 2.750 3.580 ;
@@ -129,6 +137,10 @@ MACRO diffpair_p_w1p55_l0p5
       RECT 15.720 2.030 16.010 3.580 ;
       RECT 16.500 2.030 16.790 3.580 ;
       RECT 17.280 2.030 17.570 3.580 ;
+      RECT 18.060 2.030 18.350 3.580 ;
+      RECT 18.840 2.030 19.130 3.580 ;
+      RECT 19.620 2.030 19.910 3.580 ;
+      RECT 20.400 2.030 20.690 3.580 ;
   END
 END diffpair_p_w1p55_l0p5
 

@@ -5,13 +5,13 @@ MACRO diffpair_p_w2_l0p26
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN diffpair_p_w2_l0p26 0 0 ;
-  SIZE 14.450 BY 6.060 ;
+  SIZE 17.690 BY 6.060 ;
   PIN GA
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 5.190 4.270 9.260 4.560 ;
+        RECT 6.810 4.270 10.880 4.560 ;
     END
   END GA
   PIN GB
@@ -19,7 +19,7 @@ MACRO diffpair_p_w2_l0p26
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 6.270 1.500 8.180 1.790 ;
+        RECT 7.890 1.500 9.800 1.790 ;
     END
   END GB
   PIN DA
@@ -27,7 +27,7 @@ MACRO diffpair_p_w2_l0p26
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 1.525 2.080 12.925 2.620 ;
+        RECT 1.525 2.080 16.165 2.620 ;
     END
   END DA
   PIN S
@@ -35,7 +35,7 @@ MACRO diffpair_p_w2_l0p26
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 1.525 2.760 12.925 3.300 ;
+        RECT 1.525 2.760 16.165 3.300 ;
     END
   END S
   PIN DB
@@ -43,7 +43,7 @@ MACRO diffpair_p_w2_l0p26
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 1.525 3.440 12.925 3.980 ;
+        RECT 1.525 3.440 16.165 3.980 ;
     END
   END DB
   PIN NW
@@ -51,21 +51,21 @@ MACRO diffpair_p_w2_l0p26
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 0.180 0.180 14.270 0.680 ;
+        RECT 0.180 0.180 17.510 0.680 ;
       LAYER met1 ;
-        RECT 0.180 5.380 14.270 5.880 ;
+        RECT 0.180 5.380 17.510 5.880 ;
       LAYER met1 ;
         RECT 0.180 0.680 0.680 5.380 ;
       LAYER met1 ;
-        RECT 13.770 0.680 14.270 5.380 ;
+        RECT 17.010 0.680 17.510 5.380 ;
     END
   END NW
   OBS
     LAYER li1 ;
-      RECT 6.250 1.480 6.580 1.810 ;
-      RECT 6.790 1.480 7.120 1.810 ;
-      RECT 7.330 1.480 7.660 1.810 ;
       RECT 7.870 1.480 8.200 1.810 ;
+      RECT 8.410 1.480 8.740 1.810 ;
+      RECT 8.950 1.480 9.280 1.810 ;
+      RECT 9.490 1.480 9.820 1.810 ;
       RECT 1.660 2.070 1.990 3.990 ;
       RECT 2.200 2.070 2.530 3.990 ;
       RECT 2.740 2.070 3.070 3.990 ;
@@ -87,10 +87,16 @@ MACRO diffpair_p_w2_l0p26
       RECT 11.380 2.070 11.710 3.990 ;
       RECT 11.920 2.070 12.250 3.990 ;
       RECT 12.460 2.070 12.790 3.990 ;
-      RECT 5.170 4.250 5.500 4.580 ;
-      RECT 5.710 4.250 6.040 4.580 ;
-      RECT 8.410 4.250 8.740 4.580 ;
-      RECT 8.950 4.250 9.280 4.580 ;
+      RECT 13.000 2.070 13.330 3.990 ;
+      RECT 13.540 2.070 13.870 3.990 ;
+      RECT 14.080 2.070 14.410 3.990 ;
+      RECT 14.620 2.070 14.950 3.990 ;
+      RECT 15.160 2.070 15.490 3.990 ;
+      RECT 15.700 2.070 16.030 3.990 ;
+      RECT 6.790 4.250 7.120 4.580 ;
+      RECT 7.330 4.250 7.660 4.580 ;
+      RECT 10.030 4.250 10.360 4.580 ;
+      RECT 10.570 4.250 10.900 4.580 ;
       RECT 0.180 0.680 0.680 5.380 ;
       RECT 1.930 4.250 2.260 5.380 ;
       RECT 2.470 4.250 2.800 5.380 ;
@@ -98,15 +104,21 @@ MACRO diffpair_p_w2_l0p26
       RECT 3.550 4.250 3.880 5.380 ;
       RECT 4.090 4.250 4.420 5.380 ;
       RECT 4.630 4.250 4.960 5.380 ;
-      RECT 9.490 4.250 9.820 5.380 ;
-      RECT 10.030 4.250 10.360 5.380 ;
-      RECT 10.570 4.250 10.900 5.380 ;
+      RECT 5.170 4.250 5.500 5.380 ;
+      RECT 5.710 4.250 6.040 5.380 ;
+      RECT 6.250 4.250 6.580 5.380 ;
       RECT 11.110 4.250 11.440 5.380 ;
       RECT 11.650 4.250 11.980 5.380 ;
       RECT 12.190 4.250 12.520 5.380 ;
-      RECT 0.180 5.380 13.770 5.880 ;
-      RECT 13.770 0.680 14.270 5.880 ;
-      RECT 0.180 0.180 14.270 0.680 ;
+      RECT 12.730 4.250 13.060 5.380 ;
+      RECT 13.270 4.250 13.600 5.380 ;
+      RECT 13.810 4.250 14.140 5.380 ;
+      RECT 14.350 4.250 14.680 5.380 ;
+      RECT 14.890 4.250 15.220 5.380 ;
+      RECT 15.430 4.250 15.760 5.380 ;
+      RECT 0.180 5.380 17.010 5.880 ;
+      RECT 17.010 0.680 17.510 5.880 ;
+      RECT 0.180 0.180 17.510 0.680 ;
     LAYER met1 ;
       RECT 1.680 2.030 1.970 4.030 ;
       RECT 2.220 2.030 2.510 4.030 ;
@@ -129,6 +141,12 @@ MACRO diffpair_p_w2_l0p26
       RECT 11.400 2.030 11.690 4.030 ;
       RECT 11.940 2.030 12.230 4.030 ;
       RECT 12.480 2.030 12.770 4.030 ;
+      RECT 13.020 2.030 13.310 4.030 ;
+      RECT 13.560 2.030 13.850 4.030 ;
+      RECT 14.100 2.030 14.390 4.030 ;
+      RECT 14.640 2.030 14.930 4.030 ;
+      RECT 15.180 2.030 15.470 4.030 ;
+      RECT 15.720 2.030 16.010 4.030 ;
   END
 END diffpair_p_w2_l0p26
 

@@ -5,15 +5,15 @@ MACRO mirror_p_1to3_w2_l0p5
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN mirror_p_1to3_w2_l0p5 0 0 ;
-  SIZE 19.250 BY 6.060 ;
+  SIZE 25.490 BY 6.060 ;
   PIN G
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 1.525 3.440 17.725 3.980 ;
+        RECT 1.525 3.440 23.965 3.980 ;
       LAYER met1 ;
-        RECT 6.750 4.270 12.500 4.560 ;
+        RECT 9.870 4.270 15.620 4.560 ;
     END
   END G
   PIN D1
@@ -21,7 +21,7 @@ MACRO mirror_p_1to3_w2_l0p5
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 1.525 2.080 17.725 2.620 ;
+        RECT 1.525 2.080 23.965 2.620 ;
     END
   END D1
   PIN S
@@ -29,7 +29,7 @@ MACRO mirror_p_1to3_w2_l0p5
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 1.525 2.760 17.725 3.300 ;
+        RECT 1.525 2.760 23.965 3.300 ;
     END
   END S
   PIN NW
@@ -37,13 +37,13 @@ MACRO mirror_p_1to3_w2_l0p5
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 0.180 0.180 19.070 0.680 ;
+        RECT 0.180 0.180 25.310 0.680 ;
       LAYER met1 ;
-        RECT 0.180 5.380 19.070 5.880 ;
+        RECT 0.180 5.380 25.310 5.880 ;
       LAYER met1 ;
         RECT 0.180 0.680 0.680 5.380 ;
       LAYER met1 ;
-        RECT 18.570 0.680 19.070 5.380 ;
+        RECT 24.810 0.680 25.310 5.380 ;
     END
   END NW
   OBS
@@ -69,14 +69,22 @@ MACRO mirror_p_1to3_w2_l0p5
       RECT 15.700 2.070 16.030 3.990 ;
       RECT 16.480 2.070 16.810 3.990 ;
       RECT 17.260 2.070 17.590 3.990 ;
-      RECT 6.730 4.250 7.060 4.580 ;
-      RECT 7.510 4.250 7.840 4.580 ;
-      RECT 8.290 4.250 8.620 4.580 ;
-      RECT 9.070 4.250 9.400 4.580 ;
+      RECT 18.040 2.070 18.370 3.990 ;
+      RECT 18.820 2.070 19.150 3.990 ;
+      RECT 19.600 2.070 19.930 3.990 ;
+      RECT 20.380 2.070 20.710 3.990 ;
+      RECT 21.160 2.070 21.490 3.990 ;
+      RECT 21.940 2.070 22.270 3.990 ;
+      RECT 22.720 2.070 23.050 3.990 ;
+      RECT 23.500 2.070 23.830 3.990 ;
       RECT 9.850 4.250 10.180 4.580 ;
       RECT 10.630 4.250 10.960 4.580 ;
       RECT 11.410 4.250 11.740 4.580 ;
       RECT 12.190 4.250 12.520 4.580 ;
+      RECT 12.970 4.250 13.300 4.580 ;
+      RECT 13.750 4.250 14.080 4.580 ;
+      RECT 14.530 4.250 14.860 4.580 ;
+      RECT 15.310 4.250 15.640 4.580 ;
       RECT 0.180 0.680 0.680 5.380 ;
       RECT 2.050 4.250 2.380 5.380 ;
       RECT 2.830 4.250 3.160 5.380 ;
@@ -84,15 +92,23 @@ MACRO mirror_p_1to3_w2_l0p5
       RECT 4.390 4.250 4.720 5.380 ;
       RECT 5.170 4.250 5.500 5.380 ;
       RECT 5.950 4.250 6.280 5.380 ;
-      RECT 12.970 4.250 13.300 5.380 ;
-      RECT 13.750 4.250 14.080 5.380 ;
-      RECT 14.530 4.250 14.860 5.380 ;
-      RECT 15.310 4.250 15.640 5.380 ;
+      RECT 6.730 4.250 7.060 5.380 ;
+      RECT 7.510 4.250 7.840 5.380 ;
+      RECT 8.290 4.250 8.620 5.380 ;
+      RECT 9.070 4.250 9.400 5.380 ;
       RECT 16.090 4.250 16.420 5.380 ;
       RECT 16.870 4.250 17.200 5.380 ;
-      RECT 0.180 5.380 18.570 5.880 ;
-      RECT 18.570 0.680 19.070 5.880 ;
-      RECT 0.180 0.180 19.070 0.680 ;
+      RECT 17.650 4.250 17.980 5.380 ;
+      RECT 18.430 4.250 18.760 5.380 ;
+      RECT 19.210 4.250 19.540 5.380 ;
+      RECT 19.990 4.250 20.320 5.380 ;
+      RECT 20.770 4.250 21.100 5.380 ;
+      RECT 21.550 4.250 21.880 5.380 ;
+      RECT 22.330 4.250 22.660 5.380 ;
+      RECT 23.110 4.250 23.440 5.380 ;
+      RECT 0.180 5.380 24.810 5.880 ;
+      RECT 24.810 0.680 25.310 5.880 ;
+      RECT 0.180 0.180 25.310 0.680 ;
     LAYER met1 ;
       RECT 1.680 2.030 1.970 4.030 ;
       RECT 2.460 2.030 2.750 4.030 ;
@@ -104,17 +120,25 @@ MACRO mirror_p_1to3_w2_l0p5
       RECT 7.140 2.030 7.430 4.030 ;
       RECT 7.920 2.030 8.210 4.030 ;
       RECT 8.700 2.030 8.990 4.030 ;
+      RECT 9.480 2.030 9.770 4.030 ;
       RECT 10.260 2.030 10.550 4.030 ;
       RECT 11.040 2.030 11.330 4.030 ;
       RECT 11.820 2.030 12.110 4.030 ;
-      RECT 12.600 2.030 12.890 4.030 ;
       RECT 13.380 2.030 13.670 4.030 ;
       RECT 14.160 2.030 14.450 4.030 ;
       RECT 14.940 2.030 15.230 4.030 ;
       RECT 15.720 2.030 16.010 4.030 ;
       RECT 16.500 2.030 16.790 4.030 ;
       RECT 17.280 2.030 17.570 4.030 ;
-      RECT 9.480 2.030 9.770 4.270 ;
+      RECT 18.060 2.030 18.350 4.030 ;
+      RECT 18.840 2.030 19.130 4.030 ;
+      RECT 19.620 2.030 19.910 4.030 ;
+      RECT 20.400 2.030 20.690 4.030 ;
+      RECT 21.180 2.030 21.470 4.030 ;
+      RECT 21.960 2.030 22.250 4.030 ;
+      RECT 22.740 2.030 23.030 4.030 ;
+      RECT 23.520 2.030 23.810 4.030 ;
+      RECT 12.600 2.030 12.890 4.270 ;
   END
 END mirror_p_1to3_w2_l0p5
 

@@ -2,7 +2,7 @@
 
 navap draws matched analog layout primitives (common-centroid pairs, interdigitated mirrors, unit-resistor and MiM arrays, guard rings) with klayout.db from kit rules, and assembles analog blocks from them on SKY130 and IHP SG13G2. Each primitive is a dataclass that writes its SPICE subcircuit, GDS and LEF from one description. The first block is a quadrature phase shifter: a VCII+ first-order all-pass filter and a continuous-time comparator.
 
-So far the SKY130 cells `rarray` (the R1/R2 resistor array), `diffpair_abba`, `diffpair_abba_p`, `mirror_1to2` and `guardring_pair` (the pair inside a deep n-well ring) are drawn and pass drc, lvs, pex and lef, and so does every generator at 27 further sizes (`doc/matched.rst`, Sizes). One of them is the statement of work's pair, `DIFFPAIR_N_W4_L1_ABBA_D2`, held to 1 mV of offset with its drawn SA and SB at every corner. The VCII+ (`vcii`) exists as a schematic, written by `navap.blocks.Vcii` from one topology and a sizing table per kit (SKY130 only so far), and its own rows are held by signoff on the schematic (`doc/vcii.rst`). Everything still open is listed in `signoff/pending`.
+So far the SKY130 cells `rarray` (the R1/R2 resistor array), `diffpair_abba`, `diffpair_abba_p`, `mirror_1to2` and `guardring_pair` (the pair inside a deep n-well ring) are drawn and pass drc, lvs, pex and lef, and so does every generator at 27 further sizes (`doc/matched.rst`, Sizes). Every pair and mirror among them is held with its drawn SA and SB at every corner to the rows of the block's cells (1 mV of offset, 5% of drain balance, 0.2% of ratio error), and one of them is the statement of work's pair, `DIFFPAIR_N_W4_L1_ABBA_D2`. The VCII+ (`vcii`) exists as a schematic, written by `navap.blocks.Vcii` from one topology and a sizing table per kit (SKY130 only so far), and its own rows are held by signoff on the schematic (`doc/vcii.rst`). Everything still open is listed in `signoff/pending`.
 
 ## Set-up
 
@@ -15,7 +15,7 @@ make check     # the tests, as .ci/run calls them
 
 The first of them makes a venv in `.venv` with `python3 -m venv` and installs navap into it, with the packages pinned in `pyproject.toml` from PyPI. Later runs reuse the venv and reinstall only when `pyproject.toml` has changed, and `make clean` removes `build/` but keeps the venv. `PYTHON3` picks the interpreter for the venv (`make check PYTHON3=python3.12`). With `PYTHON` set, the targets run on that interpreter and no venv is made.
 
-`make build` also extracts the pairs and the mirror with Magic and writes `build/sky130/lod/CELL.spice`, in which each transistor carries the SA and SB of its drawn diffusion (`navap.extract`). Magic writes neither, and the kit models need both for diffusion-edge stress, so signoff simulates these cells on that netlist (`extracted` in `signoff/sky130.toml`).
+`make build` also extracts every pair and mirror with Magic and writes `build/sky130/lod/CELL.spice`, in which each transistor carries the SA and SB of its drawn diffusion (`navap.extract`). Magic writes neither, and the kit models need both for diffusion-edge stress, so signoff simulates these cells on that netlist (`extracted` in `signoff/sky130.toml`). The size cells, their four benches and their rows are written by `python3 -m navap.sizes` into `signoff/sky130.sizes.toml` and `benches/sizes_*.sp`, which `signoff/sky130.toml` includes. A test holds the committed files equal to its output.
 
 `make signoff KIT=sky130` builds and then runs `signoff run signoff/sky130.toml`, with the venv's `bin` first on `PATH`. `make check-rings KIT=sky130` runs the ring and dummy check (`navap.checks.rings`) on every built GDS. `.ci/run` installs the system packages it needs, removes `build/` and `.venv`, runs `make check` and `make build`, runs signoff on every kit's configuration and prints `signoff/pending`.
 
@@ -46,7 +46,7 @@ navap prim mirror --kit sky130 --ratio 1:2 --l 2 --interdigitate --out build/pri
 navap prim guardring --kit sky130 --around diffpair_n_w4_l1_abba_d2.gds --dnw --out build/prims
 ```
 
-`python -m navap` is the same command as `navap`. Files go to the current folder unless `--out` names another. `--fingers` counts the fingers of each device, in units of two around the device's own drain, so ABBA gives four per device and a multiple of four repeats the pattern. `--dummies` counts the dummy fingers at each row end, and the cell name ends in it (`DIFFPAIR_N_W4_L1_ABBA_D2`). A pair pattern and an interdigitated mirror ratio must give a common centroid row, or they are refused with the reason (`doc/matched.rst`, Patterns). The ring around a cell follows its well, an n-tap ring in the n-well of a PMOS cell, where `--dnw` is refused. A group is `NAME:COUNTs`, a series chain of COUNT units. Values take SI suffixes (`1.25k`, `2meg`). Bad input is reported on stderr with exit status 1, and no file is written.
+`python -m navap` is the same command as `navap`. Files go to the current folder unless `--out` names another. `--fingers` counts the fingers of each device, in units of two around the device's own drain, so ABBA gives four per device and a multiple of four repeats the pattern. `--dummies` counts the dummy fingers at each row end, and the cell name ends in it (`DIFFPAIR_N_W4_L1_ABBA_D2`). Without it, the generator takes the least count that holds the diffusion-edge stress within the kit's limit (`doc/matched.rst`, Diffusion-edge stress). A pair pattern and an interdigitated mirror ratio must give a common centroid row, or they are refused with the reason (`doc/matched.rst`, Patterns). The ring around a cell follows its well, an n-tap ring in the n-well of a PMOS cell, where `--dnw` is refused. A group is `NAME:COUNTs`, a series chain of COUNT units. Values take SI suffixes (`1.25k`, `2meg`). Bad input is reported on stderr with exit status 1, and no file is written.
 
 ## Python
 
@@ -74,6 +74,7 @@ klayout (klayout.db), numpy and sympy come from PyPI at the versions pinned in `
 | `navap/blocks` | blocks built from the primitives, with their sizing tables |
 | `navap/checks` | own layout checks (ring and dummy check) |
 | `navap/extract.py`, `navap/magic` | Magic extraction with each device's SA and SB |
+| `navap/sizes.py` | signoff entries and benches of the size cells |
 | `benches` | ngspice decks that signoff runs |
 | `signoff` | configuration, locked limits and the pending list |
 | `tests` | pytest, with own inputs in `tests/cases`, planted faults in `tests/faults` |
