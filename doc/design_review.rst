@@ -639,7 +639,7 @@ rows.
        the column beside the dummies has every other cut, and the extraction
        no longer joins a dummy's two sides. Every size now meets its rows
        (``doc/matched.rst``, Size rows).
-     - the 28 rows ``size_<cell>_offset``, ``size_<cell>_drain_balance`` and
+     - the 29 rows ``size_<cell>_offset``, ``size_<cell>_drain_balance`` and
        ``size_<cell>_ratio`` of ``signoff/sky130.sizes.toml`` at eight
        corners, the faults ``source_cuts`` and ``stress_spread``, and
        ``tests/test_size_rows.py``
@@ -655,3 +655,89 @@ rows.
      - ``tests/test_statement.py``, which runs the six commands and the
        Python lines as typed and holds the four that wait as strict expected
        failures, and the row ``size_diffpair_n_w4_l1_abba_d2_offset``
+
+Review of the repair for the sizes
+----------------------------------
+
+The repair for finding 26 (default dummies from the stress spread, every
+other cut beside the dummies, the dummies' off channels split in the
+extraction) was worked by a reviewer who had no part in it, on a scratch
+copy of the tree. With the default dummy count, 196 pairs (w 1.34 to 20 um,
+l 0.26 to 8 um, four patterns, three finger counts, both polarities) were
+run at all eight corners and 212 mirrors (14 ratios, eight sizes, both
+polarities) at seven of them (not ``ss_hot_lowrc``), 48 pairs of long gates
+at tt, ``ss_cold`` and ``ff_hot``, and ten mirrors each at 10 and 100 uA a
+unit. Pairs were extracted at ``c`` and mirrors at ``rc`` with
+``navap.extract``, and measured with the size decks. Every pair offset and
+every NMOS mirror up to 8 um by 0.5 um met its row. DRC of KLayout's deck
+was clean on two cells with halved columns. Magic's DRC and LVS were not run
+in the review. The findings below come from the scripts of the review. The
+fix of finding 28 was measured with a script adapted from them on 98 PMOS
+mirrors (ten ratios at ten sizes, two refused for their track count) and 50
+NMOS mirrors at the former NMOS limit of 0.007/um, at tt, ``ss_cold`` and
+``ff_cold``. None of these scripts is committed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - \#
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 28
+     - PMOS mirrors of wide, short fingers miss 0.2% from stress alone:
+       ``Mirror(kit, ratio='1:5', w_um=8.0, l_um=0.5, polarity='pmos')``
+       +0.201% at tt and +0.232% at ``ff_cold``, ``1:16`` +0.274% at
+       ``ss_cold``. Near weak inversion the ratio moves by 31% to 46% per
+       1/um of spread, against 14.8% for the sizes the limit was set from.
+     - high
+     - The kit's limits are now 0.0025/um for PMOS mirrors and 0.005/um for
+       NMOS mirrors, set from the widest sizes of ``studies/stress.py``.
+       The 98 PMOS mirrors then read at most +0.163%, apart from finding
+       29, and the NMOS ones at most -0.147% at the former limit.
+     - the row ``size_mirror_p_1to5_w8_l0p5_ratio`` of a new size cell, and
+       ``studies/stress_results.txt``
+   * - 29
+     - ``Mirror(kit, ratio='1:16', w_um=1.5, l_um=4.0)`` reads +0.432% at
+       tt (PMOS +0.280%). At ``c`` it reads -0.015%, so the error is the
+       IR drop along 200 um of met2 tracks 0.37 um high, which halved cuts
+       do not reach. ``ratio='1:16', w_um=10.0, l_um=8.0`` misses only at
+       ``ss_cold`` (+0.238%) and was not traced.
+     - high
+     - None in this change. A long, narrow row needs a source strap on a
+       higher metal, which the generator does not draw yet.
+     - ``test_long_narrow_mirror_ratio``, a listed miss
+   * - 30
+     - ABBA pairs of 8 to 12 um gates and 1.34 to 3 um fingers miss the 5%
+       drain balance (``DiffPair(kit, w_um=1.34, l_um=8.0)`` -5.24%). C(DB)
+       exceeds C(DA) by about 0.75 fF whatever the dummy count, and
+       ABABBABA at the same sizes reads -2.1% to -3.3%.
+     - high
+     - None in this change. The coupling that grows on DB was not traced.
+     - ``test_long_gate_pair_drain_balance``, a listed miss
+   * - 31
+     - At 10 uA a unit, below the rows' bias, three PMOS mirrors read
+       +0.205% to +0.238% at ``ss_cold`` (limit then 0.0065/um).
+     - medium
+     - The rows hold the block's bias of 40 uA a unit. The tighter PMOS
+       limit of finding 28 was not run at 10 uA.
+     - not covered
+   * - 32
+     - In mirrors of 1.34 um by 0.26 um fingers the outermost dummy keeps
+       one node, because Magic folds the edge column into it and its only
+       resistor (7.6 Ohm) runs to the inner side.
+     - low
+     - None. The node has no other resistor, so no current can pass the
+       dummy through it. A node with resistors on one side only is left as
+       it is.
+     - ``test_one_sided_dummy_kept``
+   * - 33
+     - ``Mirror(kit, ratio='1:32', w_um=2.0, l_um=0.26, polarity='pmos')``
+       takes 31 dummies at each end for 66 active fingers, and 52 under the
+       tighter limit of finding 28.
+     - low
+     - None. The dummies hold the row, and a user who wants less area gives
+       ``dummies=``. The default stops with an error above 64.
+     - ``test_default_dummies_least_within_the_spread``

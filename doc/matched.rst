@@ -145,7 +145,7 @@ the diffusion, and l from 0.26 um, where the gate contacts of neighbouring
 fingers keep poly.2. A resistor unit holds at least 100 um2 of body in
 strips of at most 250 um. The areas are those of the whole signoff run of
 ``signoff/sky130.toml`` on 2026-12-25, on the tree of the change that added
-the size rows, where all 27 passed drc, lvs, pex and lef.
+the size rows, where all 28 passed drc, lvs, pex and lef.
 
 .. list-table::
    :header-rows: 1
@@ -185,25 +185,28 @@ the size rows, where all 27 passed drc, lvs, pex and lef.
      - 628.341
    * - ``mirror_n_1to1_w1p55_l0p5``
      - ``Mirror``, NMOS 1:1, 1.55 um by 0.5 um
-     - 96.69
+     - 105.27
    * - ``mirror_n_1to3_w4_l2``
      - ``Mirror``, NMOS 1:3, 4 um by 2 um
-     - 390.663
+     - 426.915
    * - ``mirror_n_3to5_w2_l1``
      - ``Mirror``, NMOS 3:5, 2 um by 1 um
-     - 280.007
+     - 310.471
    * - ``mirror_n_1to4_w6_l0p5``
      - ``Mirror``, NMOS 1:4, 6 um by 0.5 um
-     - 283.575
+     - 314.619
    * - ``mirror_n_1to2to3_w2_l1``
      - ``Mirror``, NMOS 1:2:3, 2 um by 1 um
-     - 264.775
+     - 295.239
    * - ``mirror_p_1to2_w4_l2``
      - ``Mirror``, PMOS 1:2, 4 um by 2 um
-     - 360.201
+     - 470.462
    * - ``mirror_p_1to3_w2_l0p5``
      - ``Mirror``, PMOS 1:3, 2 um by 0.5 um
-     - 154.469
+     - 201.737
+   * - ``mirror_p_1to5_w8_l0p5``
+     - ``Mirror``, PMOS 1:5, 8 um by 0.5 um
+     - 514.359
    * - ``guardring_n_w1p55_l0p5``
      - ``Ringed(DiffPair)``, NMOS 1.55 um by 0.5 um, deep n-well
      - 202.613
@@ -218,7 +221,7 @@ the size rows, where all 27 passed drc, lvs, pex and lef.
      - 171.112
    * - ``guardring_mirror_n_1to3_w4_l2``
      - ``Ringed(Mirror)``, NMOS 1:3, 4 um by 2 um, deep n-well
-     - 662.208
+     - 718.654
    * - ``rarray_500_a4_b2``
      - ``ResArray``, 500 Ohm units, A:4s, B:2s, 5 strips
      - 4160.91
@@ -270,12 +273,12 @@ A and B. The kit's models move each finger's threshold and mobility with
 1/(SA + L/2) + 1/(SB + L/2), so a device sees the mean of that term over its
 fingers, and the spread of the means between the devices of a row
 (``stress_spread`` in ``navap/prims/matched.py``) sets the residue.
-``studies/stress.py`` draws every pair and mirror size with 3, 6 and 10
-dummies at each end, extracts each with its SA and SB at ``c`` and simulates
-it at tt with the size decks. Over the three counts the figure divided by the
-spread stays within 0.4% of one value for each size
-(``studies/stress_results.txt``, from that script on the tree of the change
-that added the size rows):
+``studies/stress.py`` draws every pair and mirror size, and two wide
+mirrors of short fingers, with 3, 6 and 10 dummies at each end, extracts
+each with its SA and SB at ``c`` and simulates it at tt with the size decks.
+Over the three counts the figure divided by the spread stays within 3% of
+one value for each size (``studies/stress_results.txt``, from that script on
+the tree of the change that added the size rows):
 
 .. list-table::
    :header-rows: 1
@@ -290,19 +293,22 @@ that added the size rows):
      - -29.1 to -32.5 mV
      - 0.015
    * - NMOS mirror
-     - -6.0 to -13.7% of ratio
-     - 0.007
+     - -6.0 to -20.0% of ratio
+     - 0.005
    * - PMOS mirror
-     - +11.6 to +14.7%
-     - 0.0065
+     - +11.6 to +46.0%
+     - 0.0025
 
-The 1:4 mirror of 6 um by 0.5 um fingers is the most sensitive NMOS mirror,
-because 40 uA into two such fingers puts it near weak inversion, where the
-threshold term weighs most. Without a count from the user, the generator
+Mirrors of wide, short fingers are the most sensitive, because 40 uA into
+two such fingers puts them near weak inversion, where the threshold term
+weighs most (the PMOS 1:2:2 mirror of 20 um by 0.26 um fingers moves by 46%
+per 1/um). The limits were first set from the sizes alone, and the review of
+the repair found PMOS mirrors of 8 um by 0.5 um fingers past 0.2% (finding
+28). Without a count from the user, the generator
 takes the least that keeps the spread within the kit's limit (``[stress]`` of
 ``navap/kits/sky130.toml``), which holds each figure to about half of its row
 at tt. Short fingers have a small pitch and need more dummies for the same
-distance to the edge: 9 for the PMOS pair of 2 um by 0.26 um and 11 for the
+distance to the edge: 9 for the PMOS pair of 2 um by 0.26 um and 13 for the
 NMOS 1:4 mirror, while the 4 um by 1 um pairs of the block keep 3 (NMOS) and
 6 (PMOS). ABBABAAB gives A and B the same mean, so its spread is zero and it
 keeps the one dummy a side that the ring check asks for. Two cross-coupled
@@ -324,13 +330,16 @@ Magic's resistance extraction gives a dummy, whose source and drain are one
 net, a single terminal node joined to the diffusion on both of its sides,
 which is a wire through the off channel. Through it the column beside the
 dummies reached the contacts of every dummy column: in
-``mirror_p_1to2_w4_l2`` the resistance from an end finger's source terminal
+``mirror_p_1to2_w4_l2``, as drawn before this change with six dummies a side
+and full cuts, the resistance from an end finger's source terminal
 to S came to 29.7 Ohm, against 64.3 Ohm without the dummies' resistors and
 64.8 Ohm for an inner finger (computed from the extracted resistor network by
 a scratch script that was not committed). ``navap.extract`` now gives each
 side of such a device a node of its own, by the side of the gate's centre
 line on which Magic places the other node of each resistor, and stops when a
-node lies on that line or has no position (``tests/test_extract.py``).
+node lies on that line or has no position (``tests/test_extract.py``). A node
+with resistors on one side only is a stub that carries no current, and is
+left as it is (finding 32 of the review of the repair for the sizes).
 
 Source wiring
 -------------
@@ -344,9 +353,10 @@ Ohm to a p+ licon and 185 Ohm to an n+ one. The column beside the dummies
 now has every other licon, mcon and via1 row, so it carries the current of
 one finger at the current density of the others. The fault ``source_cuts``
 gives it full cuts again, and ``size_mirror_p_1to2_w4_l2_ratio`` catches it
-at +0.26% to +0.35% over the eight corners; with the cuts it reads +0.09% to
-+0.12%. The fault ``stress_spread`` widens the NMOS mirror limit tenfold, and
-``size_mirror_n_1to4_w6_l0p5_ratio`` catches it at -0.67% to -0.94%.
+at +0.23% to +0.31% over the eight corners, where the cell reads +0.061% to
++0.082% with the cuts. The fault ``stress_spread`` widens the NMOS mirror
+limit tenfold, and ``size_mirror_n_1to4_w6_l0p5_ratio`` catches it at -0.44%
+to -0.62%. Both figures are from the run of the table below.
 
 Size rows
 ---------
@@ -361,9 +371,9 @@ deck instances every size of its kind with the bias of the block's benches
 loads the models once. The rows are those of the block's cells:
 ``size_<cell>_offset`` (1 mV) and ``size_<cell>_drain_balance`` (5%) for
 each pair, and ``size_<cell>_ratio`` (0.2%) for each mirror output. The four
-decks make 32 runs over the eight corners; run one after another on this
-machine, they took 35.8 s together, 0.6 to 2.5 s each (timed with ``date``
-around ``ngspice -b`` on the decks of the run below).
+decks make 32 runs over the eight corners. Run one after another on one
+core of this machine, they took 45.7 s together, 0.6 to 3.1 s each (timed
+with ``date`` around ``ngspice -b`` on the decks of the run below).
 
 .. include:: size_figures.rst
 

@@ -77,6 +77,8 @@ def sizes(kit):
         "mirror_n_1to2to3_w2_l1": mirror("1:2:3", 2.0, 1.0),
         "mirror_p_1to2_w4_l2": mirror("1:2", 4.0, 2.0, "pmos"),
         "mirror_p_1to3_w2_l0p5": mirror("1:3", 2.0, 0.5, "pmos"),
+        # wide, short fingers near weak inversion at 40 uA a unit, where stress weighs most
+        "mirror_p_1to5_w8_l0p5": mirror("1:5", 8.0, 0.5, "pmos"),
         "guardring_n_w1p55_l0p5": Ringed(pair(1.55, 0.5), dnw=True),
         "guardring_n_w4_l1": Ringed(pair(4.0, 1.0)),
         "guardring_p_w4_l1": Ringed(pair(4.0, 1.0, "pmos")),

@@ -3,7 +3,8 @@
 Each pair and mirror size is drawn with 3, 6 and 10 dummies at each end, extracted at c with its drawn SA
 and SB (navap.extract), and simulated at tt with the size decks of navap.sizes. For each it prints the
 stress spread of navap.prims.matched.stress_spread, the figure, and the figure per unit of spread, which
-the kit's stress limits are set from. Runs in build/study_stress, one ngspice run per deck and count.
+the kit's stress limits are set from, and does the same for two wide mirrors of short fingers. Runs in
+build/study_stress, one ngspice run per deck kind.
 """
 import argparse
 import os
@@ -23,6 +24,12 @@ from navap.prims.matched import DiffPair, Mirror, stress_spread  # noqa: E402
 from studies.runs import StudyError, simulate, table  # noqa: E402
 
 COUNTS = (3, 6, 10)
+
+# wide, short fingers beyond navap.build.sizes, near weak inversion at 40 uA a unit
+EXTRA = {
+    "mirror_p_1to2to2_w20_l0p26": dict(ratio="1:2:2", w_um=20.0, l_um=0.26, polarity="pmos"),
+    "mirror_n_1to5_w20_l0p26": dict(ratio="1:5", w_um=20.0, l_um=0.26, polarity="nmos"),
+}
 VALUE = re.compile(r"^(\w+) = ([-+0-9.eE]+)$")
 
 
@@ -56,7 +63,8 @@ def main(argv=None):
 
     # variants by deck kind, named <size>__d<count>
     kinds = {}
-    for name, cell in build.sizes(kit).items():
+    extra = {name: Mirror(kit, **values) for name, values in EXTRA.items()}
+    for name, cell in {**build.sizes(kit), **extra}.items():
         if type(cell) not in (DiffPair, Mirror):
             continue
         kind = ("pair" if type(cell) is DiffPair else "mirror", cell.polarity)

@@ -78,11 +78,12 @@ def test_unlabelled_substrate_is_ground(kit, tmp_path):
 
 
 def test_wire_resistance(kit, tmp_path):
-    Mirror(kit, ratio="1:2", w_um=4.0, l_um=2.0).write(spice=tmp_path / "m.spice", gds=tmp_path / "m.gds", top="mm")
+    Mirror(kit, ratio="1:2", w_um=4.0, l_um=2.0, dummies=3).write(spice=tmp_path / "m.spice", gds=tmp_path / "m.gds",
+                                                                  top="mm")
     annotate(kit, tmp_path / "m.gds", "mm", tmp_path / "m.spice", tmp_path / "lod.spice", rc=True)
     text = (tmp_path / "lod.spice").read_text()
     assert re.search(r"^R", text, re.MULTILINE)
-    assert len(devices(tmp_path / "lod.spice")) == 18          # 6 fingers, 12 dummies
+    assert len(devices(tmp_path / "lod.spice")) == 12          # 6 fingers, 6 dummies
 
 
 def test_configuration_reads_these_netlists():
@@ -294,7 +295,7 @@ def test_dummy_node_shared_fails():
 # In the drawn PMOS 1:2 mirror every dummy has a node on each side after the split: Magic gives the
 # dummy at the left diffusion edge two nodes of its own, and the split gives the other eleven theirs.
 def test_no_wire_through_a_dummy(kit, tmp_path):
-    Mirror(kit, ratio="1:2", w_um=4.0, l_um=2.0, polarity="pmos").write(
+    Mirror(kit, ratio="1:2", w_um=4.0, l_um=2.0, polarity="pmos", dummies=6).write(
         spice=tmp_path / "m.spice", gds=tmp_path / "m.gds", top="mm")
     annotate(kit, tmp_path / "m.gds", "mm", tmp_path / "m.spice", tmp_path / "lod.spice", rc=True)
     lines = (tmp_path / "lod.spice").read_text().splitlines()

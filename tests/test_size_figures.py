@@ -26,7 +26,7 @@ def _run(tmp_path, drop=None):
 
 def test_every_size_and_corner_written(tmp_path):
     written = figures.text("a run", figures.read(_run(tmp_path)), load("sky130"))
-    assert written.count("     - -0.250") == 28 * 8
+    assert written.count("     - -0.250") == 29 * 8
     assert "``mirror_n_1to4_w6_l0p5``" in written
 
 

@@ -34,13 +34,13 @@ def simulate(tmp_path, cells, netlist=None):
     return run_ngspice(deck, tmp_path / "run")
 
 
-# mirror_n_1to4_w6_l0p5: the generator takes 11 dummies at each end (-0.065% at tt); 7 still hold
-# 0.2% and 6 are just past it
+# mirror_n_1to4_w6_l0p5: the generator takes 13 dummies at each end; 7 still hold 0.2% and 6 are just
+# past it
 @pytest.mark.parametrize("dummies, inside", [(None, True), (7, True), (6, False)])
 def test_mirror_dummies_and_the_ratio_row(kit, tmp_path, dummies, inside):
     cell = Mirror(kit, ratio="1:4", w_um=6.0, l_um=0.5, dummies=dummies)
     if dummies is None:
-        assert cell.dummies == build.sizes(kit)["mirror_n_1to4_w6_l0p5"].dummies == 11
+        assert cell.dummies == build.sizes(kit)["mirror_n_1to4_w6_l0p5"].dummies == 13
     value = simulate(tmp_path, {"m14": cell})["m14_ratio_err_pct"]
     assert value < 0
     assert (abs(value) <= sizes.RATIO_PCT) == inside
@@ -98,3 +98,23 @@ def test_drain_balance_by_hand(kit, tmp_path, polarity, drain):
     value = simulate(tmp_path / "added", {"ph": cell}, netlist=added)["ph_drain_cap_diff_pct"]
     assert abs(value - 200 * (ca - cb) / (ca + cb)) < 0.01
     assert abs(value - bare["ph_drain_cap_diff_pct"]) > 5
+
+
+# LISTED MISSES
+# Sizes outside navap.build.sizes that the review of the size rows found past a row at tt. They stay
+# here as expected failures until the generators meet them (doc/design_review.rst).
+
+def _miss(reason):
+    return pytest.mark.xfail(strict=True, raises=AssertionError, reason=reason)
+
+
+@_miss("listed miss: 34 fingers of 4 um over a 1.5 um wide row put 0.43% of IR drop in the met2 tracks")
+def test_long_narrow_mirror_ratio(kit, tmp_path):
+    value = simulate(tmp_path, {"m116": Mirror(kit, ratio="1:16", w_um=1.5, l_um=4.0)})["m116_ratio_err_pct"]
+    assert abs(value) <= sizes.RATIO_PCT
+
+
+@_miss("listed miss: C(DB) exceeds C(DA) by about 0.75 fF in ABBA rows of 8 um gates, -5.2% at 1.34 um")
+def test_long_gate_pair_drain_balance(kit, tmp_path):
+    value = simulate(tmp_path, {"pl": DiffPair(kit, w_um=1.34, l_um=8.0)})["pl_drain_cap_diff_pct"]
+    assert abs(value) <= sizes.BALANCE_PCT

@@ -73,5 +73,5 @@ def test_every_pair_and_mirror_size_held():
             assert "corners" not in rows[row] and "samples" not in rows[row]
         instances = re.findall(rf"^x\d+ .* {re.escape(top)}$", decks[f"sizes_{kind}"], re.MULTILINE)
         assert len(instances) == 1
-    assert measured == 17
-    assert len(rows) == 2 * 10 + 8
+    assert measured == 18
+    assert len(rows) == 2 * 10 + 9

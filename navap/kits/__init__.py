@@ -44,7 +44,7 @@ class Kit:
         try:
             return self.stress[f"{kind}_{polarity}"]
         except KeyError:
-            raise KitError(f"kit {self.name} has no stress spread for a {polarity} {kind}") from None
+            raise KitError(f"kit {self.name} has no stress spread for {polarity.upper()} {kind}s") from None
 
     def rule_name(self, role):
         return self.roles[role]

@@ -10,7 +10,7 @@ from navap.views import write_cell
 BODY = {"nmos": "SUB", "pmos": "NW"}
 
 # most dummies at one row end that a default count may take
-MAX_DUMMIES = 40
+MAX_DUMMIES = 64
 
 
 def _number(value, name):

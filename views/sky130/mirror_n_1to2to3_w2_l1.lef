@@ -5,15 +5,15 @@ MACRO mirror_n_1to2to3_w2_l1
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN mirror_n_1to2to3_w2_l1 0 0 ;
-  SIZE 44.500 BY 5.950 ;
+  SIZE 49.620 BY 5.950 ;
   PIN G
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 1.470 3.555 43.030 3.925 ;
+        RECT 1.470 3.555 48.150 3.925 ;
       LAYER met1 ;
-        RECT 15.065 4.215 29.435 4.505 ;
+        RECT 17.625 4.215 31.995 4.505 ;
     END
   END G
   PIN D2
@@ -21,7 +21,7 @@ MACRO mirror_n_1to2to3_w2_l1
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 1.470 2.025 43.030 2.395 ;
+        RECT 1.470 2.025 48.150 2.395 ;
     END
   END D2
   PIN S
@@ -29,7 +29,7 @@ MACRO mirror_n_1to2to3_w2_l1
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 1.470 2.535 43.030 2.905 ;
+        RECT 1.470 2.535 48.150 2.905 ;
     END
   END S
   PIN D1
@@ -37,7 +37,7 @@ MACRO mirror_n_1to2to3_w2_l1
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 1.470 3.045 43.030 3.415 ;
+        RECT 1.470 3.045 48.150 3.415 ;
     END
   END D1
   PIN SUB
@@ -45,13 +45,13 @@ MACRO mirror_n_1to2to3_w2_l1
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 0.125 0.125 44.375 0.625 ;
+        RECT 0.125 0.125 49.495 0.625 ;
       LAYER met1 ;
-        RECT 0.125 5.325 44.375 5.825 ;
+        RECT 0.125 5.325 49.495 5.825 ;
       LAYER met1 ;
         RECT 0.125 0.625 0.625 5.325 ;
       LAYER met1 ;
-        RECT 43.875 0.625 44.375 5.325 ;
+        RECT 48.995 0.625 49.495 5.325 ;
     END
   END SUB
   OBS
@@ -89,8 +89,10 @@ MACRO mirror_n_1to2to3_w2_l1
       RECT 40.005 2.015 40.335 3.935 ;
       RECT 41.285 2.015 41.615 3.935 ;
       RECT 42.565 2.015 42.895 3.935 ;
-      RECT 15.045 4.195 15.375 4.525 ;
-      RECT 16.325 4.195 16.655 4.525 ;
+      RECT 43.845 2.015 44.175 3.935 ;
+      RECT 45.125 2.015 45.455 3.935 ;
+      RECT 46.405 2.015 46.735 3.935 ;
+      RECT 47.685 2.015 48.015 3.935 ;
       RECT 17.605 4.195 17.935 4.525 ;
       RECT 18.885 4.195 19.215 4.525 ;
       RECT 20.165 4.195 20.495 4.525 ;
@@ -101,6 +103,8 @@ MACRO mirror_n_1to2to3_w2_l1
       RECT 26.565 4.195 26.895 4.525 ;
       RECT 27.845 4.195 28.175 4.525 ;
       RECT 29.125 4.195 29.455 4.525 ;
+      RECT 30.405 4.195 30.735 4.525 ;
+      RECT 31.685 4.195 32.015 4.525 ;
       RECT 0.125 0.625 0.625 5.325 ;
       RECT 2.245 4.195 2.575 5.325 ;
       RECT 3.525 4.195 3.855 5.325 ;
@@ -112,8 +116,8 @@ MACRO mirror_n_1to2to3_w2_l1
       RECT 11.205 4.195 11.535 5.325 ;
       RECT 12.485 4.195 12.815 5.325 ;
       RECT 13.765 4.195 14.095 5.325 ;
-      RECT 30.405 4.195 30.735 5.325 ;
-      RECT 31.685 4.195 32.015 5.325 ;
+      RECT 15.045 4.195 15.375 5.325 ;
+      RECT 16.325 4.195 16.655 5.325 ;
       RECT 32.965 4.195 33.295 5.325 ;
       RECT 34.245 4.195 34.575 5.325 ;
       RECT 35.525 4.195 35.855 5.325 ;
@@ -122,9 +126,13 @@ MACRO mirror_n_1to2to3_w2_l1
       RECT 39.365 4.195 39.695 5.325 ;
       RECT 40.645 4.195 40.975 5.325 ;
       RECT 41.925 4.195 42.255 5.325 ;
-      RECT 0.125 5.325 43.875 5.825 ;
-      RECT 43.875 0.625 44.375 5.825 ;
-      RECT 0.125 0.125 44.375 0.625 ;
+      RECT 43.205 4.195 43.535 5.325 ;
+      RECT 44.485 4.195 44.815 5.325 ;
+      RECT 45.765 4.195 46.095 5.325 ;
+      RECT 47.045 4.195 47.375 5.325 ;
+      RECT 0.125 5.325 48.995 5.825 ;
+      RECT 48.995 0.625 49.495 5.825 ;
+      RECT 0.125 0.125 49.495 0.625 ;
     LAYER met1 ;
       RECT 1.625 1.975 1.915 3.975 ;
       RECT 2.905 1.975 3.195 3.975 ;
@@ -142,8 +150,8 @@ MACRO mirror_n_1to2to3_w2_l1
       RECT 18.265 1.975 18.555 3.975 ;
       RECT 19.545 1.975 19.835 3.975 ;
       RECT 20.825 1.975 21.115 3.975 ;
+      RECT 22.105 1.975 22.395 3.975 ;
       RECT 23.385 1.975 23.675 3.975 ;
-      RECT 24.665 1.975 24.955 3.975 ;
       RECT 25.945 1.975 26.235 3.975 ;
       RECT 27.225 1.975 27.515 3.975 ;
       RECT 28.505 1.975 28.795 3.975 ;
@@ -158,7 +166,11 @@ MACRO mirror_n_1to2to3_w2_l1
       RECT 40.025 1.975 40.315 3.975 ;
       RECT 41.305 1.975 41.595 3.975 ;
       RECT 42.585 1.975 42.875 3.975 ;
-      RECT 22.105 1.975 22.395 4.215 ;
+      RECT 43.865 1.975 44.155 3.975 ;
+      RECT 45.145 1.975 45.435 3.975 ;
+      RECT 46.425 1.975 46.715 3.975 ;
+      RECT 47.705 1.975 47.995 3.975 ;
+      RECT 24.665 1.975 24.955 4.215 ;
   END
 END mirror_n_1to2to3_w2_l1
 

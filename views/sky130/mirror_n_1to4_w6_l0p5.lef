@@ -5,15 +5,15 @@ MACRO mirror_n_1to4_w6_l0p5
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN mirror_n_1to4_w6_l0p5 0 0 ;
-  SIZE 28.500 BY 9.950 ;
+  SIZE 31.620 BY 9.950 ;
   PIN G
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 1.470 6.050 27.030 7.920 ;
+        RECT 1.470 6.050 30.150 7.920 ;
       LAYER met1 ;
-        RECT 10.595 8.215 17.905 8.505 ;
+        RECT 12.155 8.215 19.465 8.505 ;
     END
   END G
   PIN S
@@ -21,7 +21,7 @@ MACRO mirror_n_1to4_w6_l0p5
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 1.470 2.030 27.030 3.900 ;
+        RECT 1.470 2.030 30.150 3.900 ;
     END
   END S
   PIN D1
@@ -29,7 +29,7 @@ MACRO mirror_n_1to4_w6_l0p5
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 1.470 4.040 27.030 5.910 ;
+        RECT 1.470 4.040 30.150 5.910 ;
     END
   END D1
   PIN SUB
@@ -37,13 +37,13 @@ MACRO mirror_n_1to4_w6_l0p5
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 0.125 0.125 28.375 0.625 ;
+        RECT 0.125 0.125 31.495 0.625 ;
       LAYER met1 ;
-        RECT 0.125 9.325 28.375 9.825 ;
+        RECT 0.125 9.325 31.495 9.825 ;
       LAYER met1 ;
         RECT 0.125 0.625 0.625 9.325 ;
       LAYER met1 ;
-        RECT 27.875 0.625 28.375 9.325 ;
+        RECT 30.995 0.625 31.495 9.325 ;
     END
   END SUB
   OBS
@@ -81,8 +81,10 @@ MACRO mirror_n_1to4_w6_l0p5
       RECT 25.005 2.015 25.335 7.935 ;
       RECT 25.785 2.015 26.115 7.935 ;
       RECT 26.565 2.015 26.895 7.935 ;
-      RECT 10.575 8.195 10.905 8.525 ;
-      RECT 11.355 8.195 11.685 8.525 ;
+      RECT 27.345 2.015 27.675 7.935 ;
+      RECT 28.125 2.015 28.455 7.935 ;
+      RECT 28.905 2.015 29.235 7.935 ;
+      RECT 29.685 2.015 30.015 7.935 ;
       RECT 12.135 8.195 12.465 8.525 ;
       RECT 12.915 8.195 13.245 8.525 ;
       RECT 13.695 8.195 14.025 8.525 ;
@@ -91,6 +93,8 @@ MACRO mirror_n_1to4_w6_l0p5
       RECT 16.035 8.195 16.365 8.525 ;
       RECT 16.815 8.195 17.145 8.525 ;
       RECT 17.595 8.195 17.925 8.525 ;
+      RECT 18.375 8.195 18.705 8.525 ;
+      RECT 19.155 8.195 19.485 8.525 ;
       RECT 0.125 0.625 0.625 9.325 ;
       RECT 1.995 8.195 2.325 9.325 ;
       RECT 2.775 8.195 3.105 9.325 ;
@@ -103,8 +107,8 @@ MACRO mirror_n_1to4_w6_l0p5
       RECT 8.235 8.195 8.565 9.325 ;
       RECT 9.015 8.195 9.345 9.325 ;
       RECT 9.795 8.195 10.125 9.325 ;
-      RECT 18.375 8.195 18.705 9.325 ;
-      RECT 19.155 8.195 19.485 9.325 ;
+      RECT 10.575 8.195 10.905 9.325 ;
+      RECT 11.355 8.195 11.685 9.325 ;
       RECT 19.935 8.195 20.265 9.325 ;
       RECT 20.715 8.195 21.045 9.325 ;
       RECT 21.495 8.195 21.825 9.325 ;
@@ -114,9 +118,13 @@ MACRO mirror_n_1to4_w6_l0p5
       RECT 24.615 8.195 24.945 9.325 ;
       RECT 25.395 8.195 25.725 9.325 ;
       RECT 26.175 8.195 26.505 9.325 ;
-      RECT 0.125 9.325 27.875 9.825 ;
-      RECT 27.875 0.625 28.375 9.825 ;
-      RECT 0.125 0.125 28.375 0.625 ;
+      RECT 26.955 8.195 27.285 9.325 ;
+      RECT 27.735 8.195 28.065 9.325 ;
+      RECT 28.515 8.195 28.845 9.325 ;
+      RECT 29.295 8.195 29.625 9.325 ;
+      RECT 0.125 9.325 30.995 9.825 ;
+      RECT 30.995 0.625 31.495 9.825 ;
+      RECT 0.125 0.125 31.495 0.625 ;
     LAYER met1 ;
       RECT 1.625 1.975 1.915 7.975 ;
       RECT 2.405 1.975 2.695 7.975 ;
@@ -134,8 +142,8 @@ MACRO mirror_n_1to4_w6_l0p5
       RECT 11.765 1.975 12.055 7.975 ;
       RECT 12.545 1.975 12.835 7.975 ;
       RECT 13.325 1.975 13.615 7.975 ;
+      RECT 14.105 1.975 14.395 7.975 ;
       RECT 14.885 1.975 15.175 7.975 ;
-      RECT 15.665 1.975 15.955 7.975 ;
       RECT 16.445 1.975 16.735 7.975 ;
       RECT 17.225 1.975 17.515 7.975 ;
       RECT 18.005 1.975 18.295 7.975 ;
@@ -150,7 +158,11 @@ MACRO mirror_n_1to4_w6_l0p5
       RECT 25.025 1.975 25.315 7.975 ;
       RECT 25.805 1.975 26.095 7.975 ;
       RECT 26.585 1.975 26.875 7.975 ;
-      RECT 14.105 1.975 14.395 8.215 ;
+      RECT 27.365 1.975 27.655 7.975 ;
+      RECT 28.145 1.975 28.435 7.975 ;
+      RECT 28.925 1.975 29.215 7.975 ;
+      RECT 29.705 1.975 29.995 7.975 ;
+      RECT 15.665 1.975 15.955 8.215 ;
   END
 END mirror_n_1to4_w6_l0p5
 

@@ -5,15 +5,15 @@ MACRO mirror_n_3to5_w2_l1
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN mirror_n_3to5_w2_l1 0 0 ;
-  SIZE 47.060 BY 5.950 ;
+  SIZE 52.180 BY 5.950 ;
   PIN G
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 1.470 3.385 45.590 3.925 ;
+        RECT 1.470 3.385 50.710 3.925 ;
       LAYER met1 ;
-        RECT 13.785 4.215 33.275 4.505 ;
+        RECT 16.345 4.215 35.835 4.505 ;
     END
   END G
   PIN D1
@@ -21,7 +21,7 @@ MACRO mirror_n_3to5_w2_l1
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 1.470 2.025 45.590 2.565 ;
+        RECT 1.470 2.025 50.710 2.565 ;
     END
   END D1
   PIN S
@@ -29,7 +29,7 @@ MACRO mirror_n_3to5_w2_l1
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 1.470 2.705 45.590 3.245 ;
+        RECT 1.470 2.705 50.710 3.245 ;
     END
   END S
   PIN SUB
@@ -37,13 +37,13 @@ MACRO mirror_n_3to5_w2_l1
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 0.125 0.125 46.935 0.625 ;
+        RECT 0.125 0.125 52.055 0.625 ;
       LAYER met1 ;
-        RECT 0.125 5.325 46.935 5.825 ;
+        RECT 0.125 5.325 52.055 5.825 ;
       LAYER met1 ;
         RECT 0.125 0.625 0.625 5.325 ;
       LAYER met1 ;
-        RECT 46.435 0.625 46.935 5.325 ;
+        RECT 51.555 0.625 52.055 5.325 ;
     END
   END SUB
   OBS
@@ -83,8 +83,10 @@ MACRO mirror_n_3to5_w2_l1
       RECT 42.565 2.015 42.895 3.935 ;
       RECT 43.845 2.015 44.175 3.935 ;
       RECT 45.125 2.015 45.455 3.935 ;
-      RECT 13.765 4.195 14.095 4.525 ;
-      RECT 15.045 4.195 15.375 4.525 ;
+      RECT 46.405 2.015 46.735 3.935 ;
+      RECT 47.685 2.015 48.015 3.935 ;
+      RECT 48.965 2.015 49.295 3.935 ;
+      RECT 50.245 2.015 50.575 3.935 ;
       RECT 16.325 4.195 16.655 4.525 ;
       RECT 17.605 4.195 17.935 4.525 ;
       RECT 18.885 4.195 19.215 4.525 ;
@@ -99,6 +101,8 @@ MACRO mirror_n_3to5_w2_l1
       RECT 30.405 4.195 30.735 4.525 ;
       RECT 31.685 4.195 32.015 4.525 ;
       RECT 32.965 4.195 33.295 4.525 ;
+      RECT 34.245 4.195 34.575 4.525 ;
+      RECT 35.525 4.195 35.855 4.525 ;
       RECT 0.125 0.625 0.625 5.325 ;
       RECT 2.245 4.195 2.575 5.325 ;
       RECT 3.525 4.195 3.855 5.325 ;
@@ -109,8 +113,8 @@ MACRO mirror_n_3to5_w2_l1
       RECT 9.925 4.195 10.255 5.325 ;
       RECT 11.205 4.195 11.535 5.325 ;
       RECT 12.485 4.195 12.815 5.325 ;
-      RECT 34.245 4.195 34.575 5.325 ;
-      RECT 35.525 4.195 35.855 5.325 ;
+      RECT 13.765 4.195 14.095 5.325 ;
+      RECT 15.045 4.195 15.375 5.325 ;
       RECT 36.805 4.195 37.135 5.325 ;
       RECT 38.085 4.195 38.415 5.325 ;
       RECT 39.365 4.195 39.695 5.325 ;
@@ -118,9 +122,13 @@ MACRO mirror_n_3to5_w2_l1
       RECT 41.925 4.195 42.255 5.325 ;
       RECT 43.205 4.195 43.535 5.325 ;
       RECT 44.485 4.195 44.815 5.325 ;
-      RECT 0.125 5.325 46.435 5.825 ;
-      RECT 46.435 0.625 46.935 5.825 ;
-      RECT 0.125 0.125 46.935 0.625 ;
+      RECT 45.765 4.195 46.095 5.325 ;
+      RECT 47.045 4.195 47.375 5.325 ;
+      RECT 48.325 4.195 48.655 5.325 ;
+      RECT 49.605 4.195 49.935 5.325 ;
+      RECT 0.125 5.325 51.555 5.825 ;
+      RECT 51.555 0.625 52.055 5.825 ;
+      RECT 0.125 0.125 52.055 0.625 ;
     LAYER met1 ;
       RECT 1.625 1.975 1.915 3.975 ;
       RECT 2.905 1.975 3.195 3.975 ;
@@ -135,14 +143,14 @@ MACRO mirror_n_3to5_w2_l1
       RECT 14.425 1.975 14.715 3.975 ;
       RECT 15.705 1.975 15.995 3.975 ;
       RECT 16.985 1.975 17.275 3.975 ;
+      RECT 18.265 1.975 18.555 3.975 ;
       RECT 19.545 1.975 19.835 3.975 ;
-      RECT 20.825 1.975 21.115 3.975 ;
       RECT 22.105 1.975 22.395 3.975 ;
+      RECT 23.385 1.975 23.675 3.975 ;
       RECT 24.665 1.975 24.955 3.975 ;
-      RECT 25.945 1.975 26.235 3.975 ;
       RECT 27.225 1.975 27.515 3.975 ;
+      RECT 28.505 1.975 28.795 3.975 ;
       RECT 29.785 1.975 30.075 3.975 ;
-      RECT 31.065 1.975 31.355 3.975 ;
       RECT 32.345 1.975 32.635 3.975 ;
       RECT 33.625 1.975 33.915 3.975 ;
       RECT 34.905 1.975 35.195 3.975 ;
@@ -154,9 +162,13 @@ MACRO mirror_n_3to5_w2_l1
       RECT 42.585 1.975 42.875 3.975 ;
       RECT 43.865 1.975 44.155 3.975 ;
       RECT 45.145 1.975 45.435 3.975 ;
-      RECT 18.265 1.975 18.555 4.215 ;
-      RECT 23.385 1.975 23.675 4.215 ;
-      RECT 28.505 1.975 28.795 4.215 ;
+      RECT 46.425 1.975 46.715 3.975 ;
+      RECT 47.705 1.975 47.995 3.975 ;
+      RECT 48.985 1.975 49.275 3.975 ;
+      RECT 50.265 1.975 50.555 3.975 ;
+      RECT 20.825 1.975 21.115 4.215 ;
+      RECT 25.945 1.975 26.235 4.215 ;
+      RECT 31.065 1.975 31.355 4.215 ;
   END
 END mirror_n_3to5_w2_l1
 

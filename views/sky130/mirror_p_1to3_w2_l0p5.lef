@@ -5,15 +5,15 @@ MACRO mirror_p_1to3_w2_l0p5
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN mirror_p_1to3_w2_l0p5 0 0 ;
-  SIZE 25.490 BY 6.060 ;
+  SIZE 33.290 BY 6.060 ;
   PIN G
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 1.525 3.440 23.965 3.980 ;
+        RECT 1.525 3.440 31.765 3.980 ;
       LAYER met1 ;
-        RECT 9.870 4.270 15.620 4.560 ;
+        RECT 13.770 4.270 19.520 4.560 ;
     END
   END G
   PIN D1
@@ -21,7 +21,7 @@ MACRO mirror_p_1to3_w2_l0p5
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 1.525 2.080 23.965 2.620 ;
+        RECT 1.525 2.080 31.765 2.620 ;
     END
   END D1
   PIN S
@@ -29,7 +29,7 @@ MACRO mirror_p_1to3_w2_l0p5
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 1.525 2.760 23.965 3.300 ;
+        RECT 1.525 2.760 31.765 3.300 ;
     END
   END S
   PIN NW
@@ -37,13 +37,13 @@ MACRO mirror_p_1to3_w2_l0p5
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 0.180 0.180 25.310 0.680 ;
+        RECT 0.180 0.180 33.110 0.680 ;
       LAYER met1 ;
-        RECT 0.180 5.380 25.310 5.880 ;
+        RECT 0.180 5.380 33.110 5.880 ;
       LAYER met1 ;
         RECT 0.180 0.680 0.680 5.380 ;
       LAYER met1 ;
-        RECT 24.810 0.680 25.310 5.380 ;
+        RECT 32.610 0.680 33.110 5.380 ;
     END
   END NW
   OBS
@@ -77,14 +77,24 @@ MACRO mirror_p_1to3_w2_l0p5
       RECT 21.940 2.070 22.270 3.990 ;
       RECT 22.720 2.070 23.050 3.990 ;
       RECT 23.500 2.070 23.830 3.990 ;
-      RECT 9.850 4.250 10.180 4.580 ;
-      RECT 10.630 4.250 10.960 4.580 ;
-      RECT 11.410 4.250 11.740 4.580 ;
-      RECT 12.190 4.250 12.520 4.580 ;
-      RECT 12.970 4.250 13.300 4.580 ;
+      RECT 24.280 2.070 24.610 3.990 ;
+      RECT 25.060 2.070 25.390 3.990 ;
+      RECT 25.840 2.070 26.170 3.990 ;
+      RECT 26.620 2.070 26.950 3.990 ;
+      RECT 27.400 2.070 27.730 3.990 ;
+      RECT 28.180 2.070 28.510 3.990 ;
+      RECT 28.960 2.070 29.290 3.990 ;
+      RECT 29.740 2.070 30.070 3.990 ;
+      RECT 30.520 2.070 30.850 3.990 ;
+      RECT 31.300 2.070 31.630 3.990 ;
       RECT 13.750 4.250 14.080 4.580 ;
       RECT 14.530 4.250 14.860 4.580 ;
       RECT 15.310 4.250 15.640 4.580 ;
+      RECT 16.090 4.250 16.420 4.580 ;
+      RECT 16.870 4.250 17.200 4.580 ;
+      RECT 17.650 4.250 17.980 4.580 ;
+      RECT 18.430 4.250 18.760 4.580 ;
+      RECT 19.210 4.250 19.540 4.580 ;
       RECT 0.180 0.680 0.680 5.380 ;
       RECT 2.050 4.250 2.380 5.380 ;
       RECT 2.830 4.250 3.160 5.380 ;
@@ -96,19 +106,29 @@ MACRO mirror_p_1to3_w2_l0p5
       RECT 7.510 4.250 7.840 5.380 ;
       RECT 8.290 4.250 8.620 5.380 ;
       RECT 9.070 4.250 9.400 5.380 ;
-      RECT 16.090 4.250 16.420 5.380 ;
-      RECT 16.870 4.250 17.200 5.380 ;
-      RECT 17.650 4.250 17.980 5.380 ;
-      RECT 18.430 4.250 18.760 5.380 ;
-      RECT 19.210 4.250 19.540 5.380 ;
+      RECT 9.850 4.250 10.180 5.380 ;
+      RECT 10.630 4.250 10.960 5.380 ;
+      RECT 11.410 4.250 11.740 5.380 ;
+      RECT 12.190 4.250 12.520 5.380 ;
+      RECT 12.970 4.250 13.300 5.380 ;
       RECT 19.990 4.250 20.320 5.380 ;
       RECT 20.770 4.250 21.100 5.380 ;
       RECT 21.550 4.250 21.880 5.380 ;
       RECT 22.330 4.250 22.660 5.380 ;
       RECT 23.110 4.250 23.440 5.380 ;
-      RECT 0.180 5.380 24.810 5.880 ;
-      RECT 24.810 0.680 25.310 5.880 ;
-      RECT 0.180 0.180 25.310 0.680 ;
+      RECT 23.890 4.250 24.220 5.380 ;
+      RECT 24.670 4.250 25.000 5.380 ;
+      RECT 25.450 4.250 25.780 5.380 ;
+      RECT 26.230 4.250 26.560 5.380 ;
+      RECT 27.010 4.250 27.340 5.380 ;
+      RECT 27.790 4.250 28.120 5.380 ;
+      RECT 28.570 4.250 28.900 5.380 ;
+      RECT 29.350 4.250 29.680 5.380 ;
+      RECT 30.130 4.250 30.460 5.380 ;
+      RECT 30.910 4.250 31.240 5.380 ;
+      RECT 0.180 5.380 32.610 5.880 ;
+      RECT 32.610 0.680 33.110 5.880 ;
+      RECT 0.180 0.180 33.110 0.680 ;
     LAYER met1 ;
       RECT 1.680 2.030 1.970 4.030 ;
       RECT 2.460 2.030 2.750 4.030 ;
@@ -124,11 +144,11 @@ MACRO mirror_p_1to3_w2_l0p5
       RECT 10.260 2.030 10.550 4.030 ;
       RECT 11.040 2.030 11.330 4.030 ;
       RECT 11.820 2.030 12.110 4.030 ;
+      RECT 12.600 2.030 12.890 4.030 ;
       RECT 13.380 2.030 13.670 4.030 ;
       RECT 14.160 2.030 14.450 4.030 ;
       RECT 14.940 2.030 15.230 4.030 ;
       RECT 15.720 2.030 16.010 4.030 ;
-      RECT 16.500 2.030 16.790 4.030 ;
       RECT 17.280 2.030 17.570 4.030 ;
       RECT 18.060 2.030 18.350 4.030 ;
       RECT 18.840 2.030 19.130 4.030 ;
@@ -138,7 +158,17 @@ MACRO mirror_p_1to3_w2_l0p5
       RECT 21.960 2.030 22.250 4.030 ;
       RECT 22.740 2.030 23.030 4.030 ;
       RECT 23.520 2.030 23.810 4.030 ;
-      RECT 12.600 2.030 12.890 4.270 ;
+      RECT 24.300 2.030 24.590 4.030 ;
+      RECT 25.080 2.030 25.370 4.030 ;
+      RECT 25.860 2.030 26.150 4.030 ;
+      RECT 26.640 2.030 26.930 4.030 ;
+      RECT 27.420 2.030 27.710 4.030 ;
+      RECT 28.200 2.030 28.490 4.030 ;
+      RECT 28.980 2.030 29.270 4.030 ;
+      RECT 29.760 2.030 30.050 4.030 ;
+      RECT 30.540 2.030 30.830 4.030 ;
+      RECT 31.320 2.030 31.610 4.030 ;
+      RECT 16.500 2.030 16.790 4.270 ;
   END
 END mirror_p_1to3_w2_l0p5
 

@@ -2,7 +2,7 @@
 
 navap draws matched analog layout primitives (common-centroid pairs, interdigitated mirrors, unit-resistor and MiM arrays, guard rings) with klayout.db from kit rules, and assembles analog blocks from them on SKY130 and IHP SG13G2. Each primitive is a dataclass that writes its SPICE subcircuit, GDS and LEF from one description. The first block is a quadrature phase shifter: a VCII+ first-order all-pass filter and a continuous-time comparator.
 
-So far the SKY130 cells `rarray` (the R1/R2 resistor array), `diffpair_abba`, `diffpair_abba_p`, `mirror_1to2` and `guardring_pair` (the pair inside a deep n-well ring) are drawn and pass drc, lvs, pex and lef, and so does every generator at 27 further sizes (`doc/matched.rst`, Sizes). Every pair and mirror among them is held with its drawn SA and SB at every corner to the rows of the block's cells (1 mV of offset, 5% of drain balance, 0.2% of ratio error), and one of them is the statement of work's pair, `DIFFPAIR_N_W4_L1_ABBA_D2`. The VCII+ (`vcii`) exists as a schematic, written by `navap.blocks.Vcii` from one topology and a sizing table per kit (SKY130 only so far), and its own rows are held by signoff on the schematic (`doc/vcii.rst`). Everything still open is listed in `signoff/pending`.
+So far the SKY130 cells `rarray` (the R1/R2 resistor array), `diffpair_abba`, `diffpair_abba_p`, `mirror_1to2` and `guardring_pair` (the pair inside a deep n-well ring) are drawn and pass drc, lvs, pex and lef, and so does every generator at 28 further sizes (`doc/matched.rst`, Sizes). Every pair and mirror among them is held with its drawn SA and SB at every corner to the rows of the block's cells (1 mV of offset, 5% of drain balance, 0.2% of ratio error), and one of them is the statement of work's pair, `DIFFPAIR_N_W4_L1_ABBA_D2`. The VCII+ (`vcii`) exists as a schematic, written by `navap.blocks.Vcii` from one topology and a sizing table per kit (SKY130 only so far), and its own rows are held by signoff on the schematic (`doc/vcii.rst`). Everything still open is listed in `signoff/pending`.
 
 ## Set-up
 
