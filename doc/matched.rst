@@ -447,7 +447,9 @@ reports ``no tap ring`` on it.
 Matching
 --------
 
-The mirror bench forces 40 uA into G and holds D1 at the voltage of G. The
+The benches are written by ``python3 -m navap.sizes``, with the same two
+deck functions as the size benches below. The mirror bench forces 40 uA into
+G and holds D1 at the voltage of G. The
 NMOS pair bench sinks 20 uA from S, holds both drains at VDD and drives GB
 until the drain currents are equal. The PMOS pair bench sources 20 uA into S
 at an input common mode of VDD/3 and holds both drains at ground. Both pair

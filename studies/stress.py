@@ -79,7 +79,7 @@ def main(argv=None):
                 netlists = list(pool.map(extract, jobs))
             (work / f"{kind}_{polarity}.spice").write_text("\n".join(netlists))
             make = sizes.pair_deck if kind == "pair" else sizes.mirror_deck
-            title, *body = make(cells, polarity).splitlines()
+            title, *body = make(f"{kind}_{polarity}", cells, polarity).splitlines()
             deck = "\n".join([title, f".lib {library} tt", ".param vdd=1.8",
                               f".include {work / f'{kind}_{polarity}.spice'}", *body]) + "\n"
             output = simulate(work / f"run_{kind}_{polarity}", deck)

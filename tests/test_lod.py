@@ -23,7 +23,7 @@ def offset(tmp_path, dummies):
     kit = load("sky130")
     DiffPair(kit, dummies=dummies).write(spice=tmp_path / "p.spice", gds=tmp_path / "p.gds", top="diffpair_abba")
     annotate(kit, tmp_path / "p.gds", "diffpair_abba", tmp_path / "p.spice", tmp_path / "lod.spice")
-    return bench(tmp_path, "pair", tmp_path / "lod.spice")["pair_offset_mv"]
+    return bench(tmp_path, "pair", tmp_path / "lod.spice")["diffpair_abba_offset_mv"]
 
 
 # One dummy at each end leaves the pair just past the 1 mV row; two (the statement's pair) and three
@@ -43,7 +43,7 @@ def mirror_error(tmp_path, rc, stress):
     if not stress:
         netlist = re.sub(r" sa=\S+ sb=\S+", "", netlist)
     (tmp_path / "lod.spice").write_text(netlist)
-    return bench(tmp_path, "mirror", tmp_path / "lod.spice")["mirror_ratio_err_pct"]
+    return bench(tmp_path, "mirror", tmp_path / "lod.spice")["mirror_1to2_ratio_err_pct"]
 
 
 # The row sees stress and wire resistance together, so each is held on its own here, to keep

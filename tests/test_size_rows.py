@@ -28,7 +28,7 @@ def simulate(tmp_path, cells, netlist=None):
     (tmp_path / "cells.spice").write_text(netlist or "\n".join(texts))
     first = next(iter(cells.values()))
     make = sizes.pair_deck if isinstance(first, DiffPair) else sizes.mirror_deck
-    title, *body = make(cells, first.polarity).splitlines()
+    title, *body = make("sizes", cells, first.polarity).splitlines()
     deck = "\n".join([title, f".lib {sky130_lib()} tt", ".param vdd=1.8", f".include {tmp_path / 'cells.spice'}",
                       *body]) + "\n"
     return run_ngspice(deck, tmp_path / "run")

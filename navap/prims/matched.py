@@ -84,19 +84,11 @@ def check_matched(assigned, drains, what):
 
 
 def stress_spread(row):
-    """Largest minus least, over the devices of a row, of the mean stress term 1/(SA + L/2) + 1/(SB + L/2), 1/um.
-
-    SA and SB are the distances from each gate to the ends of the row, whose diffusion runs through the dummies.
-    """
-    count = len(row.fingers)
-    span = 2 * row.end_region + (count - 1) * row.pitch + row.l
+    """Largest minus least, over the devices of a row, of the mean stress term 1/(SA + L/2) + 1/(SB + L/2), 1/um."""
     terms = {}
-    for index, finger in enumerate(row.fingers):
-        if finger.device == DUMMY:
-            continue
-        sa = row.end_region + index * row.pitch
-        sb = span - row.l - sa
-        terms.setdefault(finger.device, []).append(1 / (sa + row.l / 2) + 1 / (sb + row.l / 2))
+    for finger, sa, sb in row.edge_distances():
+        if finger.device != DUMMY:
+            terms.setdefault(finger.device, []).append(1 / (sa + row.l / 2) + 1 / (sb + row.l / 2))
     means = [sum(values) / len(values) for values in terms.values()]
     return max(means) - min(means)
 

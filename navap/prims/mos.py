@@ -116,6 +116,15 @@ class MosRow:
         """Source and drain nets from the bottom track up."""
         return self.order or self._nets()
 
+    def edge_distances(self):
+        """(finger, SA, SB) of every finger in um, over the row's one diffusion through the dummies."""
+        span = 2 * self.end_region + (len(self.fingers) - 1) * self.pitch + self.l
+        placed = []
+        for index, finger in enumerate(self.fingers):
+            sa = self.end_region + index * self.pitch
+            placed.append((finger, sa, span - self.l - sa))
+        return placed
+
     # SPICE
 
     def spice_lines(self):

@@ -15,7 +15,7 @@ make check     # the tests, as .ci/run calls them
 
 The first of them makes a venv in `.venv` with `python3 -m venv` and installs navap into it, with the packages pinned in `pyproject.toml` from PyPI. Later runs reuse the venv and reinstall only when `pyproject.toml` has changed, and `make clean` removes `build/` but keeps the venv. `PYTHON3` picks the interpreter for the venv (`make check PYTHON3=python3.12`). With `PYTHON` set, the targets run on that interpreter and no venv is made.
 
-`make build` also extracts every pair and mirror with Magic and writes `build/sky130/lod/CELL.spice`, in which each transistor carries the SA and SB of its drawn diffusion (`navap.extract`). Magic writes neither, and the kit models need both for diffusion-edge stress, so signoff simulates these cells on that netlist (`extracted` in `signoff/sky130.toml`). The size cells, their four benches and their rows are written by `python3 -m navap.sizes` into `signoff/sky130.sizes.toml` and `benches/sizes_*.sp`, which `signoff/sky130.toml` includes. A test holds the committed files equal to its output.
+`make build` also extracts every pair and mirror with Magic and writes `build/sky130/lod/CELL.spice`, in which each transistor carries the SA and SB of its drawn diffusion (`navap.extract`). Magic writes neither, and the kit models need both for diffusion-edge stress, so signoff simulates these cells on that netlist (`extracted` in `signoff/sky130.toml`). The benches of the pairs and mirrors (`benches/pair.sp`, `pair_p.sp`, `mirror.sp` and `sizes_*.sp`) and the size cells with their rows (`signoff/sky130.sizes.toml`, which `signoff/sky130.toml` includes) are written by `python3 -m navap.sizes`. A test holds the committed files equal to its output.
 
 `make signoff KIT=sky130` builds and then runs `signoff run signoff/sky130.toml`, with the venv's `bin` first on `PATH`. `make check-rings KIT=sky130` runs the ring and dummy check (`navap.checks.rings`) on every built GDS. `.ci/run` installs the system packages it needs, removes `build/` and `.venv`, runs `make check` and `make build`, runs signoff on every kit's configuration and prints `signoff/pending`.
 
