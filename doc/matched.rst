@@ -143,7 +143,13 @@ measured with its drawn SA and SB (Size rows, below). A pair or
 mirror row takes w from 1.34 um, where its three 0.32 um met2 tracks fit over
 the diffusion, and l from 0.26 um, where the gate contacts of neighbouring
 fingers keep poly.2. A resistor unit holds at least 100 um2 of body in
-strips of at most 250 um. The areas are those of the whole signoff run of
+strips of at most 250 um. The upper bounds are kit data, in the ``[limits]``
+table of the kit file, and the command's help names them: on sky130 w and l
+reach 100 um, where the model bins end, a pair or mirror takes at most 64
+fingers, 64 dummies at each end and 64 mirror units, a resistor array 64
+units of at most 16 strips, a capacitor array 400 units, and a ring a side
+of 30 mm and a width of 10 um. A size past a bound, or a width whose met2
+tracks do not fit, is refused with its reason before anything is drawn. The areas are those of the whole signoff run of
 ``signoff/sky130.toml`` on 2026-12-25, on the tree of the change that added
 the size rows, where all 28 passed drc, lvs, pex and lef.
 

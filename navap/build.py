@@ -5,7 +5,7 @@ from pathlib import Path
 from navap import kits
 from navap.blocks import Allpass, Vcii
 from navap.errors import NavapError
-from navap.extract import annotate
+from navap.extract import annotate, magic_setup
 from navap.prims.guardring import Ringed
 from navap.prims.matched import DiffPair, Mirror
 from navap.prims.resarray import ResArray
@@ -109,6 +109,8 @@ def build(kit_name, out):
     kit = kits.load(kit_name)
     out = Path(out)
     lod = lod_cells(kit)
+    if lod:
+        magic_setup(kit)
     for name, cell in {**cells(kit), **sizes(kit)}.items():
         top = signed_name(name, cell)
         cell.write(spice=out / f"{name}.spice", gds=out / f"{name}.gds", lef=out / f"{name}.lef", top=top)

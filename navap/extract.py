@@ -36,18 +36,25 @@ class Device:
 
 # MAGIC
 
-def run_magic(kit, gds, cell, workdir, rc):
-    """Flat Magic extraction of `cell`; returns the paths of the .sim and .spice files."""
+def magic_setup(kit):
+    """(magic, start-up file) for extracting on `kit`; raises before anything is run or written."""
     if not kit.magicrc:
         raise NavapError(f"kit {kit.name} has no Magic set-up, so it cannot be extracted here")
-    if "PDK_ROOT" not in os.environ:
-        raise NavapError("PDK_ROOT is not set")
-    rcfile = Path(os.environ["PDK_ROOT"]) / kit.process / kit.magicrc
+    root = os.environ.get("PDK_ROOT", "")
+    if not root:
+        raise NavapError(f"PDK_ROOT is not set; set it to the folder that holds {kit.process}")
+    rcfile = Path(root) / kit.process / kit.magicrc
     if not rcfile.is_file():
-        raise NavapError(f"no Magic start-up file {rcfile}")
+        raise NavapError(f"no Magic start-up file {rcfile}; PDK_ROOT must be the folder that holds {kit.process}")
     magic = shutil.which("magic")
     if magic is None:
         raise NavapError("magic is not on PATH")
+    return magic, rcfile
+
+
+def run_magic(kit, gds, cell, workdir, rc):
+    """Flat Magic extraction of `cell`; returns the paths of the .sim and .spice files."""
+    magic, rcfile = magic_setup(kit)
 
     # Magic reads one flat cell, so device positions are in the top cell's frame
     layout = read_gds(gds)

@@ -31,8 +31,7 @@ def test_groups_read():
 
 
 @pytest.mark.parametrize("text", ["", "  ", "A", "A:", "A:3s", "A:x", "3A:1", "A:-1", "A:1.5", "A:3,",
-                                  "A:3;B:1", "A:0", "A:3,A:1", "A:3,a:1", "SUB:1", "dummy:2", "A:401",
-                                  "A:200,B:201", None, 3])
+                                  "A:3;B:1", "A:0", "A:3,A:1", "A:3,a:1", "SUB:1", "dummy:2", None, 3])
 def test_groups_garbled(text):
     with pytest.raises(NavapError):
         parse_groups(text)
@@ -72,6 +71,16 @@ def test_side_limits_from_kit(kit):
         CapArray(kit, 2.5e-15, "A:1")
     with pytest.raises(NavapError, match="outside 1 to 30 um"):
         CapArray(kit, 1.85e-12, "A:1")
+
+
+@pytest.mark.parametrize("groups, refused", [("A:400", False), ("A:200,B:200", False), ("A:401", True),
+                                             ("A:200,B:201", True)])
+def test_units_at_and_above_the_kit_bound(kit, groups, refused):
+    if refused:
+        with pytest.raises(NavapError, match="unit count of a capacitor array of 401 is above the largest"):
+            CapArray(kit, 1e-12, groups)
+    else:
+        assert len(CapArray(kit, 1e-12, groups).spice().splitlines()) == 402
 
 
 def test_kit_without_capacitor():

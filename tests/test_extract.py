@@ -179,6 +179,30 @@ def test_without_magic_fails(kit, pair, monkeypatch, tmp_path):
     assert not (tmp_path / "out.spice").exists()
 
 
+@pytest.mark.parametrize("root, reason", [(None, "PDK_ROOT is not set"), ("", "PDK_ROOT is not set"),
+                                          ("empty", "no Magic start-up file")])
+def test_without_pdk_root_fails(kit, pair, monkeypatch, tmp_path, root, reason):
+    if root is None:
+        monkeypatch.delenv("PDK_ROOT", raising=False)
+    else:
+        (tmp_path / "empty").mkdir()
+        monkeypatch.setenv("PDK_ROOT", str(tmp_path / root) if root else "")
+    with pytest.raises(NavapError, match=reason):
+        annotate(kit, pair / "p.gds", "pair", pair / "p.spice", tmp_path / "out.spice")
+    assert not (tmp_path / "out.spice").exists()
+
+
+@pytest.mark.parametrize("missing", ["PDK_ROOT", "magic"])
+def test_build_without_extraction_writes_nothing(monkeypatch, tmp_path, capsys, missing):
+    if missing == "PDK_ROOT":
+        monkeypatch.delenv("PDK_ROOT", raising=False)
+    else:
+        monkeypatch.setattr(extract.shutil, "which", lambda name: None)
+    assert build.main(["--kit", "sky130", "--out", str(tmp_path / "out")]) == 1
+    assert ("PDK_ROOT is not set" if missing == "PDK_ROOT" else "magic is not on PATH") in capsys.readouterr().err
+    assert not (tmp_path / "out").exists()
+
+
 def test_kit_without_magic_fails(pair, tmp_path):
     with pytest.raises(NavapError, match="no Magic set-up"):
         annotate(load("ihp-sg13g2"), pair / "p.gds", "pair", pair / "p.spice", tmp_path / "out.spice")
@@ -286,8 +310,10 @@ def test_dummy_side_unknown_fails(nodes, message):
         split_off_channels(list(DUMMY_LINES), [(0, DUMMY)], nodes, _OneGate())
 
 
-def test_dummy_node_shared_fails():
-    lines = list(DUMMY_LINES) + ["X1 S.t1 G.t1 D.t1 SUB.t3 sky130_fd_pr__nfet_01v8 w=4 l=0.5"]
+@pytest.mark.parametrize("other", ["X1 S.t1 G.t1 D.t1 SUB.t3 sky130_fd_pr__nfet_01v8 w=4 l=0.5",
+                                   "X1 D.t1 G.t1 D.t2 S.t1 sky130_fd_pr__nfet_01v8 w=4 l=0.5"])  # as drain, as body
+def test_dummy_node_shared_fails(other):
+    lines = list(DUMMY_LINES) + [other]
     with pytest.raises(NavapError, match="more than this device"):
         split_off_channels(lines, [(0, DUMMY)], {"S.n1": (0.8, 2.0), "S.n2": (1.7, 2.0)}, _OneGate())
 

@@ -42,6 +42,42 @@ def test_ring_input(kit):
     with pytest.raises(NavapError, match="holds a contact"):
         GuardRing(kit, (0, 0, 10, 10), width_um=0.40)
     GuardRing(kit, (0, 0, 10, 10), width_um=0.41)
+    GuardRing(kit, (0, 0, 10, 10), width_um=10.0)
+    with pytest.raises(NavapError, match="guard ring width of 10.005 um is above the largest that kit sky130 takes"):
+        GuardRing(kit, (0, 0, 10, 10), width_um=10.005)
+    with pytest.raises(NavapError, match="guard ring width must be a number"):
+        GuardRing(kit, (0, 0, 10, 10), width_um=float("nan"))
+    with pytest.raises(NavapError, match="off the 0.005 um grid"):
+        GuardRing(kit, (0, 0, 10, 10), width_um=0.503)
+
+
+@pytest.mark.parametrize("inner, reason", [
+    ((0, 0, 30000, 10), None),
+    ((0, 0, 30000.005, 10), "guard ring side of 30000 um is above the largest"),
+    ((-1e9, -1e9, 1e9, 1e9), "guard ring side of 2e\\+09 um is above"),
+    ((20000, 20000, 20010, 20010), None),                                 # sides are lengths, not ends
+    ((-30000.005, 0, 0, 10), "guard ring side of 30000 um is above"),
+    ((0, -15000, 10, 15000.005), "guard ring side of 30000 um is above"),
+    ((0, 0, float("nan"), 10), "four numbers"),
+    ((0, 0, float("inf"), 10), "four numbers"),
+    ((0, 0, 10), "four numbers"),
+    ("abc", "four numbers"),
+    (None, "four numbers"),
+    ((0, 0, "a", "b"), "four numbers"),
+])
+def test_ring_box(kit, inner, reason):
+    if reason is None:
+        assert GuardRing(kit, inner).inner == inner
+    else:
+        with pytest.raises(NavapError, match=reason):
+            GuardRing(kit, inner)
+
+
+@pytest.mark.parametrize("change", [{"net": "A B"}, {"net": None}, {"net": ""}, {"dnw": True, "well_net": ""},
+                                    {"dnw": True, "well_net": None}, {"name": 5}])
+def test_ring_names_refused(kit, change):
+    with pytest.raises(NavapError):
+        GuardRing(kit, (0, 0, 10, 10), **change)
 
 
 def test_around_clears_resistor(kit, tmp_path):

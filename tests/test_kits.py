@@ -6,7 +6,7 @@ from types import SimpleNamespace
 import pytest
 
 import navap.kits as kits
-from navap.errors import KitError
+from navap.errors import KitError, NavapError
 
 KIT_NAMES = ["sky130", "ihp-sg13g2"]
 KIT_DIR = Path(kits.__file__).parent
@@ -155,3 +155,71 @@ def test_nearest_rounds_both_ways():
     assert kit.nearest(0.1024) == 0.1
     assert kit.nearest(0.1026) == 0.105
     assert kit.snap(0.1001) == 0.105
+
+
+# UPPER BOUNDS
+
+def test_sky130_bounds_every_argument():
+    assert sorted(kits.load("sky130").limits) == sorted(kits.LIMITS)
+    assert dict(kits.load("ihp-sg13g2").limits) == {"ring_width_um": 10.0, "ring_side_um": 30000.0}
+
+
+@pytest.mark.parametrize("name, at, past", [("finger_w_um", 100.0, 100.005), ("gate_l_um", 100.0, 100.005),
+                                            ("fingers", 64, 65), ("capacitor_units", 400, 401)])
+def test_bound_taken_and_just_past_refused(name, at, past):
+    kit = kits.load("sky130")
+    kit.refuse_above(name, at)
+    with pytest.raises(NavapError, match="above the largest that kit sky130 takes") as caught:
+        kit.refuse_above(name, past)
+    assert not isinstance(caught.value, KitError)
+
+
+def test_huge_whole_number_above_the_bound():
+    with pytest.raises(NavapError, match="fingers? count of each device of more than 1e15 is above"):
+        kits.load("sky130").refuse_above("fingers", 10 ** 400)
+
+
+@pytest.mark.parametrize("value", [float("nan"), "many", None])
+def test_bound_refuses_what_is_not_a_number(value):
+    with pytest.raises(NavapError, match="must be a number"):
+        kits.load("sky130").refuse_above("fingers", value)
+
+
+def test_missing_bound_is_a_kit_error():
+    with pytest.raises(KitError, match="kit ihp-sg13g2 has no upper bound for the finger width"):
+        kits.load("ihp-sg13g2").refuse_above("finger_w_um", 1.0)
+
+
+@pytest.mark.parametrize("line, reason", [("fingers = 64.5", "whole number"), ("fingers = true", "whole number"),
+                                          ("finger_count = 64", "unknown limit"), ('fingers = "64"', "whole number")])
+def test_garbled_bound_fails(monkeypatch, tmp_path, line, reason):
+    text = (KIT_DIR / "sky130.toml").read_text()
+    broken = text.replace("fingers = 64\n", line + "\n", 1)
+    assert broken != text
+    with pytest.raises(KitError, match=reason):
+        load_text(monkeypatch, tmp_path, broken)
+
+
+def test_bounds_for_help():
+    assert kits.bounds("finger_w_um") == "100 on sky130"
+    assert kits.bounds("ring_width_um") == "10 on ihp-sg13g2, 10 on sky130"
+
+
+# GENERATORS GIVEN A KIT NAME
+
+def _generators():
+    from navap.blocks import Allpass, Vcii
+    from navap.prims.caparray import CapArray
+    from navap.prims.guardring import GuardRing, around
+    from navap.prims.matched import DiffPair, Mirror
+    from navap.prims.resarray import ResArray
+    return [lambda kit: DiffPair(kit), lambda kit: Mirror(kit), lambda kit: ResArray(kit, 1250, "A:2s,B:2s"),
+            lambda kit: CapArray(kit, 1e-13, "A:2,B:2"), lambda kit: GuardRing(kit, (0, 0, 10, 10)),
+            lambda kit: around(kit, "missing.gds"), lambda kit: Allpass(kit), lambda kit: Vcii(kit)]
+
+
+@pytest.mark.parametrize("index", range(8))
+@pytest.mark.parametrize("given", ["sky130", None, 5])
+def test_generator_refuses_what_is_not_a_kit(index, given):
+    with pytest.raises(KitError, match=r"takes a kit from navap.kits.load, such as load\('sky130'\)"):
+        _generators()[index](given)

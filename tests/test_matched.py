@@ -157,6 +157,12 @@ def test_two_rows_refused(kit):
         DiffPair(kit, rows=2)
 
 
+@pytest.mark.parametrize("rows", [0, -1, 1.0, True, "1"])
+def test_row_count_refused(kit, rows):
+    with pytest.raises(NavapError, match="rows counts the rows"):
+        DiffPair(kit, rows=rows)
+
+
 def test_dummies_at_both_ends(kit):
     row = DiffPair(kit, dummies=2).row
     assert [f.device for f in row.fingers[:2]] == [DUMMY, DUMMY]
@@ -205,6 +211,76 @@ def test_device_limits(kit):
     with pytest.raises(NavapError, match="met2 tracks"):
         DiffPair(kit, w_um=0.9)
     DiffPair(kit, w_um=1.4)
+
+
+@pytest.mark.parametrize("make, least", [
+    (lambda kit, w: DiffPair(kit, w_um=w), 1.34),                   # DA, S, DB
+    (lambda kit, w: Mirror(kit, ratio="1:2", w_um=w, l_um=1.0), 1.34),
+    (lambda kit, w: Mirror(kit, ratio="2:1:1", w_um=w, l_um=1.0), 1.8),   # G, D1, D2, S
+])
+def test_least_width_accepted_is_drawn(kit, make, least):
+    # three tracks of one via1 (0.32 um) with two met2 spaces and the 0.1 um margin
+    below = round(least - kit.grid_um, 6)
+    with pytest.raises(NavapError, match=f"at least {least:g} um"):
+        make(kit, below)
+    for w in (least, round(least + kit.grid_um, 6), round(least + 2 * kit.grid_um, 6)):
+        drawing, _ = make(kit, w).build()
+        assert not drawing.layout.top_cell().bbox().empty()
+
+
+@pytest.mark.parametrize("make", [
+    lambda kit, value: DiffPair(kit, w_um=value),
+    lambda kit, value: DiffPair(kit, l_um=value),
+    lambda kit, value: Mirror(kit, ratio="1:2", w_um=value),
+    lambda kit, value: Mirror(kit, ratio="1:2", l_um=value),
+])
+def test_size_above_the_kit_bound_refused(kit, make, value=100.005):
+    with pytest.raises(NavapError, match="above the largest that kit sky130 takes, 100 um"):
+        make(kit, value)
+    with pytest.raises(NavapError, match="must be a number, not nan"):
+        make(kit, float("nan"))
+
+
+@pytest.mark.parametrize("value", ["4", None, True])
+def test_size_not_a_number_refused(kit, value):
+    with pytest.raises(NavapError, match="numbers in um"):
+        DiffPair(kit, w_um=value)
+
+
+def test_counts_at_and_above_the_kit_bounds(kit):
+    assert DiffPair(kit, fingers=64).fingers == 64
+    with pytest.raises(NavapError, match="finger count of each device of 66 is above the largest"):
+        DiffPair(kit, fingers=66)
+    with pytest.raises(NavapError, match="finger count of each device of 2000000 is above"):
+        DiffPair(kit, pattern="ABBA" * 500000)
+    assert Mirror(kit, ratio="1:63", interdigitate=False).units == [1, 63]
+    with pytest.raises(NavapError, match="unit count of a mirror ratio of 65 is above"):
+        Mirror(kit, ratio="1:64")
+    assert DiffPair(kit, dummies=64).dummies == 64
+    with pytest.raises(NavapError, match="dummy count at each row end of 65 is above"):
+        DiffPair(kit, dummies=65)
+
+
+def test_default_sizes(kit):
+    assert DiffPair(kit).name == "DIFFPAIR_N_W4_L1_ABBA_D3"
+    assert Mirror(kit).name == "MIRROR_N_1to2_W4_L2_D7"
+
+
+@pytest.mark.parametrize("ratio, polarity", [("1:2", "nmos"), ("1:3", "pmos"), ("2:1:1", "nmos")])
+def test_diode_net_labelled_on_its_drain_track(kit, ratio, polarity):
+    # the reference current enters at the drain track, so none runs along the gate line
+    mirror = Mirror(kit, ratio=ratio, polarity=polarity)
+    drawing, pins = mirror.build()
+    assert [metal for metal, _ in pins["G"]] == ["met2", "met1"]
+    layout = drawing.layout
+    found = {}
+    for metal in ("met1", "met2"):
+        for shape in drawing.top.shapes(layout.layer(*kit.layer(f"{metal}_label"))).each():
+            found.setdefault(shape.text.string, []).append((metal, shape.text.x * layout.dbu, shape.text.y * layout.dbu))
+    (metal, x, y), = found["G"]
+    track = pins["G"][0][1]
+    assert metal == "met2"
+    assert track[0] <= x <= track[2] and track[1] <= y <= track[3]
 
 
 # MIRROR

@@ -75,6 +75,28 @@ def test_unit_cannot_be_drawn(kit, unit, strips):
         ResArray(kit, unit, "R1:4s", strips=strips)
 
 
+def test_unit_below_the_heads_named_as_given(kit):
+    # 10 Ohm in 5 parallel strips asks 50 Ohm of each strip, less than its two heads
+    with pytest.raises(NavapError, match=r"^a 10 Ohm unit of 5 parallel strips: 50 Ohm is below the two heads"):
+        ResArray(kit, 10, "R1:4s", strips=5)
+
+
+@pytest.mark.parametrize("groups, strips, past", [("R1:32s,R2:32s", 16, None), ("R1:33s,R2:32s", 16, "unit count"),
+                                                  ("R1:65s", 16, "unit count"), ("R1:32s,R2:32s", 17, "strip count")])
+def test_counts_at_and_above_the_kit_bounds(kit, groups, strips, past):
+    if past:
+        with pytest.raises(NavapError, match=f"{past} of a resistor .* is above the largest that kit sky130 takes"):
+            ResArray(kit, 50, groups, strips=strips)
+    else:
+        assert len(ResArray(kit, 50, groups, strips=strips).pattern) == 66
+
+
+@pytest.mark.parametrize("strips", [True, 2.0, "5"])
+def test_strips_not_a_count(kit, strips):
+    with pytest.raises(NavapError, match="positive whole number"):
+        ResArray(kit, 1250, "R1:4s", strips=strips)
+
+
 def test_dummies_at_row_ends(kit):
     array = ResArray(kit, 1250, "R1:4s,R2:2s")
     assert array.pattern[0] == array.pattern[-1] == "dummy"
@@ -186,10 +208,10 @@ def test_squares_just_past_slack(kit, past):
     assert (array.wire_spread(wiring) > SQUARES_SLACK) == (past > 1)
 
 
-@pytest.mark.parametrize("groups", ["A:4s,B:1s", "R1:2s,R2:1s", "R2:1s,R1:2s"])
-def test_single_unit_group_refused(kit, groups, tmp_path):
+@pytest.mark.parametrize("groups, single", [("A:4s,B:1s", "B"), ("R1:2s,R2:1s", "R2"), ("R2:1s,R1:2s", "R2")])
+def test_single_unit_group_refused(kit, groups, single, tmp_path):
     array = ResArray(kit, 1250, groups)
-    with pytest.raises(NavapError, match="of one unit has no junction"):
+    with pytest.raises(NavapError, match=f"^group {single} of one unit has no junction"):
         array.write(spice=tmp_path / "a.spice", gds=tmp_path / "a.gds", lef=tmp_path / "a.lef")
     assert list(tmp_path.iterdir()) == []
 

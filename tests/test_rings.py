@@ -179,7 +179,45 @@ def test_stray_tap_beside_open_ring(kit, pair, tmp_path, capsys, corner):
     assert "no tied dummy" not in lines[0]
 
 
+@pytest.mark.parametrize("side", ["left", "right", "top", "bottom"])
+def test_missing_ring_side_named_as_an_opening(kit, pair, tmp_path, capsys, side):
+    def drop(layout, cell, index):
+        tap = cell.shapes(index("tap"))
+        region = db.Region(tap)
+        box = region.bbox()
+        width = 500
+        cut = {"left": db.Box(box.left, box.bottom, box.left + width, box.top),
+               "right": db.Box(box.right - width, box.bottom, box.right, box.top),
+               "top": db.Box(box.left, box.top - width, box.right, box.top),
+               "bottom": db.Box(box.left, box.bottom, box.right, box.bottom + width)}[side]
+        tap.clear()
+        tap.insert(region - db.Region(cut))
+
+    path = edited(kit, pair, tmp_path / "side.gds", "DIFFPAIR_N_W4_L1_ABBA_D3", drop)
+    status, lines, _ = run(capsys, path)
+    assert status == 1
+    assert lines[0].startswith("FAIL DIFFPAIR_N_W4_L1_ABBA_D3: tap ring is open (opening along"), lines[0]
+
+
 # INPUTS THAT CANNOT BE CHECKED
+
+@pytest.mark.parametrize("kit_name", ["nokit", "sky130 without mcon"])
+def test_kit_that_cannot_be_read_fails(kit, array, capsys, monkeypatch, kit_name):
+    if kit_name != "nokit":
+        layers = {name: value for name, value in kit.layers.items() if name != "mcon"}
+        monkeypatch.setattr("navap.checks.rings.kits.load",
+                            lambda name: dataclasses.replace(kit, layers=MappingProxyType(layers)))
+    status = main(["--kit", kit_name.split()[0], str(array)])
+    out, err = capsys.readouterr()
+    assert status == 1 and out == ""
+    assert err.startswith("rings: ") and ("unknown kit 'nokit'" in err or "no layer 'mcon'" in err)
+
+
+def test_one_unreadable_file_fails_the_run(array, tmp_path, capsys):
+    status, lines, err = run(capsys, array, tmp_path / "absent.gds")
+    assert status == 1
+    assert lines == ["PASS RESARRAY_R1x4_R2x2_1250_CC"]
+    assert "no such GDS file" in err
 
 def test_no_primitive_cell_fails(kit, tmp_path, capsys):
     layout = db.Layout()

@@ -4,6 +4,7 @@ from pathlib import Path
 from navap.analysis.polyres import DESIGN_TEMP_C, strip_ohm
 from navap.blocks.vcii import Device, Vcii, sizing
 from navap.errors import NavapError
+from navap.kits import loaded
 from navap.prims.caparray import CapArray
 from navap.prims.resarray import ResArray
 from navap.views import write_views
@@ -44,6 +45,7 @@ class Allpass:
     cells: dict = field(init=False)
 
     def __post_init__(self):
+        loaded(self.kit)
         if not self.name.isidentifier():
             raise NavapError(f"the cell name must be a plain identifier, not '{self.name}'")
         if self.temp_c is not None and (isinstance(self.temp_c, bool) or not isinstance(self.temp_c, (int, float))):

@@ -5,6 +5,7 @@ from pathlib import Path
 from types import MappingProxyType
 
 from navap.errors import NavapError
+from navap.kits import loaded
 from navap.views import write_views
 
 PORTS = ("Y", "X1", "X2", "Z", "AGND", "IREF", "VDD", "VSS")
@@ -71,6 +72,7 @@ class Vcii:
     outputs: int = 2       # X copies: 2 for VCII1 of the all-pass, 1 for VCII2
 
     def __post_init__(self):
+        loaded(self.kit)
         if not self.name.isidentifier():
             raise NavapError(f"the cell name must be a plain identifier, not '{self.name}'")
         if type(self.outputs) is not int or self.outputs not in (1, 2):

@@ -3,19 +3,14 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from navap.errors import NavapError
+from navap.kits import loaded
 from navap.prims.groups import parse_groups as read_groups
 from navap.views import write_views
-
-MAX_UNITS = 400
 
 
 def parse_groups(text):
     """'C:50,CC:7' -> [('C', 50), ('CC', 7)]."""
-    found = read_groups(text, "", ("T", "B"), "C:50,CC:7")
-    total = sum(count for _, count in found)
-    if total > MAX_UNITS:
-        raise NavapError(f"{total} units are more than the {MAX_UNITS} that one array holds")
-    return found
+    return read_groups(text, "", ("T", "B"), "C:50,CC:7")
 
 
 @dataclass
@@ -31,11 +26,12 @@ class CapArray:
     side_um: float = field(init=False)
 
     def __post_init__(self):
-        kit = self.kit
+        kit = loaded(self.kit)
         model = kit.capacitor
         if not model:
             raise NavapError(f"kit {kit.name} has no MiM capacitor model")
         self.group_list = parse_groups(self.groups)
+        kit.refuse_above("capacitor_units", sum(count for _, count in self.group_list))
         try:
             self.unit_f = float(self.unit_f)
         except (TypeError, ValueError):

@@ -17,7 +17,10 @@ def parse_groups(text, suffix, ends, example):
         match = pattern.match(item.strip())
         if not match:
             raise NavapError(f"cannot read group '{item.strip()}': write {form}, for example {example.split(',')[0]}")
-        name, count = match.group(1), int(match.group(2))
+        try:
+            name, count = match.group(1), int(match.group(2))
+        except ValueError:
+            raise NavapError(f"group {match.group(1)} has more units than any array holds") from None
         if count < 1:
             raise NavapError(f"group {name} has no units")
         if name.upper() in (g.upper() for g, _ in groups):

@@ -1,13 +1,17 @@
+import math
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
 import klayout.db as db
 
 from navap.errors import NavapError
+from navap.kits import loaded
 from navap.layout import Drawing, merged_rectangles, read_gds, shifted
 from navap.views import write_cell
 
 KINDS = ("ptap", "ntap")
+NET = re.compile(r"[A-Za-z][A-Za-z0-9_]*")
 
 
 @dataclass
@@ -24,12 +28,23 @@ class GuardRing:
     shared_well: bool = False                    # an n-tap ring in the n-well of its contents
 
     def __post_init__(self):
+        loaded(self.kit)
         if self.kind not in KINDS:
             raise NavapError(f"guard ring kind must be one of {', '.join(KINDS)}, not '{self.kind}'")
+        self._check_box()
         x1, y1, x2, y2 = self.inner
         if x2 <= x1 or y2 <= y1:
             raise NavapError("guard ring needs a non-empty inner box")
         kit = self.kit
+        kit.refuse_above("ring_side_um", max(x2 - x1, y2 - y1))
+        kit.refuse_above("ring_width_um", self.width_um)
+        if abs(kit.nearest(self.width_um) - self.width_um) > 1e-9:
+            raise NavapError(f"guard ring width {self.width_um} um is off the {kit.grid_um} um grid")
+        for net in (self.net, self.well_net):
+            if not isinstance(net, str) or not NET.fullmatch(net):
+                raise NavapError(f"a ring net is a SPICE name of letters, digits and _, not {net!r}")
+        if not isinstance(self.name, str):
+            raise NavapError(f"the cell name must be text, not {self.name!r}")
         need = max(kit.rule("tap_width"),
                    kit.rule("cont_size") + 2 * kit.rule("tap_cont_enclosure"),
                    kit.rule("mcon_size") + 2 * kit.rule("met1_mcon_enclosure"))
@@ -42,6 +57,15 @@ class GuardRing:
             self._check_well()
         if not self.name.upper().startswith("GUARDRING"):
             self.name = f"GUARDRING_{self.name}"
+
+    def _check_box(self):
+        try:
+            box = [float(value) for value in self.inner]
+        except (TypeError, ValueError):
+            box = []
+        if len(box) != 4 or not all(math.isfinite(value) for value in box):
+            raise NavapError(f"the inner box of a guard ring is four numbers x1, y1, x2, y2 in um, not {self.inner!r}")
+        self.inner = tuple(box)
 
     def _check_well(self):
         """An n-tap ring in a well ring of its own: the well and its hole must keep nwell.1 and nwell.2a."""
@@ -235,6 +259,7 @@ def around(kit, gds_path, kind=None, width_um=0.5, net=None, dnw=False, well_net
     The ring follows the well of the contents: an n-tap ring in their n-well when all their diffusion
     lies in one n-well, a p-tap ring otherwise; `kind` may only confirm that choice.
     """
+    loaded(kit)
     path = Path(gds_path)
     layout = read_gds(path)
     tops = layout.top_cells()

@@ -2,15 +2,13 @@ import re
 from dataclasses import dataclass, field
 
 from navap.errors import NavapError
+from navap.kits import loaded
 from navap.layout import build_cell
 from navap.prims.mos import DUMMY, Finger, MosRow
 from navap.prims.resarray import centroid_pattern
 from navap.views import write_cell
 
 BODY = {"nmos": "SUB", "pmos": "NW"}
-
-# most dummies at one row end that a default count may take
-MAX_DUMMIES = 64
 
 
 def _number(value, name):
@@ -105,10 +103,15 @@ class _Matched:
         if self.polarity not in BODY:
             raise NavapError(f"polarity must be nmos or pmos, not '{self.polarity}'")
         self.body = BODY[self.polarity]
+        for value in (self.w_um, self.l_um):
+            if isinstance(value, bool) or not isinstance(value, (int, float)):
+                raise NavapError(f"w_um and l_um are numbers in um, not {value!r}")
         if self.dummies is not None and (isinstance(self.dummies, bool) or not isinstance(self.dummies, int)
                                          or self.dummies < 0):
             raise NavapError(f"dummies counts the dummy fingers at each row end, a whole number of 0 or more, "
                              f"not {self.dummies!r}")
+        if self.dummies is not None:
+            self.kit.refuse_above("dummies", self.dummies)
 
     def _row(self, active, count, tracks):
         left = _dummies(count, self.body, active[0].left)
@@ -124,17 +127,20 @@ class _Matched:
         active = [Finger(device, gate[device], left, right) for device, left, right in assigned]
         if self.dummies is None:
             allowed = self.kit.stress_spread(kind, self.polarity)
-            for count in range(1, MAX_DUMMIES + 1):
+            most = self.kit.limit("dummies")
+            for count in range(1, most + 1):
                 row = self._row(active, count, tracks)
                 if stress_spread(row) <= allowed:
                     self.dummies = count
                     break
             else:
-                raise NavapError(f"{MAX_DUMMIES} dummies at each end leave a stress spread of "
+                raise NavapError(f"{most} dummies at each end leave a stress spread of "
                                  f"{stress_spread(row):.4f}/um against {allowed}/um; give dummies=")
         self.row = self._row(active, self.dummies, tracks)
 
     def _name(self, prefix, tag):
+        if not isinstance(self.name, str):
+            raise NavapError(f"the cell name must be text, not {self.name!r}")
         if not self.name:
             kind = "N" if self.polarity == "nmos" else "P"
             self.name = f"{prefix}{kind}_{tag}_D{self.dummies}"
@@ -173,11 +179,14 @@ class DiffPair(_Matched):
     row: MosRow = field(init=False, repr=False)
 
     def __post_init__(self):
+        loaded(self.kit)
         if not isinstance(self.pattern, str) or not re.fullmatch(r"[AB]+", self.pattern):
             raise NavapError(f"pattern must be made of the letters A and B, not '{self.pattern}'")
         if self.pattern.count("A") != self.pattern.count("B"):
             raise NavapError(f"pattern {self.pattern} gives A and B unequal finger counts")
         self.row_pattern = self.pattern * self._repeats()
+        if isinstance(self.rows, bool) or not isinstance(self.rows, int) or self.rows < 1:
+            raise NavapError(f"rows counts the rows of the pair, a whole number of 1 or more, not {self.rows!r}")
         if self.rows != 1:
             raise NavapError("a two-row common centroid pair is not drawn yet; use rows=1")
         self._body()
@@ -197,6 +206,7 @@ class DiffPair(_Matched):
                 or self.fingers % 2:
             raise NavapError(f"each letter of a pattern is a unit of two fingers around its own drain, so each "
                              f"device needs an even number of fingers, not {self.fingers!r}")
+        self.kit.refuse_above("fingers", self.fingers)
         if self.fingers % per_pattern:
             raise NavapError(f"pattern {self.pattern} gives each device {per_pattern} fingers and repeats whole, so "
                              f"the fingers of each device must be a multiple of {per_pattern}, not {self.fingers}")
@@ -220,10 +230,15 @@ class Mirror(_Matched):
     row: MosRow = field(init=False, repr=False)
 
     def __post_init__(self):
+        loaded(self.kit)
         parts = str(self.ratio).split(":")
-        if len(parts) < 2 or not all(re.fullmatch(r"[0-9]+", part.strip()) and int(part) > 0 for part in parts):
+        try:
+            self.units = [int(part) for part in parts if re.fullmatch(r"[0-9]+", part.strip())]
+        except ValueError:
+            self.units = []
+        if len(parts) < 2 or len(self.units) != len(parts) or min(self.units) < 1:
             raise NavapError(f"ratio must be positive whole numbers such as 1:2, not '{self.ratio}'")
-        self.units = [int(part) for part in parts]
+        self.kit.refuse_above("mirror_units", sum(self.units))
         self._body()
 
         # one unit is two fingers around its own drain

@@ -4,8 +4,8 @@ from navap.errors import NavapError
 from navap.prims.guardring import GuardRing
 
 DUMMY = "dummy"
-TRACK_HEIGHT = 0.32        # least met2 track over the diffusion, one via1 high
 MAX_TRACK_HEIGHT = 3.0     # wider met2 needs 0.28 um spacing (m2.3ab)
+TRACK_MARGIN = 0.1         # diffusion height left beside the tracks
 HEAD_GAP = 0.3             # diff edge to gate contact
 RING_CLEARANCE = 0.4
 RING_WIDTH = 0.5
@@ -47,6 +47,8 @@ class MosRow:
 
     def _check(self):
         kit = self.kit
+        kit.refuse_above("finger_w_um", self.w)
+        kit.refuse_above("gate_l_um", self.l)
         if self.w < 0.42 or self.l < kit.rule("poly_width"):
             raise NavapError(f"{self.device} needs w of at least 0.42 um and l of at least "
                              f"{kit.rule('poly_width')} um, not w={self.w} l={self.l}")
@@ -71,16 +73,30 @@ class MosRow:
         if self.pitch - strap < kit.rule("local_space") - 1e-9:
             raise NavapError(f"l={self.l} um leaves no li spacing between contact columns")
         tracks = len(self.track_nets())
-        if tracks * TRACK_HEIGHT + (tracks - 1) * kit.rule("met2_space") > self.w - 0.1:
-            raise NavapError(f"w={self.w} um holds no {tracks} met2 tracks; draw wider fingers")
+        if self._track_share() < self.least_track_height - 1e-9:
+            raise NavapError(f"w={self.w} um holds no {tracks} met2 tracks of one via1 each; draw fingers of at "
+                             f"least {self._least_width():g} um")
+
+    @property
+    def least_track_height(self):
+        """One via1 with its met2 enclosure at both ends."""
+        kit = self.kit
+        return kit.snap(kit.rule("via1_size") + 2 * kit.rule("met2_via1_enclosure"))
+
+    def _track_share(self):
+        """Height of each met2 track when the tracks share the diffusion height, on the grid."""
+        count = len(self.track_nets())
+        share = (self.w - TRACK_MARGIN - (count - 1) * self.kit.rule("met2_space")) / count
+        return round(int(share / self.kit.grid_um + 1e-9) * self.kit.grid_um, 6)
+
+    def _least_width(self):
+        count = len(self.track_nets())
+        return round(count * self.least_track_height + (count - 1) * self.kit.rule("met2_space") + TRACK_MARGIN, 6)
 
     @property
     def track_height(self):
         """Tracks share the diffusion height, so each column reaches its track through as many via1 as fit."""
-        count = len(self.track_nets())
-        share = (self.w - 0.1 - (count - 1) * self.kit.rule("met2_space")) / count
-        share = min(share, MAX_TRACK_HEIGHT)
-        return max(TRACK_HEIGHT, round(int(share / self.kit.grid_um + 1e-9) * self.kit.grid_um, 6))
+        return min(self._track_share(), MAX_TRACK_HEIGHT)
 
     @property
     def contact_region(self):

@@ -4,6 +4,7 @@ from dataclasses import dataclass, field
 
 from navap.analysis.polyres import strip_length_um
 from navap.errors import NavapError
+from navap.kits import loaded
 from navap.layout import build_cell
 from navap.prims.groups import parse_groups as read_groups
 from navap.prims.guardring import GuardRing
@@ -79,19 +80,26 @@ class ResArray:
     strip_l_um: float = field(init=False)
 
     def __post_init__(self):
-        kit = self.kit
+        kit = loaded(self.kit)
         if kit.devices.get("resistor") != "sky130_fd_pr__res_xhigh_po":
             raise NavapError(f"ResArray draws SKY130 res_xhigh_po units; kit {kit.name} is not drawn yet")
         self.group_list = parse_groups(self.groups)
-        if not isinstance(self.strips, int) or self.strips < 1:
+        kit.refuse_above("resistor_units", sum(count for _, count in self.group_list))
+        if isinstance(self.strips, bool) or not isinstance(self.strips, int) or self.strips < 1:
             raise NavapError("strips must be a positive whole number")
+        kit.refuse_above("strips", self.strips)
         try:
             self.unit_ohm = float(self.unit_ohm)
         except (TypeError, ValueError):
             raise NavapError(f"unit value '{self.unit_ohm}' is not a number") from None
-        if not self.unit_ohm > 0:
-            raise NavapError("unit value must be positive")
-        self.strip_l_um = strip_length_um(kit, self.strip_w_um, self.unit_ohm * self.strips)
+        if not (self.unit_ohm > 0 and math.isfinite(self.unit_ohm)):
+            raise NavapError("unit value must be a positive resistance in ohms")
+        try:
+            self.strip_l_um = strip_length_um(kit, self.strip_w_um, self.unit_ohm * self.strips)
+        except NavapError as err:
+            # the strips of a unit are in parallel, so each carries strips times the unit
+            raise NavapError(f"a {self.unit_ohm:g} Ohm unit of {self.strips} parallel strips: {err}; "
+                             f"give more strips or a larger unit") from None
         body = self.strips * self.strip_w_um * self.strip_l_um
         if body < MIN_BODY_UM2:
             raise NavapError(f"a {self.unit_ohm:g} Ohm unit of {self.strips} strips has {body:.1f} um2 of body, "

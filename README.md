@@ -46,7 +46,7 @@ navap prim mirror --kit sky130 --ratio 1:2 --l 2 --interdigitate --out build/pri
 navap prim guardring --kit sky130 --around diffpair_n_w4_l1_abba_d2.gds --dnw --out build/prims
 ```
 
-`python -m navap` is the same command as `navap`. Files go to the current folder unless `--out` names another. `--fingers` counts the fingers of each device, in units of two around the device's own drain, so ABBA gives four per device and a multiple of four repeats the pattern. `--dummies` counts the dummy fingers at each row end, and the cell name ends in it (`DIFFPAIR_N_W4_L1_ABBA_D2`). Without it, the generator takes the least count that holds the diffusion-edge stress within the kit's limit (`doc/matched.rst`, Diffusion-edge stress). A pair pattern and an interdigitated mirror ratio must give a common centroid row, or they are refused with the reason (`doc/matched.rst`, Patterns). The ring around a cell follows its well, an n-tap ring in the n-well of a PMOS cell, where `--dnw` is refused. A group is `NAME:COUNTs`, a series chain of COUNT units. Values take SI suffixes (`1.25k`, `2meg`). Bad input is reported on stderr with exit status 1, and no file is written.
+`python -m navap` is the same command as `navap`. Files go to the current folder unless `--out` names another. `--fingers` counts the fingers of each device, in units of two around the device's own drain, so ABBA gives four per device and a multiple of four repeats the pattern. `--dummies` counts the dummy fingers at each row end, and the cell name ends in it (`DIFFPAIR_N_W4_L1_ABBA_D2`). Without it, the generator takes the least count that holds the diffusion-edge stress within the kit's limit (`doc/matched.rst`, Diffusion-edge stress). A mirror is interdigitated, as in the Python class, unless `--no-interdigitate` is given. A pair pattern and an interdigitated mirror ratio must give a common centroid row, or they are refused with the reason (`doc/matched.rst`, Patterns). The ring around a cell follows its well, an n-tap ring in the n-well of a PMOS cell, where `--dnw` is refused. A group is `NAME:COUNTs`, a series chain of COUNT units. Lengths are plain decimals in um; values take SI suffixes (`1.25k`, `2meg`). Widths, lengths and counts have upper bounds in the kit data (`[limits]`), which each command's `--help` names, and a value above one is refused before anything is drawn. Bad input is reported on stderr with exit status 1, or 2 from argparse for an option that is missing or cannot be read as its type, and no file is written. `make build` stops in the same way, before writing, when `PDK_ROOT` or Magic is missing.
 
 ## Python
 
@@ -78,5 +78,6 @@ klayout (klayout.db), numpy and sympy come from PyPI at the versions pinned in `
 | `benches` | ngspice decks that signoff runs |
 | `signoff` | configuration, locked limits and the pending list |
 | `tests` | pytest, with own inputs in `tests/cases`, planted faults in `tests/faults` |
+| `tests/mutants` | mutation score of the tests, run on demand and never in CI |
 | `studies` | design studies run outside CI, each with its generated results |
 | `doc` | design notes and the design-review table |
