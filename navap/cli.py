@@ -5,7 +5,6 @@ import sys
 from pathlib import Path
 
 from navap import kits
-from navap.kits import bounds
 from navap.errors import NavapError
 from navap.prims.guardring import KINDS, around
 from navap.prims.matched import DiffPair, Mirror
@@ -90,25 +89,25 @@ def parser():
     resarray.add_argument("--kit", required=True)
     resarray.add_argument("--unit", required=True, help="unit value in ohms, SI suffix allowed (1.25k)")
     resarray.add_argument("--groups", required=True,
-                          help=f"NAME:COUNTs,... (R1:4s,R2:2s), units in all at most {bounds('resistor_units')}")
+                          help=f"NAME:COUNTs,... (R1:4s,R2:2s), units in all at most {kits.bounds('resistor_units')}")
     resarray.add_argument("--centroid", action="store_true", help="interleave the groups in common centroid")
     resarray.add_argument("--strips", type=int, default=_default(ResArray, "strips"),
-                          help=f"strips per unit, at most {bounds('strips')} (default %(default)s)")
+                          help=f"strips per unit, at most {kits.bounds('strips')} (default %(default)s)")
     resarray.add_argument("--no-dummies", action="store_true")
     resarray.add_argument("--out", default=".")
     resarray.set_defaults(run=_resarray)
 
     diffpair = prim.add_parser("diffpair", help="matched pair in one row with dummies and ring")
     diffpair.add_argument("--kit", required=True)
-    diffpair.add_argument("--w", type=um, help=f"finger width in um, at most {bounds('finger_w_um')} "
+    diffpair.add_argument("--w", type=um, help=f"finger width in um, at most {kits.bounds('finger_w_um')} "
                                                   f"(default {_default(DiffPair, 'w_um'):g})")
-    diffpair.add_argument("--l", type=um, help=f"gate length in um, at most {bounds('gate_l_um')} "
+    diffpair.add_argument("--l", type=um, help=f"gate length in um, at most {kits.bounds('gate_l_um')} "
                                                   f"(default {_default(DiffPair, 'l_um'):g})")
     diffpair.add_argument("--fingers", type=int,
-                          help=f"fingers of each device, a multiple of the pattern's, at most {bounds('fingers')} "
+                          help=f"fingers of each device, a multiple of the pattern's, at most {kits.bounds('fingers')} "
                                "(default two per letter)")
     diffpair.add_argument("--pattern", help=f"letters A and B (default {_default(DiffPair, 'pattern')})")
-    diffpair.add_argument("--dummies", type=int, help=f"dummy fingers at each row end, at most {bounds('dummies')} "
+    diffpair.add_argument("--dummies", type=int, help=f"dummy fingers at each row end, at most {kits.bounds('dummies')} "
                                                       "(default the least that the kit's stress spread allows)")
     diffpair.add_argument("--rows", type=int, help="rows of the pair; only 1 is drawn yet")
     diffpair.add_argument("--polarity", choices=("nmos", "pmos"))
@@ -118,15 +117,15 @@ def parser():
     mirror = prim.add_parser("mirror", help="current mirror with integer ratio")
     mirror.add_argument("--kit", required=True)
     mirror.add_argument("--ratio", required=True,
-                        help=f"reference to outputs, such as 1:2, units in all at most {bounds('mirror_units')}")
-    mirror.add_argument("--w", type=um, help=f"finger width in um, at most {bounds('finger_w_um')} "
+                        help=f"reference to outputs, such as 1:2, units in all at most {kits.bounds('mirror_units')}")
+    mirror.add_argument("--w", type=um, help=f"finger width in um, at most {kits.bounds('finger_w_um')} "
                                                 f"(default {_default(Mirror, 'w_um'):g})")
-    mirror.add_argument("--l", type=um, help=f"gate length in um, at most {bounds('gate_l_um')} "
+    mirror.add_argument("--l", type=um, help=f"gate length in um, at most {kits.bounds('gate_l_um')} "
                                                 f"(default {_default(Mirror, 'l_um'):g})")
     mirror.add_argument("--interdigitate", action=argparse.BooleanOptionalAction,
                         default=_default(Mirror, "interdigitate"),
                         help="reference and output units in one common centroid row (default %(default)s)")
-    mirror.add_argument("--dummies", type=int, help=f"dummy fingers at each row end, at most {bounds('dummies')} "
+    mirror.add_argument("--dummies", type=int, help=f"dummy fingers at each row end, at most {kits.bounds('dummies')} "
                                                     "(default the least that the kit's stress spread allows)")
     mirror.add_argument("--polarity", choices=("nmos", "pmos"))
     mirror.add_argument("--out", default=".")
@@ -135,10 +134,10 @@ def parser():
     guardring = prim.add_parser("guardring", help="tap ring around the top cell of a GDS file")
     guardring.add_argument("--kit", required=True)
     guardring.add_argument("--around", required=True, metavar="FILE.gds",
-                           help=f"cell to surround, with ring sides of at most {bounds('ring_side_um')} um")
+                           help=f"cell to surround, with ring sides of at most {kits.bounds('ring_side_um')} um")
     guardring.add_argument("--kind", choices=KINDS, help="follows the well of the contents: ntap when all lies in one n-well")
     guardring.add_argument("--width", type=um, default=0.5,
-                           help=f"ring width in um, at most {bounds('ring_width_um')} (default %(default)s)")
+                           help=f"ring width in um, at most {kits.bounds('ring_width_um')} (default %(default)s)")
     guardring.add_argument("--net", help="ring net (default NW for ntap, SUB for ptap)")
     guardring.add_argument("--dnw", action="store_true", help="deep n-well under the ring, with its n-well ring")
     guardring.add_argument("--well-net", default="VDD", help="net of the n-well ring with --dnw")

@@ -3,6 +3,7 @@ import re
 from navap.errors import NavapError
 
 RESERVED = ("SUB", "DUMMY")
+NAME = r"[A-Za-z][A-Za-z0-9_]*"   # a SPICE net or group name
 
 
 def parse_groups(text, suffix, ends, example):
@@ -11,7 +12,7 @@ def parse_groups(text, suffix, ends, example):
     form = f"NAME:COUNT{suffix}"
     if not isinstance(text, str) or not text.strip():
         raise NavapError(f"groups must be given as {form}, for example {example}")
-    pattern = re.compile(rf"^([A-Za-z][A-Za-z0-9_]*):([0-9]+){re.escape(suffix)}$")
+    pattern = re.compile(rf"^({NAME}):([0-9]+){re.escape(suffix)}$")
     groups = []
     for item in text.split(","):
         match = pattern.match(item.strip())

@@ -8,10 +8,10 @@ import klayout.db as db
 from navap.errors import NavapError
 from navap.kits import loaded
 from navap.layout import Drawing, merged_rectangles, read_gds, shifted
+from navap.prims.groups import NAME
 from navap.views import write_cell
 
 KINDS = ("ptap", "ntap")
-NET = re.compile(r"[A-Za-z][A-Za-z0-9_]*")
 
 
 @dataclass
@@ -41,7 +41,7 @@ class GuardRing:
         if abs(kit.nearest(self.width_um) - self.width_um) > 1e-9:
             raise NavapError(f"guard ring width {self.width_um} um is off the {kit.grid_um} um grid")
         for net in (self.net, self.well_net):
-            if not isinstance(net, str) or not NET.fullmatch(net):
+            if not isinstance(net, str) or not re.fullmatch(NAME, net):
                 raise NavapError(f"a ring net is a SPICE name of letters, digits and _, not {net!r}")
         if not isinstance(self.name, str):
             raise NavapError(f"the cell name must be text, not {self.name!r}")

@@ -66,7 +66,7 @@ A surviving mutant is read before it is held against the tests. Some mutants are
 
 ## Planted patches
 
-The `patches` mode runs hand-written test bugs from `tests/mutants/patches/`:
+The `patches` mode runs planted test bugs kept as patch files in `tests/mutants/patches/`. Each is a small edit of a copy of the source, taken with `diff -u`; ring_side, single_group and shared_body are the mutants 652, 1631 and 519 of the draw under Results.
 
 ```
 nice python3 tests/mutants/run.py patches
@@ -87,7 +87,7 @@ For each patch the named tests first run on an unmutated copy and must pass. The
 
 ## Tests of the runner
 
-`tests/test_mutants.py` checks the runner's own logic in about 2 s and runs in `make check` with the rest of the suite. It covers the repeatability of a draw, that 40 mutants drawn with seed 1307 compile and each change exactly one line, the refusal of a patch without a `# tests:` line and of a missing patch name, and the operators on a small sample source. It never runs a mutant or the full suite.
+`tests/test_mutants.py` checks the runner's own logic in under 2 s (0.85 s on 2026-12-26) and runs in `make check` with the rest of the suite. It covers the repeatability of a draw, that 40 mutants drawn with seed 1307 compile and each change exactly one line, the refusal of a patch without a `# tests:` line and of a missing patch name, and the operators on a small sample source. It never runs a mutant or the full suite.
 
 ## Results
 
