@@ -24,19 +24,31 @@ Ports
    * - Port
      - Function
    * - IIN
-     - current input, the Y of VCII1, held at AGND
+     - current input, the Y of VCII1, held at AGND; up to 2 pF from the source
    * - IOUT
      - current output, held by the next stage; 0 V source at AGND in the benches
    * - R3N
      - far end of R3 from IOUT: open for current mode, strapped to AGND for the transimpedance output
    * - VOUT
-     - voltage output, Z of VCII2, follows IOUT
+     - voltage output, Z of VCII2, follows IOUT; drives only a small capacitive load, such as the comparator's input
    * - AGND
      - analog ground, 1.05 V
    * - IREF
      - 10 uA drawn out of the cell, copied once into each VCII
    * - VDD, VSS
      - 1.8 V and 0 V
+
+Every figure on this page is taken with VOUT unloaded and with at most 2 pF
+on IIN. Two decks run with ``signoff sim`` on the schematic on 2026-12-26, not
+committed, show where the two port limits come from:
+
+- A 10 uA step into IIN in transimpedance, with 2 pF on IIN and a capacitor
+  from VOUT to ground, VOUT peak to peak from 1.5 to 2 us. With 1 pF VOUT
+  settles at every corner. With 2 pF it oscillates at ff -40 C, 60 mV peak to
+  peak.
+- The AC sweep of ``benches/allpass.sp`` with 10 pF on IIN. The gain from
+  10 kHz to 10 MHz peaks at +1.36 dB at ff 125 C, past the 1 dB of gain_max,
+  and at +0.63 dB at tt.
 
 Cells
 -----
@@ -179,7 +191,9 @@ Figures per corner
 From ``signoff run signoff/sky130.toml`` of 2026-12-25 on the tree of the
 commit that adds the VCII+ redesign (``build/signoff/sky130/spec/allpass/*/run.log``),
 with the VCII+ of ``doc/vcii.rst``, AGND at 1.05 V and Cc of 5 pF. Gains are
-of i(IOUT)/i(IIN).
+of i(IOUT)/i(IIN). These runs hold R1, R2 and R3 at their 27 C values
+(Variants), so the worst fo tracking and THD are those of the crossings below,
+not of this table.
 
 .. list-table::
    :header-rows: 1
@@ -474,7 +488,8 @@ Margins
 -------
 
 Each row's worst figure over the corners against its limit, from the run
-above.
+above. fo_track and thd_20ua take the figures of the crossings, whose strips
+are drawn to the model card's value at the crossing's temperature (Variants).
 
 .. list-table::
    :header-rows: 1
@@ -489,8 +504,8 @@ above.
      - 61.1 kHz
    * - fo_track
      - within 5%
-     - +2.09% at ss_cold
-     - 2.91 points
+     - -3.94% at the hot crossing, +2.57% at the cold one
+     - 1.06 points
    * - gain_max
      - at most 1 dB
      - -0.017 dB at tt_cold
@@ -505,8 +520,8 @@ above.
      - 0.22 dB
    * - thd_20ua
      - at most 1%
-     - 0.53% at ss_hot_lowrc
-     - 0.47 points
+     - 0.67% at the hot crossing
+     - 0.33 points
    * - power
      - at most 1.5 mW
      - 1.319 mW at ff_hot
@@ -517,7 +532,7 @@ above.
      - missed at every corner
    * - allpass_fo_track_hot_low_rc
      - within 5% at ss_hot_lowrc
-     - -2.02%
+     - -2.02%, resistors at their 27 C values
      - 2.98 points
    * - allpass_iin_2pf_settle
      - at most 1%

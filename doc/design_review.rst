@@ -741,3 +741,22 @@ NMOS mirrors at the former NMOS limit of 0.007/um, at tt, ``ss_cold`` and
      - None. The dummies hold the row, and a user who wants less area gives
        ``dummies=``. The default stops with an error above 64.
      - ``test_default_dummies_least_within_the_spread``
+
+Findings on the all-pass documents
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - \#
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 34
+     - 2 pF on VOUT oscillates at ff -40 C. 10 pF on IIN peaks the gain at
+       1.36 dB. fo_track and thd_20ua were quoted with resistors at 27 C.
+     - medium
+     - ``doc/allpass.rst`` states them.
+     - uncommitted decks; the crossing bench
