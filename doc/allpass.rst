@@ -488,8 +488,7 @@ Margins
 -------
 
 Each row's worst figure over the corners against its limit, from the run
-above. fo_track and thd_20ua take the figures of the crossings, whose strips
-are drawn to the model card's value at the crossing's temperature (Variants).
+above. fo_track and thd_20ua take the figures of the crossings (Crossings).
 
 .. list-table::
    :header-rows: 1
